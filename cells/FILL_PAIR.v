@@ -1,0 +1,18 @@
+`timescale 1ns/10ps
+`celldefine
+module FILL_PAIR (AP0, AN0, YP0, YN0, AP1, AN1, YP1, YN1, VBN, VDD, VSS);
+
+	output YP0, YN0, YP1, YN1;
+	input AP0, AN0, AP1, AN1;
+	input VBN;
+	inout VDD, VSS;
+
+	// two buffers, one in each DLY1
+
+	assign YP0 = AP0;
+	assign YN0 = AN0;
+	assign YP1 = AP1;
+	assign YN1 = AN1;
+
+endmodule
+`endcelldefine

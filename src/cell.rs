@@ -1,0 +1,503 @@
+use crate::devices::{self, Band, Device, Dims, Fixed, MosSpec, ResistorSpec};
+use crate::error::{cell_error, io_error, Result};
+use crate::geom::{round_up, to_nm, Nm, Rect};
+use crate::layout::{Direction, Instance, Layer, Layout, Pin, Port, Shape};
+use crate::place::{self, Symmetry};
+use crate::route::{self, Channel};
+use crate::rules::Rules;
+use crate::solver::{self, Model, Outcome, Stats};
+use crate::template::Template;
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+#[derive(Deserialize, Debug, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct Desc {
+    pub name: String,
+    pub kind: Kind,
+    pub ports: Vec<String>,
+    #[serde(default)]
+    pub inputs: Vec<String>,
+    #[serde(default)]
+    pub outputs: Vec<String>,
+    #[serde(default)]
+    pub function: Option<String>,
+    #[serde(default)]
+    pub sites: Option<i64>,
+    #[serde(default)]
+    pub device: Vec<DeviceDesc>,
+    #[serde(default)]
+    pub symmetry: SymmetryDesc,
+    #[serde(default)]
+    pub rows: Vec<Vec<String>>,
+    #[serde(default)]
+    pub solver: SolverDesc,
+}
+
+#[derive(Deserialize, Debug, Clone, Copy, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum Kind {
+    Tap,
+    Fill,
+    Cml,
+    Slice,
+}
+
+#[derive(Deserialize, Debug, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct DeviceDesc {
+    pub name: String,
+    #[serde(rename = "type")]
+    pub kind: String,
+    pub w: f64,
+    pub l: f64,
+    #[serde(default)]
+    pub fingers: Option<i64>,
+    #[serde(default)]
+    pub start: Option<String>,
+    #[serde(default)]
+    pub d: Option<String>,
+    #[serde(default)]
+    pub g: Option<String>,
+    #[serde(default)]
+    pub s: Option<String>,
+    #[serde(default)]
+    pub dummies: Option<i64>,
+    #[serde(default)]
+    pub segments: Option<i64>,
+    #[serde(default)]
+    pub a: Option<String>,
+    #[serde(default)]
+    pub b: Option<String>,
+}
+
+#[derive(Deserialize, Debug, Clone, Default)]
+#[serde(deny_unknown_fields)]
+pub struct SymmetryDesc {
+    #[serde(default)]
+    pub pairs: Vec<[String; 2]>,
+    #[serde(default)]
+    pub centred: Vec<String>,
+    #[serde(default)]
+    pub nets: Vec<[String; 2]>,
+    #[serde(default)]
+    pub centred_nets: Vec<String>,
+}
+
+#[derive(Deserialize, Debug, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct SolverDesc {
+    #[serde(default = "default_seed")]
+    pub seed: u32,
+    #[serde(default = "default_rlimit")]
+    pub rlimit: u32,
+}
+
+fn default_seed() -> u32 {
+    solver::SEED
+}
+
+fn default_rlimit() -> u32 {
+    solver::RLIMIT
+}
+
+impl Default for SolverDesc {
+    fn default() -> Self {
+        SolverDesc { seed: solver::SEED, rlimit: solver::RLIMIT }
+    }
+}
+
+impl Desc {
+    pub fn load(path: &Path) -> Result<Desc> {
+        let text = std::fs::read_to_string(path).map_err(|e| io_error(path, e))?;
+        let desc: Desc = toml::from_str(&text).map_err(|e| io_error(path, e))?;
+        let stem = path.file_stem().and_then(|s| s.to_str()).unwrap_or("");
+        if desc.name != stem {
+            return Err(cell_error(&desc.name, format!("described in {}, a file of another name", path.display())));
+        }
+        Ok(desc)
+    }
+}
+
+/// What a build leaves besides the views.
+#[derive(Clone, Debug, Default)]
+pub struct Report {
+    pub stats: Option<Stats>,
+    pub width_sites: i64,
+    pub tracks: i64,
+    pub wire: i64,
+}
+
+pub fn build(desc: &Desc, built: &BTreeMap<String, Layout>, rules: &Rules, template: &Template) -> Result<(Layout, Report)> {
+    let dims = Dims::new(rules, template);
+    let (mut layout, report) = match desc.kind {
+        Kind::Fill => (fill(desc, template)?, Report::default()),
+        Kind::Tap => (tap(desc, &dims, rules, template)?, Report::default()),
+        Kind::Cml => synthesise(desc, &dims, rules, template)?,
+        Kind::Slice => (slice(desc, built, template)?, Report::default()),
+    };
+    layout.ports = ports(desc, template);
+    for port in &layout.ports {
+        if !layout.pins.iter().any(|p| p.net == port.name) {
+            return Err(cell_error(&desc.name, format!("port {} has no pin", port.name)));
+        }
+    }
+    layout.normalise();
+    let report = Report { width_sites: layout.width / template.site, ..report };
+    Ok((layout, report))
+}
+
+fn ports(desc: &Desc, template: &Template) -> Vec<Port> {
+    desc.ports
+        .iter()
+        .map(|name| {
+            let direction = if desc.inputs.contains(name) {
+                Direction::Input
+            } else if desc.outputs.contains(name) {
+                Direction::Output
+            } else {
+                Direction::Inout
+            };
+            let power = if *name == template.power {
+                Some(true)
+            } else if *name == template.ground {
+                Some(false)
+            } else {
+                None
+            };
+            Port { name: name.clone(), direction, power }
+        })
+        .collect()
+}
+
+fn frame(name: &str, sites: i64, template: &Template) -> Layout {
+    let mut layout = Layout::new(name, template.width_of(sites), template.height, true);
+    template.draw_frame(&mut layout);
+    layout
+}
+
+fn fill(desc: &Desc, template: &Template) -> Result<Layout> {
+    let sites = desc.sites.ok_or_else(|| cell_error(&desc.name, "a fill needs sites"))?;
+    let mut layout = frame(&desc.name, sites, template);
+    layout.add(Layer::PSD, template.psd_band(layout.width), None);
+    Ok(layout)
+}
+
+/// The n-tap sits below the VDD rail in a closed hole of the pSD band; the
+/// p-tap sits on the VSS rail. Both are wholly inside the cell.
+fn tap(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> Result<Layout> {
+    let r = |name: &str| rules.get(name);
+    let fail = |what: &str| cell_error(&desc.name, what);
+    let array = 2 * r("Cnt_a") + r("Cnt_b");
+    let active = array + 2 * r("Cnt_c");
+    let margin = r("pSD_d1").max(r("Cnt_g1") - r("Cnt_c"));
+    let mut hole_side = active + 2 * margin;
+    while hole_side * hole_side < r("pSD_l") * 1000 {
+        hole_side += 2 * dims.grid;
+    }
+    let sites = round_up(hole_side + 2 * r("pSD_a"), template.site) / template.site;
+    let width = template.width_of(sites);
+    let cx = width / 2;
+    let h = template.height;
+
+    let hole_top = h - r("pSD_a");
+    let hole = Rect::new(cx - hole_side / 2, hole_top - hole_side, cx + hole_side / 2, hole_top);
+    let n_cy = hole.centre_y();
+    if hole.y0 - template.nwell_y < r("pSD_a") || n_cy - active / 2 - template.nwell_y < r("NW_e") {
+        return Err(fail("the n-tap does not fit in the NWell band"));
+    }
+
+    let p_margin = r("pSD_c1").max(r("Cnt_g2") - r("Cnt_c"));
+    let p_bottom = round_up(r("pSD_b"), 2 * dims.grid) / 2;
+    let p_cy = p_bottom + p_margin + active / 2;
+    let mut p_psd = Rect::centred(cx, p_cy, active + 2 * p_margin, active + 2 * p_margin);
+    while p_psd.width() < r("pSD_a") || p_psd.area() < r("pSD_k") * 1000 {
+        p_psd = p_psd.grow(dims.grid);
+    }
+    if p_psd.x0 < r("pSD_j") {
+        return Err(fail("the p-tap's pSD comes closer than pSD_j to a neighbour's gate"));
+    }
+    if p_psd.x0 > template.site || hole.x0 > template.site + r("pSD_a") {
+        return Err(fail("the taps lie deeper than the site the template allows for"));
+    }
+
+    let mut layout = frame(&desc.name, sites, template);
+    let band = template.psd_band(width);
+    for piece in [
+        Rect::new(0, band.y0, hole.x0, h),
+        Rect::new(hole.x1, band.y0, width, h),
+        Rect::new(hole.x0, band.y0, hole.x1, hole.y0),
+        Rect::new(hole.x0, hole.y1, hole.x1, h),
+    ] {
+        layout.add(Layer::PSD, piece, None);
+    }
+    let (_, n_shapes) = devices::tap(cx, n_cy, h, &template.power, dims, rules);
+    layout.extend(n_shapes);
+    let (_, p_shapes) = devices::tap(cx, p_cy, 0, &template.ground, dims, rules);
+    layout.extend(p_shapes);
+    layout.add_net(Layer::PSD, p_psd, &template.ground);
+    Ok(layout)
+}
+
+fn text(value: &Option<String>, what: &str, cell: &str) -> Result<String> {
+    value.clone().ok_or_else(|| cell_error(cell, format!("device needs {what}")))
+}
+
+fn draw_device(d: &DeviceDesc, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<Device> {
+    match d.kind.as_str() {
+        "nmos" => devices::mos(
+            &MosSpec {
+                name: d.name.clone(),
+                w: to_nm(d.w),
+                l: to_nm(d.l),
+                fingers: d.fingers.unwrap_or(1),
+                source_first: d.start.as_deref().unwrap_or("source") == "source",
+                drain: text(&d.d, "d", &d.name)?,
+                gate: text(&d.g, "g", &d.name)?,
+                source: text(&d.s, "s", &d.name)?,
+                dummies: d.dummies.unwrap_or(0),
+            },
+            dims,
+            rules,
+            fixed,
+        ),
+        "rppd" => devices::rppd(
+            &ResistorSpec {
+                name: d.name.clone(),
+                w: to_nm(d.w),
+                l: to_nm(d.l),
+                segments: d.segments.unwrap_or(1),
+                a: text(&d.a, "a", &d.name)?,
+                b: text(&d.b, "b", &d.name)?,
+            },
+            dims,
+            rules,
+            fixed,
+        ),
+        other => Err(cell_error(&d.name, format!("unknown device type {other}"))),
+    }
+}
+
+/// The partner of a mirror pair must be the first device with its nets swapped.
+fn mirror_of(first: &DeviceDesc, second: &DeviceDesc, nets: &BTreeMap<String, String>) -> bool {
+    let map = |n: &Option<String>| n.as_ref().map(|n| nets.get(n).cloned().unwrap_or_else(|| n.clone()));
+    let expected = DeviceDesc {
+        name: second.name.clone(),
+        d: map(&first.d),
+        g: map(&first.g),
+        s: map(&first.s),
+        a: map(&first.a),
+        b: map(&first.b),
+        ..first.clone()
+    };
+    expected == *second
+}
+
+fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> Result<(Layout, Report)> {
+    let name = &desc.name;
+    let fixed = Fixed {
+        ground: template.ground.clone(),
+        power: template.power.clone(),
+        bias: template.bias_net.clone(),
+        ports: desc.ports.clone(),
+    };
+    let mut nets = BTreeMap::new();
+    for [a, b] in &desc.symmetry.nets {
+        nets.insert(a.clone(), b.clone());
+        nets.insert(b.clone(), a.clone());
+    }
+    let partner: BTreeMap<&str, &str> = desc.symmetry.pairs.iter().map(|[a, b]| (b.as_str(), a.as_str())).collect();
+
+    let mut devices: Vec<Device> = Vec::new();
+    for d in &desc.device {
+        let device = match partner.get(d.name.as_str()) {
+            Some(first) => {
+                let first_desc = desc.device.iter().find(|x| x.name == *first).ok_or_else(|| cell_error(name, format!("no device {first}")))?;
+                if !mirror_of(first_desc, d, &nets) {
+                    return Err(cell_error(name, format!("{} is not the mirror of {first}", d.name)));
+                }
+                let drawn = devices.iter().find(|x| x.name == *first).ok_or_else(|| cell_error(name, format!("{first} must come before {}", d.name)))?;
+                drawn.mirrored(&d.name, &nets, template.site)
+            }
+            None => draw_device(d, dims, rules, &fixed)?,
+        };
+        devices.push(device);
+    }
+
+    // channel between the highest device strip and the lowest resistor pad
+    let half = dims.wire / 2;
+    let space = rules.get("M1_b");
+    let n_top = devices.iter().filter(|d| d.band == Band::N).map(|d| d.reach_y).max().unwrap_or(dims.active_bottom);
+    let r_bottom = devices
+        .iter()
+        .filter(|d| d.band == Band::R)
+        .map(|d| d.reach_y)
+        .min()
+        .unwrap_or(template.height - dims.rail_half - rules.get("M1_e"));
+    let first_track = (n_top + space + half + template.pitch - 1) / template.pitch;
+    let last_track = (r_bottom - space - half) / template.pitch;
+    if last_track < first_track {
+        return Err(cell_error(name, "no routing track between the devices and the resistors"));
+    }
+    let channel = Channel { first_track, tracks: last_track - first_track + 1, pitch: template.pitch };
+
+    let mut model = Model::new(name, desc.solver.seed, desc.solver.rlimit);
+    let symmetry = Symmetry {
+        pairs: desc.symmetry.pairs.iter().map(|[a, b]| (a.clone(), b.clone())).collect(),
+        centred: desc.symmetry.centred.clone(),
+    };
+    let placement = place::build(&mut model, &devices, &symmetry, template.max_sites);
+    let drawn_pins: Vec<String> = devices.iter().flat_map(|d| d.pins.iter().map(|p| p.net.clone())).collect();
+    let router_pins: Vec<String> = desc
+        .ports
+        .iter()
+        .filter(|p| ![&template.power, &template.ground, &template.bias_net].contains(p) && !drawn_pins.contains(p))
+        .cloned()
+        .collect();
+    let net_pairs: Vec<(String, String)> = desc.symmetry.nets.iter().map(|[a, b]| (a.clone(), b.clone())).collect();
+    let spec = route::Spec { pins: router_pins, net_pairs: &net_pairs, centred_nets: &desc.symmetry.centred_nets };
+    let routing = route::build(&mut model, &placement, &devices, &channel, dims, rules, &spec);
+
+    // fewest tracks, then least width, then least wire
+    model.group("track count");
+    let mut best = None;
+    for count in 1..=channel.tracks {
+        model.push();
+        model.assert(&routing.tracks_used.eq(count));
+        match model.check()? {
+            Outcome::Sat(m) => {
+                best = Some(m);
+                break;
+            }
+            Outcome::Unsat => model.pop(),
+        }
+    }
+    let mut best = best.ok_or_else(|| model.failure("unsat"))?;
+
+    model.group("width");
+    loop {
+        let width = solver::value(&best, &placement.width);
+        model.push();
+        model.assert(&placement.width.lt(width));
+        match model.check()? {
+            Outcome::Sat(m) => best = m,
+            Outcome::Unsat => {
+                model.pop();
+                break;
+            }
+        }
+    }
+
+    model.group("wire length");
+    let mut low = 0;
+    let mut high = solver::value(&best, &routing.wire);
+    while low < high {
+        let middle = (low + high) / 2;
+        model.push();
+        model.assert(&routing.wire.le(middle));
+        match model.check()? {
+            Outcome::Sat(m) => {
+                high = solver::value(&m, &routing.wire);
+                best = m;
+            }
+            Outcome::Unsat => {
+                model.pop();
+                low = middle + 1;
+            }
+        }
+    }
+
+    let width_sites = solver::value(&best, &placement.width);
+    let columns: BTreeMap<String, i64> = placement.x.iter().map(|(k, v)| (k.clone(), solver::value(&best, v))).collect();
+    let mut layout = frame(name, width_sites, template);
+    layout.add(Layer::PSD, template.psd_band(layout.width), None);
+    for device in &devices {
+        let dx = columns[&device.name] * template.site;
+        for s in &device.shapes {
+            layout.shapes.push(Shape { layer: s.layer, rect: s.rect.shift(dx, 0), net: s.net.clone() });
+        }
+        for p in &device.pins {
+            layout.add_pin(&p.net, p.layer, p.rect.shift(dx, 0));
+        }
+    }
+    let (shapes, pins, problems) = route::draw(&routing, &best, &columns, &channel, dims, rules);
+    if let Some(problem) = problems.first() {
+        return Err(cell_error(name, problem.clone()));
+    }
+    layout.extend(shapes);
+    for p in pins {
+        layout.add_pin(&p.net, p.layer, p.rect);
+    }
+    let report = Report {
+        tracks: solver::value(&best, &routing.tracks_used),
+        wire: solver::value(&best, &routing.wire),
+        width_sites,
+        stats: Some(model.stats.clone()),
+    };
+    Ok((layout, report))
+}
+
+/// Row cells abutted in rows; odd rows are mirrored and share the rail above.
+fn slice(desc: &Desc, built: &BTreeMap<String, Layout>, template: &Template) -> Result<Layout> {
+    let name = &desc.name;
+    let h = template.height;
+    let mut width = None;
+    let mut instances = Vec::new();
+    let mut count: BTreeMap<String, usize> = BTreeMap::new();
+    let mut pins = Vec::new();
+    let mut flat = Vec::new();
+    let shared = [&template.power, &template.ground, &template.bias_net];
+    for (row, cells) in desc.rows.iter().enumerate() {
+        let flipped = row % 2 == 1;
+        let y = if flipped { (row as Nm + 1) * h } else { row as Nm * h };
+        let place = |r: &Rect, x: Nm| if flipped { Rect::new(r.x0 + x, y - r.y1, r.x1 + x, y - r.y0) } else { r.shift(x, y) };
+        let mut x = 0;
+        for cell in cells {
+            let layout = built.get(cell).ok_or_else(|| cell_error(name, format!("{cell} is not built")))?;
+            if !layout.row {
+                return Err(cell_error(name, format!("{cell} is no row cell")));
+            }
+            let index = count.entry(cell.clone()).or_insert(0);
+            for p in &layout.pins {
+                if shared.contains(&&p.net) {
+                    continue;
+                }
+                let has_signals = layout.pins.iter().any(|q| !shared.contains(&&q.net));
+                if has_signals {
+                    pins.push(Pin { net: format!("{}{}", p.net, index), layer: p.layer, rect: place(&p.rect, x) });
+                }
+            }
+            for s in layout.shapes.iter().filter(|s| matches!(s.layer, Layer::Metal1 | Layer::Metal2)) {
+                flat.push(Shape { layer: s.layer, rect: place(&s.rect, x), net: None });
+            }
+            *index += 1;
+            instances.push(Instance { cell: cell.clone(), x, y, flipped });
+            x += layout.width;
+        }
+        if *width.get_or_insert(x) != x {
+            return Err(cell_error(name, format!("row {row} is {x} nm wide, unlike the rows before it")));
+        }
+        // rails and bias line across the whole row
+        let rail = template.rail_width / 2;
+        let bias = template.bias_width / 2;
+        let row_pins = [
+            (&template.ground, Layer::Metal1, Rect::new(0, -rail, x, rail)),
+            (&template.power, Layer::Metal1, Rect::new(0, h - rail, x, h + rail)),
+            (&template.bias_net, Layer::Metal2, Rect::new(0, template.bias_y - bias, x, template.bias_y + bias)),
+        ];
+        for (net, layer, rect) in row_pins {
+            pins.push(Pin { net: net.clone(), layer, rect: place(&rect, 0) });
+        }
+    }
+    let width = width.ok_or_else(|| cell_error(name, "a slice needs rows"))?;
+    let height = desc.rows.len() as Nm * h;
+    let mut layout = Layout::new(name, width, height, false);
+    layout.add(Layer::Boundary, Rect::new(0, 0, width, height), None);
+    layout.instances = instances;
+    for p in pins {
+        layout.pins.push(p);
+    }
+    layout.flat = flat;
+    Ok(layout)
+}

@@ -1,0 +1,522 @@
+use crate::error::{cell_error, Result};
+use crate::geom::{round_up, Nm, Rect};
+use crate::layout::{Layer, Pin, Shape};
+use crate::rules::Rules;
+use crate::template::Template;
+use std::collections::BTreeMap;
+
+/// Numbers derived once from the rules and the template.
+#[derive(Clone, Debug)]
+pub struct Dims {
+    pub grid: Nm,
+    pub site: Nm,
+    pub height: Nm,
+    pub rail_half: Nm,
+    /// Metal1 wires and strips: wide enough to hold a Via1
+    pub wire: Nm,
+    pub via: Nm,
+    pub via_side: Nm,
+    pub via_end: Nm,
+    pub m2_wire: Nm,
+    pub m2_end: Nm,
+    pub cont: Nm,
+    pub gate_y: Nm,
+    pub active_bottom: Nm,
+    pub active_top_limit: Nm,
+    pub pin_bottom: Nm,
+    pub pin_length: Nm,
+    pub keep_n: Nm,
+    pub keep_r: Nm,
+    pub bias_top: Nm,
+    pub resistor_top_row: Nm,
+    pub resistor_pitch: Nm,
+    pub head_pad_half: (Nm, Nm),
+}
+
+fn even(value: Nm, grid: Nm) -> Nm {
+    round_up(value, 2 * grid)
+}
+
+impl Dims {
+    pub fn new(rules: &Rules, template: &Template) -> Dims {
+        let r = |name: &str| rules.get(name);
+        let grid = rules.grid();
+        let via = r("V1_a");
+        let wire = even(r("Cnt_a").max(via + 2 * r("V1_c")).max(r("M1_a")), grid);
+        let m2_wire = even(r("Mn_a").max(via + 2 * r("Mn_c")), grid);
+        let gate_y = template.bias_y;
+        // gate pad under the active, Via1 included
+        let gate_pad_half = wire / 2;
+        let active_bottom = round_up(
+            (gate_y + r("Cnt_a") / 2 + r("Cnt_e"))
+                .max(gate_y + gate_pad_half + r("M1_b") - r("Cnt_c") + r("M1_c1")),
+            grid,
+        );
+        let rail_half = template.rail_width / 2;
+        let keep_n = round_up([r("Act_b"), r("Gat_b"), r("M1_b"), r("Mn_b")].into_iter().max().unwrap() / 2, grid);
+        let keep_r = round_up(
+            [r("Sal_b"), r("EXTB_b"), r("Gat_b"), r("M1_b"), r("Mn_b")].into_iter().max().unwrap() / 2,
+            grid,
+        );
+        let head_pad_half = (r("Cnt_a") / 2 + r("M1_c1"), r("Cnt_a") / 2 + r("M1_c1"));
+        let head_pad_half = fit_area(head_pad_half, r("M1_d"), grid);
+        let poly_half = r("Rppd_a") / 2;
+        let outer = r("Rppd_d").max(r("Sal_c"));
+        // top rppd row: clear of the VDD rail, the pSD edge and the mirrored row's blocks
+        let top = [
+            template.height - rail_half - r("M1_e") - head_pad_half.1,
+            template.height - r("Rppd_b") - poly_half,
+            template.height - r("EXTB_b") / 2 - outer - poly_half,
+            template.height - r("Sal_b") / 2 - r("Sal_c") - poly_half,
+        ]
+        .into_iter()
+        .min()
+        .unwrap();
+        Dims {
+            grid,
+            site: template.site,
+            height: template.height,
+            rail_half,
+            wire,
+            via,
+            via_side: r("V1_c"),
+            via_end: r("V1_c1"),
+            m2_wire,
+            // the deck values hold no endcap for Metal2 over Via1; Vn_c1 is the same endcap one level up
+            m2_end: r("Vn_c1"),
+            cont: r("Cnt_a"),
+            gate_y,
+            active_bottom,
+            active_top_limit: template.nwell_y - r("NW_d"),
+            pin_bottom: rail_half + r("M1_e"),
+            pin_length: template.pin_min_length,
+            keep_n,
+            keep_r,
+            bias_top: template.bias_y + template.bias_width / 2,
+            resistor_top_row: top - top.rem_euclid(grid),
+            resistor_pitch: r("Rppd_a") + 2 * r("Sal_c") + r("Sal_b"),
+            head_pad_half,
+        }
+    }
+
+    /// Centre of the local Metal2 column.
+    pub fn column_x(&self, column: i64) -> Nm {
+        self.site / 2 + column * self.site
+    }
+
+    /// Half extents of a Metal1 pad round a Via1, the long side along x.
+    pub fn via_pad_half(&self) -> (Nm, Nm) {
+        (self.via / 2 + self.via_end, self.via / 2 + self.via_side)
+    }
+}
+
+/// Grows the x half-extent until the pad meets the least area.
+fn fit_area(half: (Nm, Nm), area: Nm, grid: Nm) -> (Nm, Nm) {
+    let (mut hx, hy) = half;
+    // area is in nm^2 scaled by 1e6 from um^2: the rule value 0.09 was read as 90 "nm"
+    let need = area * 1000;
+    while 4 * hx * hy < need {
+        hx += grid;
+    }
+    (hx, hy)
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Band {
+    N,
+    R,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Reach {
+    /// a Metal2 spur up to the net's trunk
+    Up,
+    /// a Metal2 spur down to the net's trunk
+    Down,
+    /// a Metal2 spur down onto the bias line
+    Bias,
+}
+
+#[derive(Clone, Debug)]
+pub struct Terminal {
+    pub net: String,
+    pub column: i64,
+    pub y: Nm,
+    pub reach: Reach,
+}
+
+#[derive(Clone, Debug)]
+pub struct Device {
+    pub name: String,
+    pub band: Band,
+    pub sites: i64,
+    pub shapes: Vec<Shape>,
+    pub pins: Vec<Pin>,
+    pub terminals: Vec<Terminal>,
+    /// top of the highest Metal1 that reaches up (n band) or bottom of the lowest pad (r band)
+    pub reach_y: Nm,
+}
+
+impl Device {
+    /// The mirror image within its own box, nets renamed by `nets`.
+    pub fn mirrored(&self, name: &str, nets: &BTreeMap<String, String>, site: Nm) -> Device {
+        let axis2 = self.sites * site;
+        let rename = |n: &String| nets.get(n).cloned().unwrap_or_else(|| n.clone());
+        Device {
+            name: name.to_string(),
+            band: self.band,
+            sites: self.sites,
+            shapes: self
+                .shapes
+                .iter()
+                .map(|s| Shape { layer: s.layer, rect: s.rect.mirror_x(axis2), net: s.net.as_ref().map(rename) })
+                .collect(),
+            pins: self
+                .pins
+                .iter()
+                .map(|p| Pin { net: rename(&p.net), layer: p.layer, rect: p.rect.mirror_x(axis2) })
+                .collect(),
+            terminals: self
+                .terminals
+                .iter()
+                .map(|t| Terminal { net: rename(&t.net), column: self.sites - 1 - t.column, y: t.y, reach: t.reach })
+                .collect(),
+            reach_y: self.reach_y,
+        }
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct MosSpec {
+    pub name: String,
+    pub w: Nm,
+    pub l: Nm,
+    pub fingers: i64,
+    pub source_first: bool,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub dummies: i64,
+}
+
+/// Nets that the device wires itself: the ground rail, the power rail and the bias line.
+#[derive(Clone, Debug)]
+pub struct Fixed {
+    pub ground: String,
+    pub power: String,
+    pub bias: String,
+    pub ports: Vec<String>,
+}
+
+struct Shapes {
+    shapes: Vec<Shape>,
+}
+
+impl Shapes {
+    fn add(&mut self, layer: Layer, rect: Rect, net: &str) {
+        self.shapes.push(Shape { layer, rect, net: Some(net.to_string()) });
+    }
+}
+
+/// An NMOS in the n band, drawn finger by finger with its gate contacts
+/// on the bias-line row below the active.
+pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<Device> {
+    let r = |name: &str| rules.get(name);
+    let fail = |what: String| cell_error(&spec.name, what);
+    if spec.w < r("Act_a") || spec.l < r("Gat_a") || spec.fingers < 1 {
+        return Err(fail(format!("w {} nm, l {} nm or {} fingers below the rules", spec.w, spec.l, spec.fingers)));
+    }
+    let ya = dims.active_bottom;
+    let yb = ya + spec.w;
+    if yb > dims.active_top_limit {
+        return Err(fail(format!("w {} nm does not fit below the NWell band", spec.w)));
+    }
+
+    // column nets, dummies outermost
+    let gates = spec.fingers + 2 * spec.dummies;
+    let mut columns: Vec<String> = Vec::new();
+    let mut gate_nets: Vec<String> = Vec::new();
+    for _ in 0..spec.dummies {
+        columns.push(fixed.ground.clone());
+        gate_nets.push(fixed.ground.clone());
+    }
+    for f in 0..=spec.fingers {
+        let source = (f % 2 == 0) == spec.source_first;
+        columns.push(if source { spec.source.clone() } else { spec.drain.clone() });
+    }
+    for _ in 0..spec.fingers {
+        gate_nets.push(spec.gate.clone());
+    }
+    for _ in 0..spec.dummies {
+        columns.push(fixed.ground.clone());
+        gate_nets.push(fixed.ground.clone());
+    }
+
+    let down = |net: &str| net == fixed.ground;
+    let has_down = columns.iter().any(|n| down(n));
+    let gate_pad = dims.via_pad_half();
+    let gate_pad = fit_area(gate_pad, r("M1_d"), dims.grid);
+    let mut pitch = spec.l + r("Cnt_a") + 2 * r("Cnt_f");
+    if has_down {
+        pitch = pitch.max(dims.wire + 2 * gate_pad.0 + 2 * r("M1_b"));
+    }
+    // a gate that carries a pin sits on a Metal2 track, half a pitch from its columns
+    let pin_gate = fixed.ports.contains(&spec.gate) && spec.gate != fixed.bias;
+    let pitch = round_up(pitch, if pin_gate { 2 * dims.site } else { dims.site });
+    let span = pitch * gates;
+    let reach = r("Cnt_a") / 2 + r("Cnt_c");
+    let left = dims.keep_n + reach;
+    // first column on a Metal2 track
+    let first = round_up(left - dims.site / 2, dims.site) + dims.site / 2;
+    let last = first + span;
+    let sites = round_up(last + reach + dims.keep_n, dims.site) / dims.site;
+    let column_x = |i: i64| first + i * pitch;
+
+    let mut out = Shapes { shapes: Vec::new() };
+    let mut terminals = Vec::new();
+    let mut pins = Vec::new();
+
+    out.add(Layer::Activ, Rect::new(first - reach, ya, last + reach, yb), &spec.source);
+    let extension = pitch / 2 - spec.l / 2 + reach;
+    if extension < r("Act_c") {
+        return Err(fail("source and drain shorter than Act_c".into()));
+    }
+
+    // contacts and strips
+    let step = r("Cnt_a") + r("Cnt_b");
+    let count = ((spec.w - 2 * r("Cnt_c") + r("Cnt_b")) / step).max(1);
+    let stack = count * r("Cnt_a") + (count - 1) * r("Cnt_b");
+    let c0 = ya + (spec.w - stack) / 2;
+    let c0 = c0 - c0.rem_euclid(dims.grid);
+    let top_contact = c0 + (count - 1) * step + r("Cnt_a") / 2;
+    let mut reach_y = 0;
+    for (i, net) in columns.iter().enumerate() {
+        let x = column_x(i as i64);
+        for k in 0..count {
+            let y = c0 + k * step;
+            out.add(Layer::Cont, Rect::new(x - r("Cnt_a") / 2, y, x + r("Cnt_a") / 2, y + r("Cnt_a")), net);
+        }
+        let bottom = c0 - r("M1_c1");
+        let strip_top = (top_contact + r("Cnt_a") / 2 + r("M1_c1")).max(top_contact + dims.via / 2 + dims.via_end);
+        if down(net) {
+            out.add(Layer::Metal1, Rect::new(x - dims.wire / 2, 0, x + dims.wire / 2, strip_top), net);
+        } else if net == &fixed.power {
+            return Err(fail("an NMOS terminal on the power net".into()));
+        } else {
+            out.add(Layer::Metal1, Rect::new(x - dims.wire / 2, bottom, x + dims.wire / 2, strip_top), net);
+            out.add(Layer::Via1, Rect::centred(x, top_contact, dims.via, dims.via), net);
+            terminals.push(Terminal { net: net.clone(), column: (x - dims.site / 2) / dims.site, y: top_contact, reach: Reach::Up });
+            reach_y = reach_y.max(strip_top);
+        }
+        reach_y = reach_y.max(strip_top);
+    }
+
+    // gates and their contacts on the bias-line row
+    let poly_half = (spec.l / 2).max(r("Cnt_a") / 2 + r("Cnt_d"));
+    let contact_half = r("Cnt_a") / 2 + r("Cnt_d");
+    let mut bar: BTreeMap<String, (Nm, Nm)> = BTreeMap::new();
+    for (g, net) in gate_nets.iter().enumerate() {
+        let gx = column_x(g as i64) + pitch / 2;
+        out.add(Layer::GatPoly, Rect::new(gx - spec.l / 2, ya - r("Gat_c"), gx + spec.l / 2, yb + r("Gat_c")), net);
+        out.add(
+            Layer::GatPoly,
+            Rect::new(gx - poly_half, dims.gate_y - contact_half, gx + poly_half, (ya - r("Gat_c")).max(dims.gate_y + contact_half)),
+            net,
+        );
+        out.add(Layer::Cont, Rect::centred(gx, dims.gate_y, r("Cnt_a"), r("Cnt_a")), net);
+        let pad = Rect::centred(gx, dims.gate_y, 2 * gate_pad.0, 2 * gate_pad.1);
+        out.add(Layer::Metal1, pad, net);
+        if net == &fixed.bias {
+            out.add(Layer::Via1, Rect::centred(gx, dims.gate_y, dims.via, dims.via), net);
+        } else if down(net) {
+            out.add(Layer::Metal1, Rect::new(gx - dims.wire / 2, 0, gx + dims.wire / 2, dims.gate_y), net);
+        } else {
+            let entry = bar.entry(net.clone()).or_insert((gx, gx));
+            entry.0 = entry.0.min(gx);
+            entry.1 = entry.1.max(gx);
+        }
+    }
+    for (net, (x0, x1)) in &bar {
+        if !fixed.ports.contains(net) {
+            return Err(fail(format!("gate net {net} is no port; only input gates are drawn")));
+        }
+        out.add(Layer::Metal1, Rect::new(x0 - gate_pad.0, dims.gate_y - gate_pad.1, x1 + gate_pad.0, dims.gate_y + gate_pad.1), net);
+        // pin strip down from the gate nearest the device's middle
+        let middle = (first + last) / 2;
+        let candidates: Vec<Nm> = gate_nets
+            .iter()
+            .enumerate()
+            .filter(|(_, n)| *n == net)
+            .map(|(g, _)| column_x(g as i64) + pitch / 2)
+            .collect();
+        let gx = *candidates.iter().min_by_key(|x| ((*x - middle).abs(), **x)).unwrap();
+        let pin = Rect::new(gx - dims.wire / 2, dims.pin_bottom, gx + dims.wire / 2, dims.gate_y + gate_pad.1);
+        pins.push(Pin { net: net.clone(), layer: Layer::Metal1, rect: pin });
+        out.add(Layer::Metal1, pin, net);
+    }
+
+    Ok(Device {
+        name: spec.name.clone(),
+        band: Band::N,
+        sites,
+        shapes: out.shapes,
+        pins,
+        terminals,
+        reach_y,
+    })
+}
+
+#[derive(Clone, Debug)]
+pub struct ResistorSpec {
+    pub name: String,
+    pub w: Nm,
+    pub l: Nm,
+    pub segments: i64,
+    pub a: String,
+    pub b: String,
+}
+
+/// An rppd load of straight segments over the NWell band: one row, or two rows
+/// joined at the inner end, segments sharing their contacted junctions.
+pub fn rppd(spec: &ResistorSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<Device> {
+    let r = |name: &str| rules.get(name);
+    let fail = |what: String| cell_error(&spec.name, what);
+    if spec.w < r("Rppd_a") || spec.l < r("Rppd_e").max(r("Sal_a")) || spec.segments < 1 {
+        return Err(fail(format!("w {} nm, l {} nm or {} segments below the rules", spec.w, spec.l, spec.segments)));
+    }
+    let rows = if spec.segments >= 2 && spec.segments % 2 == 0 { 2 } else { 1 };
+    let per_row = spec.segments / rows;
+    let head = r("Cnt_d") + r("Cnt_a") + r("Rppd_c");
+    let junction = 2 * r("Rppd_c") + r("Cnt_a");
+    let poly_length = 2 * head + per_row * spec.l + (per_row - 1) * junction;
+    let outer = r("Rppd_d").max(r("Sal_c"));
+    let (pad_hx, pad_hy) = dims.head_pad_half;
+    let (via_hx, _) = dims.via_pad_half();
+
+    let poly_x0 = dims.keep_r + r("Rppd_d");
+    let poly_x1 = poly_x0 + poly_length;
+    // outer heads reach out to a Metal2 column for their spur
+    let left_contact = poly_x0 + r("Cnt_d") + r("Cnt_a") / 2;
+    let right_contact = poly_x1 - r("Cnt_d") - r("Cnt_a") / 2;
+    let left_column = crate::geom::round_down(left_contact - dims.site / 2, dims.site) + dims.site / 2;
+    let right_column = round_up(right_contact - dims.site / 2, dims.site) + dims.site / 2;
+    let left_column = if left_column - via_hx < dims.keep_r { left_column + dims.site } else { left_column };
+    let right_edge = (poly_x1 + r("Rppd_d")).max(right_column + via_hx) + dims.keep_r;
+    let sites = round_up(right_edge, dims.site) / dims.site;
+
+    let half = spec.w / 2;
+    let top_y = dims.resistor_top_row;
+    let bottom_y = top_y - dims.resistor_pitch;
+    let row_y: Vec<Nm> = if rows == 2 { vec![top_y, bottom_y] } else { vec![bottom_y] };
+
+    let mut out = Shapes { shapes: Vec::new() };
+    let mut terminals = Vec::new();
+    let inner = |k: i64| format!("{}_{}", spec.name, k);
+
+    for &cy in &row_y {
+        out.add(Layer::GatPoly, Rect::new(poly_x0, cy - half, poly_x1, cy + half), &inner(0));
+        out.add(Layer::ExtBlock, Rect::new(poly_x0 - r("Rppd_d"), cy - half - outer, poly_x1 + r("Rppd_d"), cy + half + outer), &inner(0));
+        out.add(Layer::PSD, Rect::new(poly_x0 - r("Rppd_b"), cy - half - r("Rppd_b"), poly_x1 + r("Rppd_b"), cy + half + r("Rppd_b")), &inner(0));
+        for k in 0..per_row {
+            let body_x0 = poly_x0 + head + k * (spec.l + junction);
+            let body = Rect::new(body_x0, cy - half, body_x0 + spec.l, cy + half);
+            out.add(Layer::PolyRes, body, &inner(0));
+            out.add(Layer::SalBlock, body.grow_xy(0, r("Sal_c")), &inner(0));
+        }
+    }
+
+    // contacts in series order: first row left to right, second row back
+    let xs: Vec<Nm> = (0..=per_row)
+        .map(|k| {
+            if k == 0 {
+                left_contact
+            } else if k == per_row {
+                right_contact
+            } else {
+                poly_x0 + head + k * spec.l + (k - 1) * junction + r("Rppd_c") + r("Cnt_a") / 2
+            }
+        })
+        .collect();
+    let mut order: Vec<(Nm, Nm)> = xs.iter().map(|&x| (x, row_y[0])).collect();
+    if rows == 2 {
+        order.extend(xs.iter().rev().skip(1).map(|&x| (x, bottom_y)));
+    }
+    let last = order.len() - 1;
+    let mut named: Vec<(Nm, Nm, String)> = Vec::new();
+    for (i, (x, y)) in order.iter().enumerate() {
+        let net = if i == 0 {
+            spec.a.clone()
+        } else if i == last {
+            spec.b.clone()
+        } else {
+            inner(i as i64)
+        };
+        named.push((*x, *y, net));
+    }
+    if rows == 2 {
+        // the inner end of the second row shares the first row's last node
+        let join = named.iter().find(|c| c.1 == top_y && c.0 == right_contact).unwrap().2.clone();
+        named.push((right_contact, bottom_y, join.clone()));
+        out.add(
+            Layer::Metal1,
+            Rect::new(right_contact - dims.wire / 2, bottom_y, right_contact + dims.wire / 2, top_y),
+            &join,
+        );
+    }
+
+    let mut reach_y = Nm::MAX;
+    for (cx, cy, net) in &named {
+        out.add(Layer::Cont, Rect::centred(*cx, *cy, r("Cnt_a"), r("Cnt_a")), net);
+        let pad = Rect::centred(*cx, *cy, 2 * pad_hx, 2 * pad_hy);
+        out.add(Layer::Metal1, pad, net);
+        reach_y = reach_y.min(pad.y0);
+        let outer_head = *cx == left_contact || *cx == right_contact;
+        let end = *net == spec.a || *net == spec.b;
+        if !(outer_head && end) {
+            continue;
+        }
+        if *net == fixed.power {
+            if *cy != top_y && rows == 2 {
+                return Err(fail("the power end must be on the top row".into()));
+            }
+            out.add(Layer::Metal1, Rect::new(cx - dims.wire / 2, *cy, cx + dims.wire / 2, dims.height), net);
+            continue;
+        }
+        let column_x = if *cx == left_contact { left_column } else { right_column };
+        let reach_kind = if *net == fixed.bias { Reach::Bias } else { Reach::Down };
+        if rows == 2 && *cy == top_y {
+            return Err(fail(format!("net {net} on the top row cannot reach the channel")));
+        }
+        out.add(
+            Layer::Metal1,
+            Rect::new(column_x.min(*cx) - via_hx, cy - pad_hy, column_x.max(*cx) + via_hx, cy + pad_hy),
+            net,
+        );
+        out.add(Layer::Via1, Rect::centred(column_x, *cy, dims.via, dims.via), net);
+        terminals.push(Terminal { net: net.clone(), column: (column_x - dims.site / 2) / dims.site, y: *cy, reach: reach_kind });
+    }
+
+    Ok(Device { name: spec.name.clone(), band: Band::R, sites, shapes: out.shapes, pins: Vec::new(), terminals, reach_y })
+}
+
+/// A tap's active with a 2 x 2 contact array and its Metal1 joined to a rail.
+pub fn tap(cx: Nm, cy: Nm, rail_y: Nm, net: &str, dims: &Dims, rules: &Rules) -> (Rect, Vec<Shape>) {
+    let r = |name: &str| rules.get(name);
+    let step = r("Cnt_a") + r("Cnt_b");
+    let array = r("Cnt_a") + step;
+    let active = Rect::centred(cx, cy, array + 2 * r("Cnt_c"), array + 2 * r("Cnt_c"));
+    let mut shapes = vec![Shape { layer: Layer::Activ, rect: active, net: Some(net.into()) }];
+    let x0 = cx - array / 2;
+    let y0 = cy - array / 2;
+    for i in 0..2 {
+        for j in 0..2 {
+            let (x, y) = (x0 + i * step, y0 + j * step);
+            shapes.push(Shape { layer: Layer::Cont, rect: Rect::new(x, y, x + r("Cnt_a"), y + r("Cnt_a")), net: Some(net.into()) });
+        }
+    }
+    let cover = Rect::centred(cx, cy, array + 2 * r("M1_c1"), array + 2 * r("M1_c1"));
+    let strap = Rect::new(cover.x0, cover.y0.min(rail_y), cover.x1, cover.y1.max(rail_y));
+    shapes.push(Shape { layer: Layer::Metal1, rect: strap, net: Some(net.into()) });
+    let _ = dims;
+    (active, shapes)
+}

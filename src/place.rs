@@ -1,0 +1,55 @@
+use crate::devices::{Band, Device};
+use crate::solver::Model;
+use std::collections::BTreeMap;
+use z3::ast::Int;
+
+/// Device columns on the site grid: fixed left-to-right order within a band,
+/// mirror pairs summing to the cell's width, centred devices on its axis.
+pub struct Placement {
+    pub width: Int,
+    pub x: BTreeMap<String, Int>,
+    pub upper_bound: i64,
+}
+
+pub struct Symmetry {
+    pub pairs: Vec<(String, String)>,
+    pub centred: Vec<String>,
+}
+
+pub fn build(model: &mut Model, devices: &[Device], symmetry: &Symmetry, max_sites: i64) -> Placement {
+    model.group("placement bounds");
+    let width = model.int("width");
+    let mut x = BTreeMap::new();
+    for device in devices {
+        let var = model.int(&format!("x_{}", device.name));
+        model.assert(&var.ge(0));
+        model.assert(&(&var + device.sites).le(&width));
+        x.insert(device.name.clone(), var);
+    }
+    model.assert(&width.le(max_sites));
+
+    model.group("band order");
+    let mut upper_bound = 0;
+    for band in [Band::N, Band::R] {
+        let members: Vec<&Device> = devices.iter().filter(|d| d.band == band).collect();
+        for pair in members.windows(2) {
+            let (a, b) = (&x[&pair[0].name], &x[&pair[1].name]);
+            model.assert(&(a + pair[0].sites).le(b));
+        }
+        // redundant bound: a band is at least as wide as its devices
+        let total: i64 = members.iter().map(|d| d.sites).sum();
+        model.assert(&width.ge(total));
+        upper_bound = upper_bound.max(total);
+    }
+
+    model.group("mirror symmetry");
+    let sites: BTreeMap<&str, i64> = devices.iter().map(|d| (d.name.as_str(), d.sites)).collect();
+    for (a, b) in &symmetry.pairs {
+        let sum = &x[a] * 2 + sites[a.as_str()] + &x[b] * 2 + sites[b.as_str()];
+        model.assert(&sum.eq(&width * 2));
+    }
+    for c in &symmetry.centred {
+        model.assert(&(&x[c] * 2 + sites[c.as_str()]).eq(&width));
+    }
+    Placement { width, x, upper_bound }
+}
