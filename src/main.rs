@@ -108,6 +108,7 @@ fn order(all: &BTreeMap<String, Desc>, names: &[String]) -> Result<Vec<String>> 
 fn build(options: &Options) -> Result<()> {
     let (rules, template) = load(options)?;
     let all = descriptions(&options.cells)?;
+    write_file(&options.out.join("lef/odlay_site.lef"), template.site_lef()?.as_bytes())?;
     let mut built: BTreeMap<String, Layout> = BTreeMap::new();
     for name in order(&all, &options.names)? {
         let desc = &all[&name];

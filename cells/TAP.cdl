@@ -1,0 +1,3 @@
+.SUBCKT TAP VBN VDD VSS
+*.PININFO VBN:B VDD:B VSS:B
+.ENDS

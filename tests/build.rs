@@ -1,0 +1,243 @@
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("odlay-test-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn odlay(args: &[&str], deck: Option<&Path>) -> Output {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_odlay"));
+    command.args(args).env_remove("ODLAY_DECK");
+    if let Some(dir) = deck {
+        command.env("ODLAY_DECK", dir);
+    }
+    command.output().unwrap()
+}
+
+fn kit_files() -> (PathBuf, PathBuf, PathBuf) {
+    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT names the kits"));
+    let klayout = root.join("ihp-sg13g2/libs.tech/klayout");
+    let decks = klayout.join("tech/drc/rule_decks");
+    (
+        decks.join("sg13g2_tech_default.json"),
+        klayout.join("python/sg13g2_pycell_lib/sg13g2_tech_mod.json"),
+        decks.join("layers_def.drc"),
+    )
+}
+
+/// A copy of the kit's deck values with `edit` applied to the default file.
+fn deck_copy(name: &str, edit: impl Fn(String) -> String, edit_tech: impl Fn(String) -> String) -> PathBuf {
+    let dir = scratch(name);
+    let (default, tech, layers) = kit_files();
+    std::fs::write(dir.join("sg13g2_tech_default.json"), edit(std::fs::read_to_string(default).unwrap())).unwrap();
+    std::fs::write(dir.join("sg13g2_tech_mod.json"), edit_tech(std::fs::read_to_string(tech).unwrap())).unwrap();
+    std::fs::copy(layers, dir.join("layers_def.drc")).unwrap();
+    dir
+}
+
+fn keep(text: String) -> String {
+    text
+}
+
+fn stderr(output: &Output) -> String {
+    String::from_utf8_lossy(&output.stderr).into_owned()
+}
+
+fn build(out: &Path, cells: &str, names: &[&str], deck: Option<&Path>) -> Output {
+    let mut args = vec!["build", "--out", out.to_str().unwrap(), "--cells", cells];
+    args.extend_from_slice(names);
+    odlay(&args, deck)
+}
+
+/// Widths and heights of every boundary on the Cont layer of a written cell.
+fn contact_sizes(gds: &Path) -> Vec<(i32, i32)> {
+    let library = gds21::GdsLibrary::load(gds).unwrap();
+    let mut sizes = Vec::new();
+    for s in &library.structs {
+        for e in &s.elems {
+            if let gds21::GdsElement::GdsBoundary(b) = e {
+                if b.layer == 6 && b.datatype == 0 {
+                    let xs: Vec<i32> = b.xy.iter().map(|p| p.x).collect();
+                    let ys: Vec<i32> = b.xy.iter().map(|p| p.y).collect();
+                    let w = xs.iter().max().unwrap() - xs.iter().min().unwrap();
+                    let h = ys.iter().max().unwrap() - ys.iter().min().unwrap();
+                    sizes.push((w, h));
+                }
+            }
+        }
+    }
+    sizes
+}
+
+#[test]
+fn same_inputs_give_same_bytes() {
+    let (a, b) = (scratch("bytes-a"), scratch("bytes-b"));
+    assert!(build(&a, "cells", &["DLY1", "BIASREF"], None).status.success());
+    assert!(build(&b, "cells", &["DLY1", "BIASREF"], None).status.success());
+    for cell in ["DLY1", "BIASREF", "TAP"] {
+        for (dir, ext) in [("gds", "gds"), ("lef", "lef")] {
+            let name = format!("{dir}/{cell}.{ext}");
+            let (x, y) = (std::fs::read(a.join(&name)), std::fs::read(b.join(&name)));
+            if cell == "TAP" {
+                assert!(x.is_err() && y.is_err(), "TAP was not asked for");
+                continue;
+            }
+            assert_eq!(x.unwrap(), y.unwrap(), "{name} differs between two builds");
+        }
+    }
+}
+
+#[test]
+fn garbled_contact_reaches_the_layout() {
+    let deck = deck_copy("cnt-a", |t| t.replace("\"Cnt_a\": 0.16", "\"Cnt_a\": 0.15"), keep);
+    let out = scratch("cnt-a-out");
+    let output = build(&out, "cells", &["DLY1"], Some(&deck));
+    assert!(output.status.success(), "{}", stderr(&output));
+    let sizes = contact_sizes(&out.join("gds/DLY1.gds"));
+    assert!(!sizes.is_empty());
+    assert!(sizes.iter().all(|&s| s == (150, 150)), "contacts {:?}", &sizes[..4]);
+}
+
+#[test]
+fn default_file_wins_on_a_shared_key() {
+    // the PyCell file alone says 0.15: the default file's 0.16 must stand
+    let deck = deck_copy("wins", keep, |t| t.replace("\"Cnt_a\": 0.16", "\"Cnt_a\": 0.15"));
+    let out = scratch("wins-out");
+    let output = build(&out, "cells", &["DLY1"], Some(&deck));
+    assert!(output.status.success(), "{}", stderr(&output));
+    let sizes = contact_sizes(&out.join("gds/DLY1.gds"));
+    assert!(sizes.iter().all(|&s| s == (160, 160)));
+}
+
+#[test]
+fn missing_rule_names_rule_and_file() {
+    let drop = |t: String| t.replace("\"Cnt_a\": 0.16,", "");
+    let deck = deck_copy("missing", drop, drop);
+    let out = scratch("missing-out");
+    let output = build(&out, "cells", &["DLY1"], Some(&deck));
+    assert!(!output.status.success());
+    let text = stderr(&output);
+    assert!(text.contains("rule Cnt_a") && text.contains("sg13g2_tech_default.json"), "{text}");
+    assert!(!out.join("gds").exists());
+}
+
+#[test]
+fn non_numeric_rule_stops_before_any_file() {
+    let deck = deck_copy("text", |t| t.replace("\"Cnt_a\": 0.16", "\"Cnt_a\": \"0.16um\""), keep);
+    let out = scratch("text-out");
+    let output = build(&out, "cells", &["DLY1"], Some(&deck));
+    assert!(!output.status.success());
+    let text = stderr(&output);
+    assert!(text.contains("rule Cnt_a") && text.contains("not a number"), "{text}");
+    assert!(!out.join("gds").exists() && !out.join("lef").exists());
+}
+
+#[test]
+fn rule_given_twice_in_one_file_is_refused() {
+    let deck = deck_copy("twice", |t| t.replace("\"Cnt_a\": 0.16,", "\"Cnt_a\": 0.16,\n        \"Cnt_a\": 0.15,"), keep);
+    let out = scratch("twice-out");
+    let output = build(&out, "cells", &["DLY1"], Some(&deck));
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("given more than once"), "{}", stderr(&output));
+}
+
+#[test]
+fn kit_text_values_of_unused_rules_do_not_stop_a_build() {
+    let (default, _, _) = kit_files();
+    let text = std::fs::read_to_string(default).unwrap();
+    assert!(text.contains("\"LBE_h\": \"No value\""), "the kit no longer holds the text value this test relies on");
+    let out = scratch("lbe");
+    let output = build(&out, "cells", &["FILL"], None);
+    assert!(output.status.success(), "{}", stderr(&output));
+}
+
+#[test]
+fn garbled_deck_file_fails() {
+    let deck = deck_copy("garbled", |t| t.replacen('{', "[", 1), keep);
+    let out = scratch("garbled-out");
+    let output = build(&out, "cells", &["FILL"], Some(&deck));
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("not readable as JSON"), "{}", stderr(&output));
+}
+
+#[test]
+fn missing_deck_folder_fails() {
+    let out = scratch("nodeck-out");
+    let output = build(&out, "cells", &["FILL"], Some(Path::new("/nonexistent/deck")));
+    assert!(!output.status.success());
+    assert!(!out.join("gds").exists());
+}
+
+#[test]
+fn unknown_kit_is_refused() {
+    let out = scratch("nokit");
+    let output = odlay(
+        &["build", "--out", out.to_str().unwrap(), "--template", "tests/cases/nokit/template.toml", "FILL"],
+        None,
+    );
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("nokit is not a kit ODLAY draws for"), "{}", stderr(&output));
+    assert!(!out.join("gds").exists());
+}
+
+#[test]
+fn unsat_description_writes_no_file() {
+    let out = scratch("unsat");
+    let output = build(&out, "tests/cases/unsat", &["WIDE"], None);
+    assert!(!output.status.success());
+    let text = stderr(&output);
+    assert!(text.contains("cell WIDE") && text.contains("unsat") && text.contains("constraint group"), "{text}");
+    assert!(!out.join("gds/WIDE.gds").exists() && !out.join("lef/WIDE.lef").exists());
+}
+
+#[test]
+fn resource_limit_is_an_error() {
+    let out = scratch("limit");
+    let output = build(&out, "tests/cases/limit", &["TINY"], None);
+    assert!(!output.status.success());
+    let text = stderr(&output);
+    assert!(text.contains("cell TINY") && text.contains("unknown"), "{text}");
+    assert!(!out.join("gds/TINY.gds").exists());
+}
+
+fn site_lef(template: &str) -> Output {
+    let file = scratch("site").join("site.lef");
+    odlay(&["site-lef", "--template", template, "--file", file.to_str().unwrap()], None)
+}
+
+#[test]
+fn widest_cell_is_held_to_the_latch_up_distance() {
+    // 81 sites put the middle 19.44 um from a cell edge, 82 sites 19.68 um: with a site
+    // into the TAP the first stays inside LU_a and LU_b (20 um), the second does not
+    assert!(site_lef("tests/cases/template/sites_81.toml").status.success());
+    let output = site_lef("tests/cases/template/sites_82.toml");
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("site.max_sites"), "{}", stderr(&output));
+}
+
+#[test]
+fn rail_narrower_than_the_metal_rule_is_refused() {
+    let output = site_lef("tests/cases/template/thin_rail.toml");
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("rails.width"), "{}", stderr(&output));
+}
+
+#[test]
+fn committed_site_lef_is_the_generated_one() {
+    let file = scratch("site-now").join("site.lef");
+    let output = odlay(&["site-lef", "--file", file.to_str().unwrap()], None);
+    assert!(output.status.success());
+    assert_eq!(std::fs::read(file).unwrap(), std::fs::read("lef/odlay_site.lef").unwrap());
+}
+
+#[test]
+fn seventeen_unit_tails_do_not_fit_a_row_cell() {
+    // second review of the plan, case 2: CM42_SUM's tails exceed the 80-site limit
+    let out = scratch("sum-tails");
+    let output = build(&out, "tests/cases/sum_tails", &["SUMTAILS"], None);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("unsat"), "{}", stderr(&output));
+}

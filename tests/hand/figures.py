@@ -1,0 +1,198 @@
+# Bench figures from signoff sim, and small second simulations
+
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class InputError(Exception):
+    pass
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise InputError(f"{where}: {text!r} is no number") from None
+    if not math.isfinite(value):
+        raise InputError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def _row_figures():
+    rows = tomllib.loads((ROOT / "signoff/odlay.limits.toml").read_text())["spec"]
+    return {row["name"]: row["figure"] for row in rows}
+
+
+def _read_table(path):
+    figures, names = {}, _row_figures()
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise InputError(f"{path}: not a values.csv of signoff")
+    for number, line in enumerate(lines[1:], 2):
+        where = f"{path}:{number}"
+        if len(line) != 5 or line[0] not in names or not line[1]:
+            raise InputError(f"{where}: can't read {line}")
+        corner = line[1].split()[0]
+        figures.setdefault(corner, {}).setdefault(names[line[0]], []).append(_number(line[2], where))
+    return figures, Path(path).resolve().parent
+
+
+def _read_output(path):
+    figures, folder = {}, None
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        where = f"{path}:{number}"
+        if not line.strip() or line.startswith("row "):
+            continue
+        if match := re.fullmatch(r"Not a sign-off\. .*; runs in (\S+)", line):
+            folder = ROOT / match[1]
+            continue
+        match = re.fullmatch(r"(\w[\w-]*) (\w[\w.+-]*)((?: \S+=\S+)*): (.*)", line)
+        if not match:
+            raise InputError(f"{where}: can't read {line!r}")
+        bench, corner, words = match[1], match[2], match[4].split(", ")
+        for word in words:
+            parts = re.fullmatch(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?", word)
+            if not parts:
+                raise InputError(f"{where}: can't read {word!r}")
+            values = [_number(text, where) for text in parts.groups()[1:] if text is not None]
+            figures.setdefault(corner, {}).setdefault(f"{bench}.{parts[1]}", []).extend(values)
+    if folder is None:
+        raise InputError(f"{path}: no line names the runs' folder")
+    return figures, folder
+
+
+def load(paths):
+    """({corner: {bench.figure: [values]}}, [run folders]) from values.csv files or saved signoff sim output."""
+    figures, folders = {}, []
+    if not paths:
+        raise InputError("give values.csv or the saved output of signoff sim")
+    for path in paths:
+        if not Path(path).is_file():
+            raise InputError(f"{path}: no such file")
+        found, folder = (_read_table if str(path).endswith(".csv") else _read_output)(path)
+        for corner, values in found.items():
+            for name, numbers in values.items():
+                figures.setdefault(corner, {}).setdefault(name, []).extend(numbers)
+        folders.append(folder)
+    if not figures:
+        raise InputError(f"no figures in {', '.join(map(str, paths))}")
+    return figures, folders
+
+
+def need(figures, corner, *names):
+    missing = [name for name in names if not figures.get(corner, {}).get(name)]
+    if missing:
+        raise InputError(f"at {corner}, no {', '.join(missing)}")
+    return [figures[corner][name] for name in names]
+
+
+def run_folder(folders, bench, corner):
+    for folder in folders:
+        if (folder / bench / corner / "run.sp").is_file():
+            return folder / bench / corner
+    raise InputError(f"no run of {bench} at {corner} in {', '.join(map(str, folders))}")
+
+
+def simulate(run, body, name, *names):
+    """The values that a deck prints under names, with the models, corner and cells of one signoff run."""
+    lines = (run / "run.sp").read_text().splitlines()
+    if ".include cells.spice" not in lines:
+        raise InputError(f"{run / 'run.sp'} is not a deck of signoff")
+    header = lines[1:lines.index(".include cells.spice")]
+    work = ROOT / "build/hand" / f"{name}_{run.name}"
+    work.mkdir(parents=True, exist_ok=True)
+    deck = work / "deck.sp"
+    # The NWell under the loads is tied by a row's TAPs and floats in a lone
+    # cell's netlist; 1 TOhm from every node gives it a DC path.
+    shunt = ".option rshunt=1e12"
+    deck.write_text("\n".join([f"* {name} at {run.name}", *header, shunt, f'.include "{run / "cells.spice"}"', body, ".end", ""]))
+
+    # signoff's own start-up file loads the kit's OSDI models
+    setup = run.parents[2] / "spice"
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(setup), "PDK": "ihp-sg13g2"}
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, env=environment, capture_output=True, text=True)
+    (work / "deck.log").write_text(done.stdout + done.stderr)
+    if done.returncode or re.search(r"(?mi)^\s*error|failed", done.stdout + done.stderr):
+        raise InputError(f"ngspice failed on {deck}; see {work / 'deck.log'}")
+    printed = {match[1]: _number(match[2], deck) for match in re.finditer(rf"(?m)^(\w+) = ({NUMBER})$", done.stdout)}
+    if missing := [wanted for wanted in names if wanted not in printed]:
+        raise InputError(f"{deck} printed no {', '.join(missing)}; see {work / 'deck.log'}")
+    return [printed[name] for name in names]
+
+
+def load_segments(run):
+    """(count, length, width) of the rppd segments in the DLY1 that a run simulated."""
+    text = (run / "cells.spice").read_text()
+    cell = re.search(r"(?ims)^\.subckt DLY1 .*?^\.ends", text)
+    if not cell:
+        raise InputError(f"{run / 'cells.spice'} has no DLY1")
+    sizes = [(re.search(r"\bl=(\S+)", line)[1], re.search(r"\bw=(\S+)", line)[1])
+             for line in cell[0].splitlines() if re.search(r"\brppd\b", line)]
+    if not sizes or len(sizes) % 2 or len(set(sizes)) != 1:
+        raise InputError(f"DLY1 in {run / 'cells.spice'} has no two equal legs of equal rppd segments: {sizes}")
+    return len(sizes), *sizes[0]
+
+
+def load_resistance(run):
+    """One output load, in Ohm, from a simulation of one segment at the operating current."""
+    count, length, width = load_segments(run)
+    segment, = simulate(run, f"""
+vsupply TOP 0 {{vdd}}
+xsegment TOP END TOP rppd l={length} w={width} ps=180n trise=0.0 b=0 m=1
+isink END 0 40u
+.control
+op
+let segment_ohm = (v(top) - v(end)) / 40e-6
+print segment_ohm
+.endc
+""", "segment", "segment_ohm")
+    return count // 2 * segment
+
+
+def node_capacitance(run):
+    """Capacitance of a DUT output in the bench's chain, from its admittance at 100 MHz.
+
+    We hold the inputs balanced, as at the crossing, because the delay is set
+    there and so is the switches' Miller capacitance. With the pair fully
+    switched the node shows little more than half of it.
+    """
+    plus, minus = simulate(run, """
+vsupply VDD 0 {vdd}
+iref VDD IREF 10u
+xbias IREF VBN VDD 0 BIASREF
+vinp INP 0 {vdd-0.15}
+vinn INN 0 {vdd-0.15}
+xdriver INP INN AP AN VBN VDD 0 DLY1
+xdut AP AN YP YN VBN VDD 0 DLY1
+xload YP YN ZP ZN VBN VDD 0 DLY1
+
+* opposite currents, as an edge draws them
+iplus 0 YP DC 0 AC 1
+iminus 0 YN DC 0 AC 1 180
+.control
+ac lin 1 100meg 100meg
+let omega = 2 * pi * 100e6
+let plus_ff = real(imag(1 / v(yp)) / omega * 1e15)
+let minus_ff = real(imag(-1 / v(yn)) / omega * 1e15)
+print plus_ff minus_ff
+.endc
+""", "node", "plus_ff", "minus_ff")
+    return (plus + minus) / 2 * 1e-15
+
+
+def finish(failures, lines):
+    for line in lines:
+        print(line)
+    for line in failures:
+        print(f"FAIL {line}", file=sys.stderr)
+    return 1 if failures else 0
