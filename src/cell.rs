@@ -133,6 +133,9 @@ pub fn build(desc: &Desc, built: &BTreeMap<String, Layout>, rules: &Rules, templ
     let dims = Dims::new(rules, template);
     let (mut layout, report) = match desc.kind {
         Kind::Fill => (fill(desc, template)?, Report::default()),
+        Kind::Tap if desc.name != template.tap_cell => {
+            return Err(cell_error(&desc.name, format!("the template's tap cell is {}", template.tap_cell)))
+        }
         Kind::Tap => (tap(desc, &dims, rules, template)?, Report::default()),
         Kind::Cml => synthesise(desc, &dims, rules, template)?,
         Kind::Slice => (slice(desc, built, template)?, Report::default()),
@@ -296,6 +299,9 @@ fn mirror_of(first: &DeviceDesc, second: &DeviceDesc, nets: &BTreeMap<String, St
 
 fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> Result<(Layout, Report)> {
     let name = &desc.name;
+    if !desc.outputs.is_empty() && desc.function.is_none() {
+        return Err(cell_error(name, "a cell with outputs states its function"));
+    }
     let fixed = Fixed {
         ground: template.ground.clone(),
         power: template.power.clone(),

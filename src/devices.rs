@@ -19,7 +19,6 @@ pub struct Dims {
     pub via_end: Nm,
     pub m2_wire: Nm,
     pub m2_end: Nm,
-    pub cont: Nm,
     pub gate_y: Nm,
     pub active_bottom: Nm,
     pub active_top_limit: Nm,
@@ -84,7 +83,6 @@ impl Dims {
             m2_wire,
             // the deck values hold no endcap for Metal2 over Via1; Vn_c1 is the same endcap one level up
             m2_end: r("Vn_c1"),
-            cont: r("Cnt_a"),
             gate_y,
             active_bottom,
             active_top_limit: template.nwell_y - r("NW_d"),

@@ -67,46 +67,15 @@ impl Rect {
         Rect::new(axis2 - self.x1, self.y0, axis2 - self.x0, self.y1)
     }
 
-    /// Mirror about the horizontal line y = axis2 / 2.
-    pub fn mirror_y(&self, axis2: Nm) -> Rect {
-        Rect::new(self.x0, axis2 - self.y1, self.x1, axis2 - self.y0)
-    }
 
-    pub fn union(&self, other: &Rect) -> Rect {
-        Rect::new(
-            self.x0.min(other.x0),
-            self.y0.min(other.y0),
-            self.x1.max(other.x1),
-            self.y1.max(other.y1),
-        )
-    }
 
-    /// True where the two share area, not only an edge.
-    pub fn overlaps(&self, other: &Rect) -> bool {
-        self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
-    }
 
-    /// Edge-to-edge distance, zero where they touch or overlap.
-    pub fn distance(&self, other: &Rect) -> Nm {
-        let dx = (other.x0 - self.x1).max(self.x0 - other.x1).max(0);
-        let dy = (other.y0 - self.y1).max(self.y0 - other.y1).max(0);
-        if dx == 0 {
-            dy
-        } else if dy == 0 {
-            dx
-        } else {
-            ((dx * dx + dy * dy) as f64).sqrt().ceil() as Nm
-        }
-    }
 
     pub fn contains(&self, other: &Rect) -> bool {
         self.x0 <= other.x0 && self.y0 <= other.y0 && other.x1 <= self.x1 && other.y1 <= self.y1
     }
 }
 
-pub fn bounding(rects: impl IntoIterator<Item = Rect>) -> Option<Rect> {
-    rects.into_iter().reduce(|a, b| a.union(&b))
-}
 
 #[cfg(test)]
 mod tests {
@@ -118,13 +87,5 @@ mod tests {
         let m = r.mirror_x(1000);
         assert_eq!(m, Rect::new(700, 0, 900, 50));
         assert_eq!(m.mirror_x(1000), r);
-    }
-
-    #[test]
-    fn distance_of_diagonal_and_touching() {
-        let a = Rect::new(0, 0, 10, 10);
-        assert_eq!(a.distance(&Rect::new(10, 0, 20, 10)), 0);
-        assert_eq!(a.distance(&Rect::new(13, 14, 20, 20)), 5);
-        assert!(!a.overlaps(&Rect::new(10, 0, 20, 10)));
     }
 }

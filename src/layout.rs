@@ -146,7 +146,4 @@ impl Layout {
         self.pins.dedup();
     }
 
-    pub fn shapes_on(&self, layer: Layer) -> impl Iterator<Item = &Shape> {
-        self.shapes.iter().filter(move |s| s.layer == layer)
-    }
 }

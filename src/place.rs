@@ -8,7 +8,6 @@ use z3::ast::Int;
 pub struct Placement {
     pub width: Int,
     pub x: BTreeMap<String, Int>,
-    pub upper_bound: i64,
 }
 
 pub struct Symmetry {
@@ -29,7 +28,6 @@ pub fn build(model: &mut Model, devices: &[Device], symmetry: &Symmetry, max_sit
     model.assert(&width.le(max_sites));
 
     model.group("band order");
-    let mut upper_bound = 0;
     for band in [Band::N, Band::R] {
         let members: Vec<&Device> = devices.iter().filter(|d| d.band == band).collect();
         for pair in members.windows(2) {
@@ -39,7 +37,6 @@ pub fn build(model: &mut Model, devices: &[Device], symmetry: &Symmetry, max_sit
         // redundant bound: a band is at least as wide as its devices
         let total: i64 = members.iter().map(|d| d.sites).sum();
         model.assert(&width.ge(total));
-        upper_bound = upper_bound.max(total);
     }
 
     model.group("mirror symmetry");
@@ -51,5 +48,5 @@ pub fn build(model: &mut Model, devices: &[Device], symmetry: &Symmetry, max_sit
     for c in &symmetry.centred {
         model.assert(&(&x[c] * 2 + sites[c.as_str()]).eq(&width));
     }
-    Placement { width, x, upper_bound }
+    Placement { width, x }
 }

@@ -5,7 +5,7 @@ use crate::place::Placement;
 use crate::rules::Rules;
 use crate::solver::{any, value, Model};
 use std::collections::BTreeMap;
-use z3::ast::{Bool, Int};
+use z3::ast::Int;
 
 /// The horizontal Metal1 tracks between the device tops and the resistor rows.
 #[derive(Clone, Debug)]

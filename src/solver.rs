@@ -90,10 +90,6 @@ pub fn value(model: &z3::Model, var: &Int) -> i64 {
     model.eval(var, true).and_then(|v| v.as_i64()).expect("every variable has an integer value")
 }
 
-pub fn int(v: i64) -> Int {
-    Int::from_i64(v)
-}
-
 pub fn any(options: &[Bool]) -> Bool {
     Bool::or(options)
 }

@@ -75,11 +75,9 @@ struct OutlineFile {
 /// The row template in nanometres.
 #[derive(Clone, Debug)]
 pub struct Template {
-    pub kit: String,
     pub site_name: String,
     pub site: Nm,
     pub pitch: Nm,
-    pub tracks: i64,
     pub height: Nm,
     pub max_sites: i64,
     pub rail_width: Nm,
@@ -120,11 +118,9 @@ impl Template {
         };
         let pitch = to_nm(file.site.track_pitch);
         let template = Template {
-            kit: file.kit,
             site_name: file.site.name,
             site: to_nm(file.site.width),
             pitch,
-            tracks: file.site.tracks,
             height: pitch * file.site.tracks,
             max_sites: file.site.max_sites,
             rail_width: to_nm(file.rails.width),
@@ -197,14 +193,7 @@ impl Template {
         sites * self.site
     }
 
-    pub fn track_y(&self, track: i64) -> Nm {
-        track * self.pitch
-    }
 
-    /// Centre of Metal2 track n, counted from the cell's left edge.
-    pub fn column_x(&self, column: i64) -> Nm {
-        self.site / 2 + column * self.site
-    }
 
     /// Rails, bias line, wells and outline of a row cell of the given width.
     pub fn draw_frame(&self, layout: &mut Layout) {
