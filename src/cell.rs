@@ -235,9 +235,9 @@ fn tap(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> Result<L
     ] {
         layout.add(Layer::PSD, piece, None);
     }
-    let (_, n_shapes) = devices::tap(cx, n_cy, h, &template.power, dims, rules);
+    let (_, n_shapes) = devices::tap(cx, n_cy, h, &template.power, rules);
     layout.extend(n_shapes);
-    let (_, p_shapes) = devices::tap(cx, p_cy, 0, &template.ground, dims, rules);
+    let (_, p_shapes) = devices::tap(cx, p_cy, 0, &template.ground, rules);
     layout.extend(p_shapes);
     layout.add_net(Layer::PSD, p_psd, &template.ground);
     Ok(layout)

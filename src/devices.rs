@@ -304,7 +304,6 @@ pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<
             out.add(Layer::Metal1, Rect::new(x - dims.wire / 2, bottom, x + dims.wire / 2, strip_top), net);
             out.add(Layer::Via1, Rect::centred(x, top_contact, dims.via, dims.via), net);
             terminals.push(Terminal { net: net.clone(), column: (x - dims.site / 2) / dims.site, y: top_contact, reach: Reach::Up });
-            reach_y = reach_y.max(strip_top);
         }
         reach_y = reach_y.max(strip_top);
     }
@@ -498,7 +497,7 @@ pub fn rppd(spec: &ResistorSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> R
 }
 
 /// A tap's active with a 2 x 2 contact array and its Metal1 joined to a rail.
-pub fn tap(cx: Nm, cy: Nm, rail_y: Nm, net: &str, dims: &Dims, rules: &Rules) -> (Rect, Vec<Shape>) {
+pub fn tap(cx: Nm, cy: Nm, rail_y: Nm, net: &str, rules: &Rules) -> (Rect, Vec<Shape>) {
     let r = |name: &str| rules.get(name);
     let step = r("Cnt_a") + r("Cnt_b");
     let array = r("Cnt_a") + step;
@@ -515,6 +514,5 @@ pub fn tap(cx: Nm, cy: Nm, rail_y: Nm, net: &str, dims: &Dims, rules: &Rules) ->
     let cover = Rect::centred(cx, cy, array + 2 * r("M1_c1"), array + 2 * r("M1_c1"));
     let strap = Rect::new(cover.x0, cover.y0.min(rail_y), cover.x1, cover.y1.max(rail_y));
     shapes.push(Shape { layer: Layer::Metal1, rect: strap, net: Some(net.into()) });
-    let _ = dims;
     (active, shapes)
 }
