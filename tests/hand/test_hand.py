@@ -12,9 +12,10 @@ import delay  # noqa: E402
 import swing  # noqa: E402
 import tail  # noqa: E402
 import toggle  # noqa: E402
+import unit  # noqa: E402
 from figures import InputError, load  # noqa: E402
 
-SCRIPTS = ["swing.py", "delay.py", "toggle.py", "tail.py", "bias_line.py"]
+SCRIPTS = ["swing.py", "delay.py", "toggle.py", "tail.py", "bias_line.py", "unit.py"]
 OUTPUT = """biasref tt: unit_min_ua=9.5488, unit_max_ua=10.652
 dly1 tt: swing_mv=300.43..300.48, tail_err_pct=1.0212, delay_ps=46.208, toggle_ghz=3.7592
 row dly1_swing, met on the schematic: 300.4289 mV (at least 240, at most 380) at tt
@@ -55,6 +56,16 @@ class Judges(unittest.TestCase):
         self.assertFalse(tail.judge(high + 0.01, 9.5, 10.5)[0])
         self.assertTrue(tail.judge(low + 0.01, 9.5, 10.5)[0])
         self.assertFalse(tail.judge(low - 0.01, 9.5, 10.5)[0])
+
+    def test_unit(self):
+        for sign in (1, -1):
+            inside, past = 1 + sign * unit.TOLERANCE * 0.99, 1 + sign * unit.TOLERANCE * 1.01
+            self.assertTrue(unit.judge(9.5 * inside, 10.5, 9.5, 10.5)[0])
+            self.assertFalse(unit.judge(9.5 * past, 10.5, 9.5, 10.5)[0])
+            self.assertTrue(unit.judge(9.5, 10.5 * inside, 10.5, 9.5)[0])
+            self.assertFalse(unit.judge(9.5, 10.5 * past, 10.5, 9.5)[0])
+        # least and greatest swapped by the bench
+        self.assertFalse(unit.judge(10.5, 9.5, 9.5, 10.5)[0])
 
     def test_bias_line(self):
         bound = bias_line.TOLERANCE * 1.0 + bias_line.FLOOR_FF
