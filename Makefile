@@ -22,7 +22,10 @@ lef: cells
 extract: cells
 	signoff extract $(CONFIG)
 
-lib block:
+lib: extract
+	@echo "make lib: odlay characterise is not built yet, see signoff/pending"; exit 1
+
+block:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 signoff: cells

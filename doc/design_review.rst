@@ -174,3 +174,87 @@ Found while building the first cells
      - medium
      - ODLAY mends those two forms in lef21's text.
      - Unit test ``opening_lines_lose_their_semicolon``; lef check of every cell.
+
+Review of the changes made while building the first cells
+----------------------------------------------------------
+
+Cases B1 to B5 changed the plan, and the synthesiser's model is new. A reviewer with no part in the
+work hunted for their failures in the later steps, with probe cells built by ODLAY, signoff's drc
+and lvs on copies of the project, and schematic ngspice runs of the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A1
+     - The channel holds three Metal1 tracks; with mirror pairs about the cell's axis, each pair's tail
+       net crosses the axis and needs a track of its own, so three switch pairs (CM42_COUT's input
+       stage) were unsat in a probe.
+     - high
+     - Mirror each pair about its own tail, with the summing nodes on two full-width tracks (a probe
+       of three pairs then solved in 3 tracks and 66 sites), or add tracks.
+     - Not built yet: ``plan:own:three_pair_channel``.
+   * - A2
+     - Only two rppd rows fit the NWell band: a DLY1 load pair takes 40 sites, and the loads of the
+       comparing cells and DLYH4 need 120 to 160 sites, past the 80-site limit.
+     - high
+     - Wide cells with taps of their own (see S2), or restoring stages as cells of their own joined
+       by routing; to be settled with CM42_COUT.
+     - Not built yet: ``plan:own:load_area``.
+   * - A3
+     - DLYH4 fits neither a row cell (A2) nor a slice, because slices only abut and never wire the
+       stages together, and a slice with TAPs is a block the routed datapath cannot place as a row
+       cell.
+     - high
+     - Choose DLYH4's form with A2.
+     - Not built yet: ``plan:cell:DLYH4``.
+   * - A4
+     - ODLAY draws no PMOS, and a PMOS in the NWell band has no gate-contact row; CM2CMOS needs six and
+       C2CM one.
+     - high
+     - A PMOS kind in the NWell band with its own gate row, treated as an obstacle by the channel.
+     - Not built yet: ``plan:own:pmos``.
+   * - A5
+     - Restoring stages built with DLY1's 1.6 um switches give 207 and 214 mV (CM42_COUT) and 144
+       and 132 mV (CM42_SUM) at tt and ss from a one-unit input, and their 3-sigma offset (31 mV)
+       leaves CARRY and SUM under 50 mV of margin; W 2 x 2.0 um gives 273 and 289 mV.
+     - high
+     - "DLY1-sized" restoring stages take DLY1's loads and tail only; their switches are sized apart.
+     - Not built yet: ``odlay:spec:cout_swing``, ``plan:own:carry_mc_margin``,
+       ``plan:own:sum_mc_margin``.
+   * - A6
+     - An input gate with a ground source and three fingers (or two, drain first) joined its gates
+       across a VSS column, so one Metal1 shape carried both nets, and ODLAY raised no error.
+     - medium
+     - Fixed: ODLAY refuses a gate bar that would cross a ground column.
+     - Test ``input_gates_are_not_joined_across_a_ground_column`` (``tests/cases/gatebar``).
+   * - A7
+     - Gates driven inside a cell cannot be reached: the bias line fills the Metal2 layer at the gate
+       row. A spur down the gate's own track to about 1.77 um, then Metal1 over the finger to the
+       pad, needs a gate pitch of 0.86 um, which L 0.13 um devices already have.
+     - high
+     - A gate reach in the router with that geometry.
+     - Not built yet: ``plan:own:internal_gates``.
+   * - A8
+     - The lone cell's floating NWell makes ngspice find operating points by its transient fallback,
+       which characterisation and the 200-sample runs would rely on (see B4).
+     - low
+     - ODLAY's own decks tie or shunt the node, and characterisation fails on a fallback in its logs.
+     - Hand checks' decks (``tests/hand/figures.py``); ``odlay:liberty`` for characterisation.
+   * - A9
+     - An extracted netlist older than the layout could be characterised.
+     - low
+     - Fixed: ``make lib`` depends on ``make extract``.
+     - Makefile.
+
+The reviewer found these sound: BIASREF's resistor does not make the bias loop ring (a 0.5 uA step on
+IREF with 12 to 300 unit tails on VBN overshot under 0.25 % at tt and ss); the rppd blocks of
+mirrored rows sit 0.42 um apart (EXTB_b 0.31, Sal_b 0.42); signoff's lvs accepts a PMOS in an untied
+well; FILL_PAIR's farthest NMOS active is 18.55 um from a tap (LU_a 20 um); DLY1's leg capacitances
+are equal (YP and YN 1.203 fF, AP and AN 0.493 fF); and its offset from threshold mismatch alone is
+31 mV at 3 sigma, inside 45 mV.

@@ -337,6 +337,14 @@ pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<
         if !fixed.ports.contains(net) {
             return Err(fail(format!("gate net {net} is no port; only input gates are drawn")));
         }
+        // the bar joins the gates on the row that ground columns cross on their way to the rail
+        let crossed = columns.iter().enumerate().any(|(i, n)| {
+            let x = column_x(i as i64);
+            down(n) && *x0 < x && x < *x1
+        });
+        if crossed {
+            return Err(fail(format!("the gates of {net} would be joined across a {} column", fixed.ground)));
+        }
         out.add(Layer::Metal1, Rect::new(x0 - gate_pad.0, dims.gate_y - gate_pad.1, x1 + gate_pad.0, dims.gate_y + gate_pad.1), net);
         // pin strip down from the gate nearest the device's middle
         let middle = (first + last) / 2;

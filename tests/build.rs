@@ -241,3 +241,12 @@ fn seventeen_unit_tails_do_not_fit_a_row_cell() {
     assert!(!output.status.success());
     assert!(stderr(&output).contains("unsat"), "{}", stderr(&output));
 }
+
+#[test]
+fn input_gates_are_not_joined_across_a_ground_column() {
+    let out = scratch("gatebar");
+    let output = build(&out, "tests/cases/gatebar", &["GATEBAR"], None);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("would be joined across a VSS column"), "{}", stderr(&output));
+    assert!(!out.join("gds/GATEBAR.gds").exists());
+}
