@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-import sys
 
-from figures import InputError, finish, load, need, run_folder, simulate
+from figures import command, corners_of, finish, load, need, run_folder, simulate
 
 TOLERANCE = 0.1
 
@@ -31,9 +30,7 @@ print line_ff
 
 def main(paths):
     figures, folders = load(paths)
-    corners = [corner for corner, values in figures.items() if any(name.startswith("fill.") for name in values)]
-    if not corners:
-        raise InputError("no figures of fill")
+    corners = corners_of(figures, "fill")
     failures, lines = [], []
     for corner in corners:
         values, = need(figures, corner, "fill.vbn_ff")
@@ -45,7 +42,4 @@ def main(paths):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except InputError as error:
-        sys.exit(finish([str(error)], []))
+    command(main)

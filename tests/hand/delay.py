@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-import sys
 
-from figures import InputError, finish, load, load_resistance, need, node_capacitance, run_folder
+from figures import command, corners_of, finish, load, load_resistance, need, node_capacitance, run_folder
 
 FACTOR = 1.3
 
@@ -14,9 +13,7 @@ def judge(delay_ps, load_ohm, node_f):
 
 def main(paths):
     figures, folders = load(paths)
-    corners = [corner for corner, values in figures.items() if any(name.startswith("dly1.") for name in values)]
-    if not corners:
-        raise InputError("no figures of dly1")
+    corners = corners_of(figures, "dly1")
     failures, lines = [], []
     for corner in corners:
         delays, = need(figures, corner, "dly1.delay_ps")
@@ -29,7 +26,4 @@ def main(paths):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except InputError as error:
-        sys.exit(finish([str(error)], []))
+    command(main)

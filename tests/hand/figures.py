@@ -190,6 +190,23 @@ print plus_ff minus_ff
     return (plus + minus) / 2 * 1e-15
 
 
+def corners_of(figures, *benches):
+    """The corners at which any of the benches printed figures."""
+    prefixes = tuple(f"{bench}." for bench in benches)
+    corners = [corner for corner, values in figures.items() if any(name.startswith(prefixes) for name in values)]
+    if not corners:
+        raise InputError(f"no figures of {' or '.join(benches)}")
+    return corners
+
+
+def command(main):
+    """Runs a check on the paths given, failing on unreadable input."""
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except InputError as error:
+        sys.exit(finish([str(error)], []))
+
+
 def finish(failures, lines):
     for line in lines:
         print(line)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-import sys
 
-from figures import InputError, finish, load, need
+from figures import command, corners_of, finish, load, need
 
 # The tail's drain sits inside the biasref bench's sweep, so four units bound it.
 SLACK = 0.01
@@ -15,9 +14,7 @@ def judge(tail_err_pct, unit_min_ua, unit_max_ua):
 
 def main(paths):
     figures, _ = load(paths)
-    corners = [corner for corner, values in figures.items() if any(name.startswith(("dly1.", "biasref.")) for name in values)]
-    if not corners:
-        raise InputError("no figures of dly1 or biasref")
+    corners = corners_of(figures, "dly1", "biasref")
     failures, lines = [], []
     for corner in corners:
         errors, lows, highs = need(figures, corner, "dly1.tail_err_pct", "biasref.unit_min_ua", "biasref.unit_max_ua")
@@ -28,7 +25,4 @@ def main(paths):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except InputError as error:
-        sys.exit(finish([str(error)], []))
+    command(main)

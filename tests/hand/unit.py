@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-import sys
 
-from figures import InputError, finish, load, need, run_folder, simulate
+from figures import command, corners_of, finish, load, need, run_folder, simulate
 
 # The extracted BIASREF adds only wiring to the bare unit device, so the two agree closely.
 TOLERANCE = 0.03
@@ -36,9 +35,7 @@ print low_ua high_ua
 
 def main(paths):
     figures, folders = load(paths)
-    corners = [corner for corner, values in figures.items() if any(name.startswith("biasref.") for name in values)]
-    if not corners:
-        raise InputError("no figures of biasref")
+    corners = corners_of(figures, "biasref")
     failures, lines = [], []
     for corner in corners:
         lows, highs = need(figures, corner, "biasref.unit_min_ua", "biasref.unit_max_ua")
@@ -49,7 +46,4 @@ def main(paths):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except InputError as error:
-        sys.exit(finish([str(error)], []))
+    command(main)
