@@ -13,7 +13,6 @@ odlay:
 
 cells: odlay
 	$(ODLAY) build
-	$(ODLAY) site-lef --file build/lef/odlay_site.lef
 
 # after a change to a cell: commit the views that signoff's rebuilt check compares
 lef: cells

@@ -67,15 +67,10 @@ impl Rect {
         Rect::new(axis2 - self.x1, self.y0, axis2 - self.x0, self.y1)
     }
 
-
-
-
-
     pub fn contains(&self, other: &Rect) -> bool {
         self.x0 <= other.x0 && self.y0 <= other.y0 && other.x1 <= self.x1 && other.y1 <= self.y1
     }
 }
-
 
 #[cfg(test)]
 mod tests {

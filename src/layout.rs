@@ -145,5 +145,4 @@ impl Layout {
         self.pins.sort();
         self.pins.dedup();
     }
-
 }

@@ -12,7 +12,7 @@ mod solver;
 mod template;
 
 use cell::{Desc, Kind};
-use error::{io_error, Error, Result};
+use error::{io_error, Result};
 use layout::Layout;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -61,9 +61,6 @@ const USAGE: &str = "usage:
 
 fn load(options: &Options) -> Result<(rules::Rules, template::Template)> {
     let kit = template::Template::read_kit(&options.template)?;
-    if kit != template::KIT {
-        return Err(Error::Template { item: "kit".into(), what: format!("{kit} is not a kit ODLAY draws for (only {})", template::KIT) });
-    }
     let rules = rules::Rules::load(&rules::DeckFiles::locate(&kit)?)?;
     let template = template::Template::load(&options.template, &rules)?;
     Ok((rules, template))

@@ -99,16 +99,18 @@ fn item(name: &str, what: impl Into<String>) -> Error {
 }
 
 impl Template {
+    /// The template's kit, refused unless ODLAY draws for it.
     pub fn read_kit(path: &Path) -> Result<String> {
-        let file = read_file(path)?;
-        Ok(file.kit)
+        let kit = read_file(path)?.kit;
+        if kit != KIT {
+            return Err(item("kit", format!("{kit} is not a kit ODLAY draws for (only {KIT})")));
+        }
+        Ok(kit)
     }
 
     pub fn load(path: &Path, rules: &Rules) -> Result<Template> {
         let file = read_file(path)?;
-        if file.kit != KIT {
-            return Err(item("kit", format!("{} is not a kit ODLAY draws for (only {KIT})", file.kit)));
-        }
+        Template::read_kit(path)?;
         let rule_named = |key: &str, name: &str| -> Result<Nm> {
             if crate::rules::USED.contains(&name) {
                 Ok(rules.get(name))
@@ -192,8 +194,6 @@ impl Template {
     pub fn width_of(&self, sites: i64) -> Nm {
         sites * self.site
     }
-
-
 
     /// Rails, bias line, wells and outline of a row cell of the given width.
     pub fn draw_frame(&self, layout: &mut Layout) {
