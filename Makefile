@@ -4,7 +4,7 @@ CONFIG  := signoff/odlay.toml
 PYTHON  ?= python3
 VALUES  := build/signoff/odlay/spec/values.csv
 
-.PHONY: all odlay cells lef extract lib block signoff test hand check study-rppd clean
+.PHONY: all odlay cells lef extract lib block signoff test hand check study-rppd study-leakage clean
 
 all: cells extract
 
@@ -49,6 +49,11 @@ study-rppd:
 	mkdir -p build/study
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/study_rppd_split.sp build/study/
 	cd build/study && PDK=ihp-sg13g2 ngspice -b study_rppd_split.sp | grep sigma_pct
+
+study-leakage:
+	mkdir -p build/study
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/study_well_leakage.sp build/study/
+	cd build/study && PDK=ihp-sg13g2 ngspice -b study_well_leakage.sp | grep _na
 
 clean:
 	rm -rf build

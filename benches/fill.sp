@@ -1,4 +1,8 @@
 FILL supply leakage and bias line capacitance
+* leak_na is the DC current drawn from VDD by the extracted netlist. That netlist holds no
+* NWell-to-substrate junction (the kit has no diode model that the extraction would place
+* there), so leak_na reads 0 nA and cannot see junction leakage. The document "Well leakage
+* of the TAP and FILL cells" estimates that current from the kit's models.
 
 vsupply VDD 0 {vdd}
 vbias VBN 0 PWL(0 0.4 100p 0.4 200p 0.6)

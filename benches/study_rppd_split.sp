@@ -20,7 +20,9 @@ let piece = vector(samples)
 let split = vector(samples)
 let n = 0
 while n < samples
-  setseed $&n
+  * ngspice refuses seed 0, so sample n is drawn with the fixed seed n + 1
+  let seed = n + 1
+  setseed $&seed
   reset
   op
   let whole[n] = 1 / i(vwhole)

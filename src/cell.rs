@@ -187,59 +187,38 @@ fn fill(desc: &Desc, template: &Template) -> Result<Layout> {
     Ok(layout)
 }
 
-/// The n-tap sits below the VDD rail in a closed hole of the pSD band; the
-/// p-tap sits on the VSS rail. Both are wholly inside the cell.
+/// The rows' endcap: an n-tap column down the NWell band from the n-tap strip
+/// and a p-tap column up from the p-tap strip, both in the middle of the cell.
 fn tap(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> Result<Layout> {
     let r = |name: &str| rules.get(name);
     let fail = |what: &str| cell_error(&desc.name, what);
-    let array = 2 * r("Cnt_a") + r("Cnt_b");
-    let active = array + 2 * r("Cnt_c");
-    let margin = r("pSD_d1").max(r("Cnt_g1") - r("Cnt_c"));
-    let mut hole_side = active + 2 * margin;
-    while hole_side * hole_side < r("pSD_l") * 1000 {
-        hole_side += 2 * dims.grid;
-    }
-    let sites = round_up(hole_side + 2 * r("pSD_a"), template.site) / template.site;
+    let column = template.tap_strip;
+    let cut = column + 2 * template.psd_off_ntap;
+    let p_psd = column + 2 * template.psd_over_ptap;
+    // neighbours keep their NMOS active keep_n from their side
+    let need = (cut + 2 * r("pSD_a")).max(p_psd + 2 * (r("pSD_d") - dims.keep_n).max(0));
+    let sites = round_up(need, template.site) / template.site;
+    let sites = sites + 1 - sites % 2;
     let width = template.width_of(sites);
     let cx = width / 2;
     let h = template.height;
-
-    let hole_top = h - r("pSD_a");
-    let hole = Rect::new(cx - hole_side / 2, hole_top - hole_side, cx + hole_side / 2, hole_top);
-    let n_cy = hole.centre_y();
-    if hole.y0 - template.nwell_y < r("pSD_a") || n_cy - active / 2 - template.nwell_y < r("NW_e") {
-        return Err(fail("the n-tap does not fit in the NWell band"));
+    if cx % template.site != template.site / 2 {
+        return Err(fail("the columns are off the strips' contact grid"));
     }
 
-    let p_margin = r("pSD_c1").max(r("Cnt_g2") - r("Cnt_c"));
-    let p_bottom = round_up(r("pSD_b"), 2 * dims.grid) / 2;
-    let p_cy = p_bottom + p_margin + active / 2;
-    let mut p_psd = Rect::centred(cx, p_cy, active + 2 * p_margin, active + 2 * p_margin);
-    while p_psd.width() < r("pSD_a") || p_psd.area() < r("pSD_k") * 1000 {
-        p_psd = p_psd.grow(dims.grid);
-    }
-    if p_psd.x0 < r("pSD_j") {
-        return Err(fail("the p-tap's pSD comes closer than pSD_j to a neighbour's gate"));
-    }
-    if p_psd.x0 > template.site || hole.x0 > template.site + r("pSD_a") {
-        return Err(fail("the taps lie deeper than the site the template allows for"));
-    }
-
+    let n_bottom = template.nwell_y + r("NW_e");
+    let p_top = (template.nwell_y - r("NW_f")).min(template.nwell_y - r("pSD_b") - template.psd_over_ptap);
     let mut layout = frame(&desc.name, sites, template);
     let band = template.psd_band(width);
-    for piece in [
-        Rect::new(0, band.y0, hole.x0, h),
-        Rect::new(hole.x1, band.y0, width, h),
-        Rect::new(hole.x0, band.y0, hole.x1, hole.y0),
-        Rect::new(hole.x0, hole.y1, hole.x1, h),
-    ] {
-        layout.add(Layer::PSD, piece, None);
-    }
-    let (_, n_shapes) = devices::tap(cx, n_cy, h, &template.power, rules);
-    layout.extend(n_shapes);
-    let (_, p_shapes) = devices::tap(cx, p_cy, 0, &template.ground, rules);
-    layout.extend(p_shapes);
-    layout.add_net(Layer::PSD, p_psd, &template.ground);
+    layout.add(Layer::PSD, Rect::new(0, band.y0, cx - cut / 2, band.y1), None);
+    layout.add(Layer::PSD, Rect::new(cx + cut / 2, band.y0, width, band.y1), None);
+    layout.add_net(
+        Layer::PSD,
+        Rect::new(cx - p_psd / 2, -template.ptap_psd_half, cx + p_psd / 2, p_top + template.psd_over_ptap),
+        &template.ground,
+    );
+    layout.extend(devices::tap_column(cx, h, n_bottom, &template.power, column, rules));
+    layout.extend(devices::tap_column(cx, 0, p_top, &template.ground, column, rules));
     Ok(layout)
 }
 
@@ -332,8 +311,6 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
     }
 
     // channel between the highest device strip and the lowest resistor pad
-    let half = dims.wire / 2;
-    let space = rules.get("M1_b");
     let n_top = devices.iter().filter(|d| d.band == Band::N).map(|d| d.reach_y).max().unwrap_or(dims.active_bottom);
     let r_bottom = devices
         .iter()
@@ -341,12 +318,11 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
         .map(|d| d.reach_y)
         .min()
         .unwrap_or(template.height - dims.rail_half - rules.get("M1_e"));
-    let first_track = (n_top + space + half + template.pitch - 1) / template.pitch;
-    let last_track = (r_bottom - space - half) / template.pitch;
-    if last_track < first_track {
+    let (first_track, tracks) = dims.channel(n_top, r_bottom);
+    if tracks < 1 {
         return Err(cell_error(name, "no routing track between the devices and the resistors"));
     }
-    let channel = Channel { first_track, tracks: last_track - first_track + 1, pitch: template.pitch };
+    let channel = Channel { first_track, tracks, pitch: template.pitch };
 
     let mut model = Model::new(name, desc.solver.seed, desc.solver.rlimit);
     let symmetry = Symmetry {

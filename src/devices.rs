@@ -30,6 +30,13 @@ pub struct Dims {
     pub resistor_top_row: Nm,
     pub resistor_pitch: Nm,
     pub head_pad_half: (Nm, Nm),
+    pub track_pitch: Nm,
+    pub metal1_space: Nm,
+    contact: Nm,
+    contact_space: Nm,
+    contact_enclosure: Nm,
+    contact_endcap: Nm,
+    channel_device_width: Nm,
 }
 
 fn even(value: Nm, grid: Nm) -> Nm {
@@ -48,7 +55,8 @@ impl Dims {
         let gate_pad_half = wire / 2;
         let active_bottom = round_up(
             (gate_y + r("Cnt_a") / 2 + r("Cnt_e"))
-                .max(gate_y + gate_pad_half + r("M1_b") - r("Cnt_c") + r("M1_c1")),
+                .max(gate_y + gate_pad_half + r("M1_b") - r("Cnt_c") + r("M1_c1"))
+                .max(template.ptap_psd_half + r("pSD_d")),
             grid,
         );
         let rail_half = template.rail_width / 2;
@@ -61,15 +69,27 @@ impl Dims {
         let head_pad_half = fit_area(head_pad_half, r("M1_d"), grid);
         let poly_half = r("Rppd_a") / 2;
         let outer = r("Rppd_d").max(r("Sal_c"));
-        // top rppd row: clear of the VDD rail, the pSD edge and the mirrored row's blocks
+        // top rppd row: clear of the VDD rail, the n-tap strip, the pSD band's
+        // end and the mirrored row's blocks
         let top = [
             template.height - rail_half - r("M1_e") - head_pad_half.1,
-            template.height - r("Rppd_b") - poly_half,
+            template.height - template.tap_strip / 2 - r("Sal_d") - r("Sal_c") - poly_half,
+            template.psd_top() - r("Rppd_b") - poly_half,
             template.height - r("EXTB_b") / 2 - outer - poly_half,
             template.height - r("Sal_b") / 2 - r("Sal_c") - poly_half,
         ]
         .into_iter()
         .min()
+        .unwrap();
+        // One SalBlock covers both rows, so their pitch is set by the
+        // EXTBlocks, the poly and the head pads, not by Sal_b.
+        let resistor_pitch = [
+            r("Rppd_a") + 2 * outer + r("EXTB_b"),
+            r("Rppd_a") + r("Gat_b"),
+            2 * head_pad_half.1 + r("M1_b"),
+        ]
+        .into_iter()
+        .max()
         .unwrap();
         Dims {
             grid,
@@ -92,9 +112,52 @@ impl Dims {
             keep_r,
             bias_top: template.bias_y + template.bias_width / 2,
             resistor_top_row: top - top.rem_euclid(grid),
-            resistor_pitch: r("Rppd_a") + 2 * r("Sal_c") + r("Sal_b"),
+            resistor_pitch: round_up(resistor_pitch, grid),
             head_pad_half,
+            track_pitch: template.pitch,
+            metal1_space: r("M1_b"),
+            contact: r("Cnt_a"),
+            contact_space: r("Cnt_b"),
+            contact_enclosure: r("Cnt_c"),
+            contact_endcap: r("M1_c1"),
+            channel_device_width: template.channel_device_width,
         }
+    }
+
+    /// Contact rows on an NMOS of width w: count, bottom of the lowest
+    /// contact and centre of the highest.
+    pub fn contact_rows(&self, w: Nm) -> (i64, Nm, Nm) {
+        let step = self.contact + self.contact_space;
+        let count = ((w - 2 * self.contact_enclosure + self.contact_space) / step).max(1);
+        let stack = count * self.contact + (count - 1) * self.contact_space;
+        let c0 = self.active_bottom + (w - stack) / 2;
+        let c0 = c0 - c0.rem_euclid(self.grid);
+        (count, c0, c0 + (count - 1) * step + self.contact / 2)
+    }
+
+    /// Top of the source and drain strips of an NMOS of width w, its Via1 pad included.
+    pub fn strip_top(&self, w: Nm) -> Nm {
+        let (_, _, top_contact) = self.contact_rows(w);
+        (top_contact + self.contact / 2 + self.contact_endcap).max(top_contact + self.via / 2 + self.via_end)
+    }
+
+    /// Bottom of the lowest head pad of the rppd rows.
+    pub fn resistor_bottom(&self) -> Nm {
+        self.resistor_top_row - self.resistor_pitch - self.head_pad_half.1
+    }
+
+    /// First track and track count of the channel between Metal1 reaching up
+    /// to n_top and pads reaching down to r_bottom.
+    pub fn channel(&self, n_top: Nm, r_bottom: Nm) -> (i64, i64) {
+        let half = self.wire / 2;
+        let first = (n_top + self.metal1_space + half + self.track_pitch - 1).div_euclid(self.track_pitch);
+        let last = (r_bottom - self.metal1_space - half).div_euclid(self.track_pitch);
+        (first, (last - first + 1).max(0))
+    }
+
+    /// The channel over the template's tallest device, below two rppd rows.
+    pub fn template_channel(&self) -> (i64, i64) {
+        self.channel(self.strip_top(self.channel_device_width), self.resistor_bottom())
     }
 
     /// Centre of the local Metal2 column.
@@ -282,11 +345,8 @@ pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<
 
     // contacts and strips
     let step = r("Cnt_a") + r("Cnt_b");
-    let count = ((spec.w - 2 * r("Cnt_c") + r("Cnt_b")) / step).max(1);
-    let stack = count * r("Cnt_a") + (count - 1) * r("Cnt_b");
-    let c0 = ya + (spec.w - stack) / 2;
-    let c0 = c0 - c0.rem_euclid(dims.grid);
-    let top_contact = c0 + (count - 1) * step + r("Cnt_a") / 2;
+    let (count, c0, top_contact) = dims.contact_rows(spec.w);
+    let strip_top = dims.strip_top(spec.w);
     let mut reach_y = 0;
     for (i, net) in columns.iter().enumerate() {
         let x = column_x(i as i64);
@@ -295,7 +355,6 @@ pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<
             out.add(Layer::Cont, Rect::new(x - r("Cnt_a") / 2, y, x + r("Cnt_a") / 2, y + r("Cnt_a")), net);
         }
         let bottom = c0 - r("M1_c1");
-        let strip_top = (top_contact + r("Cnt_a") / 2 + r("M1_c1")).max(top_contact + dims.via / 2 + dims.via_end);
         if down(net) {
             out.add(Layer::Metal1, Rect::new(x - dims.wire / 2, 0, x + dims.wire / 2, strip_top), net);
         } else if net == &fixed.power {
@@ -424,10 +483,19 @@ pub fn rppd(spec: &ResistorSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> R
         out.add(Layer::PSD, Rect::new(poly_x0 - r("Rppd_b"), cy - half - r("Rppd_b"), poly_x1 + r("Rppd_b"), cy + half + r("Rppd_b")), &inner(0));
         for k in 0..per_row {
             let body_x0 = poly_x0 + head + k * (spec.l + junction);
-            let body = Rect::new(body_x0, cy - half, body_x0 + spec.l, cy + half);
-            out.add(Layer::PolyRes, body, &inner(0));
-            out.add(Layer::SalBlock, body.grow_xy(0, r("Sal_c")), &inner(0));
+            out.add(Layer::PolyRes, Rect::new(body_x0, cy - half, body_x0 + spec.l, cy + half), &inner(0));
         }
+    }
+
+    // one SalBlock a segment column, over both rows
+    let (low, high) = (row_y[row_y.len() - 1], row_y[0]);
+    for k in 0..per_row {
+        let body_x0 = poly_x0 + head + k * (spec.l + junction);
+        out.add(
+            Layer::SalBlock,
+            Rect::new(body_x0, low - half - r("Sal_c"), body_x0 + spec.l, high + half + r("Sal_c")),
+            &inner(0),
+        );
     }
 
     // contacts in series order: first row left to right, second row back
@@ -504,23 +572,21 @@ pub fn rppd(spec: &ResistorSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> R
     Ok(Device { name: spec.name.clone(), band: Band::R, sites, shapes: out.shapes, pins: Vec::new(), terminals, reach_y })
 }
 
-/// A tap's active with a 2 x 2 contact array and its Metal1 joined to a rail.
-pub fn tap(cx: Nm, cy: Nm, rail_y: Nm, net: &str, rules: &Rules) -> (Rect, Vec<Shape>) {
+/// A column of tap Activ from a rail's strip to end_y, contacted along its
+/// length, clear of the strip's own contact, and strapped to the rail on Metal1.
+pub fn tap_column(cx: Nm, rail_y: Nm, end_y: Nm, net: &str, width: Nm, rules: &Rules) -> Vec<Shape> {
     let r = |name: &str| rules.get(name);
+    let shape = |layer: Layer, rect: Rect| Shape { layer, rect, net: Some(net.to_string()) };
+    let dir = if end_y > rail_y { 1 } else { -1 };
     let step = r("Cnt_a") + r("Cnt_b");
-    let array = r("Cnt_a") + step;
-    let active = Rect::centred(cx, cy, array + 2 * r("Cnt_c"), array + 2 * r("Cnt_c"));
-    let mut shapes = vec![Shape { layer: Layer::Activ, rect: active, net: Some(net.into()) }];
-    let x0 = cx - array / 2;
-    let y0 = cy - array / 2;
-    for i in 0..2 {
-        for j in 0..2 {
-            let (x, y) = (x0 + i * step, y0 + j * step);
-            shapes.push(Shape { layer: Layer::Cont, rect: Rect::new(x, y, x + r("Cnt_a"), y + r("Cnt_a")), net: Some(net.into()) });
-        }
+    let mut shapes = vec![shape(Layer::Activ, Rect::new(cx - width / 2, rail_y, cx + width / 2, end_y))];
+    let far = end_y - dir * (r("Cnt_c") + r("Cnt_a") / 2);
+    let mut y = far;
+    while (y - rail_y) * dir >= step {
+        shapes.push(shape(Layer::Cont, Rect::centred(cx, y, r("Cnt_a"), r("Cnt_a"))));
+        y -= dir * step;
     }
-    let cover = Rect::centred(cx, cy, array + 2 * r("M1_c1"), array + 2 * r("M1_c1"));
-    let strap = Rect::new(cover.x0, cover.y0.min(rail_y), cover.x1, cover.y1.max(rail_y));
-    shapes.push(Shape { layer: Layer::Metal1, rect: strap, net: Some(net.into()) });
-    (active, shapes)
+    let metal = r("Cnt_a").max(r("M1_a"));
+    shapes.push(shape(Layer::Metal1, Rect::new(cx - metal / 2, rail_y, cx + metal / 2, far + dir * (r("Cnt_a") / 2 + r("M1_c1")))));
+    shapes
 }

@@ -50,14 +50,6 @@ impl Rect {
         (self.y0 + self.y1) / 2
     }
 
-    pub fn grow(&self, d: Nm) -> Rect {
-        self.grow_xy(d, d)
-    }
-
-    pub fn grow_xy(&self, dx: Nm, dy: Nm) -> Rect {
-        Rect::new(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
-    }
-
     pub fn shift(&self, dx: Nm, dy: Nm) -> Rect {
         Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
     }

@@ -209,13 +209,39 @@ fn site_lef(template: &str) -> Output {
 }
 
 #[test]
-fn widest_cell_is_held_to_the_latch_up_distance() {
-    // 81 sites put the middle 19.44 um from a cell edge, 82 sites 19.68 um: with a site
-    // into the TAP the first stays inside LU_a and LU_b (20 um), the second does not
-    assert!(site_lef("tests/cases/template/sites_81.toml").status.success());
-    let output = site_lef("tests/cases/template/sites_82.toml");
+fn widest_row_cell_is_240_sites() {
+    let out = scratch("width");
+    let output = build(&out, "tests/cases/width", &["W240"], None);
+    assert!(output.status.success(), "{}", stderr(&output));
+    assert!(String::from_utf8_lossy(&output.stdout).contains("W240: 240 sites"));
+    for (cell, sites) in [("W241", 241), ("W242", 242)] {
+        let output = build(&out, "tests/cases/width", &[cell], None);
+        assert!(!output.status.success(), "{cell} was built");
+        assert!(stderr(&output).contains(&format!("cell {cell}")) && stderr(&output).contains("unsat"), "{}", stderr(&output));
+
+        // the same description under a 250-site bound shows how wide it is
+        let wider = scratch(&format!("width-{cell}"));
+        let output = odlay(
+            &["build", "--out", wider.to_str().unwrap(), "--cells", "tests/cases/width", "--template",
+              "tests/cases/template/max_sites_250.toml", cell],
+            None,
+        );
+        assert!(output.status.success(), "{}", stderr(&output));
+        assert!(String::from_utf8_lossy(&output.stdout).contains(&format!("{cell}: {sites} sites")));
+    }
+}
+
+#[test]
+fn channel_of_fewer_than_three_tracks_is_refused() {
+    // one track less in the row puts the rppd rows 0.42 um lower: two channel tracks
+    let output = site_lef("tests/cases/template/tracks_17.toml");
     assert!(!output.status.success());
-    assert!(stderr(&output).contains("site.max_sites"), "{}", stderr(&output));
+    assert!(stderr(&output).contains("channel holds 2 tracks, fewer than 3"), "{}", stderr(&output));
+
+    // the template itself holds exactly three
+    let output = site_lef("tests/cases/template/min_tracks_4.toml");
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("channel holds 3 tracks, fewer than 4"), "{}", stderr(&output));
 }
 
 #[test]
@@ -234,12 +260,15 @@ fn committed_site_lef_is_the_generated_one() {
 }
 
 #[test]
-fn seventeen_unit_tails_do_not_fit_a_row_cell() {
-    // second review of the plan, case 2: CM42_SUM's tails exceed the 80-site limit
+fn seventeen_unit_tails_fit_a_row_cell() {
+    // CM42_SUM's 9I plus 8I of unit tails in one row of the NMOS band, which the
+    // tapless template's 80 sites could not hold
     let out = scratch("sum-tails");
     let output = build(&out, "tests/cases/sum_tails", &["SUMTAILS"], None);
-    assert!(!output.status.success());
-    assert!(stderr(&output).contains("unsat"), "{}", stderr(&output));
+    assert!(output.status.success(), "{}", stderr(&output));
+    let report = std::fs::read_to_string(out.join("report/SUMTAILS.txt")).unwrap();
+    let sites: i64 = report.lines().find_map(|l| l.strip_prefix("width_sites ")).unwrap().parse().unwrap();
+    assert!(sites > 80 && sites <= 240, "{sites} sites");
 }
 
 #[test]

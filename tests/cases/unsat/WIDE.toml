@@ -1,4 +1,4 @@
-# Forty unit fingers need more than the 80 sites a row cell may take.
+# Sixty unit fingers need more than the 240 sites a row cell may take.
 name = "WIDE"
 kind = "cml"
 ports = ["VBN", "VDD", "VSS"]
@@ -8,7 +8,7 @@ name = "T"
 type = "nmos"
 w = 2.0
 l = 2.0
-fingers = 40
+fingers = 60
 d = "TAIL"
 g = "VBN"
 s = "VSS"
