@@ -54,22 +54,7 @@ fn build(out: &Path, cells: &str, names: &[&str], deck: Option<&Path>) -> Output
 
 /// Widths and heights of every boundary on the Cont layer of a written cell.
 fn contact_sizes(gds: &Path) -> Vec<(i32, i32)> {
-    let library = gds21::GdsLibrary::load(gds).unwrap();
-    let mut sizes = Vec::new();
-    for s in &library.structs {
-        for e in &s.elems {
-            if let gds21::GdsElement::GdsBoundary(b) = e {
-                if b.layer == 6 && b.datatype == 0 {
-                    let xs: Vec<i32> = b.xy.iter().map(|p| p.x).collect();
-                    let ys: Vec<i32> = b.xy.iter().map(|p| p.y).collect();
-                    let w = xs.iter().max().unwrap() - xs.iter().min().unwrap();
-                    let h = ys.iter().max().unwrap() - ys.iter().min().unwrap();
-                    sizes.push((w, h));
-                }
-            }
-        }
-    }
-    sizes
+    layer_rects(gds, 6, 0).iter().map(|r| (r.2 - r.0, r.3 - r.1)).collect()
 }
 
 #[test]
@@ -278,4 +263,39 @@ fn input_gates_are_not_joined_across_a_ground_column() {
     assert!(!output.status.success());
     assert!(stderr(&output).contains("would be joined across a VSS column"), "{}", stderr(&output));
     assert!(!out.join("gds/GATEBAR.gds").exists());
+}
+
+/// Rectangles of one GDS layer in a written cell, as (x0, y0, x1, y1).
+fn layer_rects(gds: &Path, layer: i16, datatype: i16) -> Vec<(i32, i32, i32, i32)> {
+    let library = gds21::GdsLibrary::load(gds).unwrap();
+    let mut rects = Vec::new();
+    for s in &library.structs {
+        for e in &s.elems {
+            if let gds21::GdsElement::GdsBoundary(b) = e {
+                if b.layer == layer && b.datatype == datatype {
+                    let xs: Vec<i32> = b.xy.iter().map(|p| p.x).collect();
+                    let ys: Vec<i32> = b.xy.iter().map(|p| p.y).collect();
+                    rects.push((*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap()));
+                }
+            }
+        }
+    }
+    rects
+}
+
+#[test]
+fn fill_ties_both_wells_along_its_width() {
+    let out = scratch("fill-taps");
+    assert!(build(&out, "cells", &["FILL"], None).status.success());
+    let gds = out.join("gds/FILL.gds");
+    let (activ, cont, psd, nwell) = (layer_rects(&gds, 1, 0), layer_rects(&gds, 6, 0), layer_rects(&gds, 14, 0), layer_rects(&gds, 31, 0));
+
+    // a strip centred on each rail edge, whole width, one contact on each
+    assert_eq!(activ, vec![(0, -150, 480, 150), (0, 7410, 480, 7710)]);
+    assert_eq!(cont.len(), 2);
+
+    // pSD over the p-tap strip and short of the n-tap strip; NWell past the n-tap strip
+    assert!(psd.iter().any(|r| r.1 < -150 && r.3 > 150 && r.0 < 0 && r.2 > 480), "{psd:?}");
+    assert!(psd.iter().all(|r| r.3 < 7410), "{psd:?}");
+    assert!(nwell.iter().any(|r| r.3 > 7710 && r.0 < 0 && r.2 > 480), "{nwell:?}");
 }

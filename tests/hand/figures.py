@@ -112,10 +112,7 @@ def simulate(run, body, name, *names):
     work = ROOT / "build/hand" / f"{name}_{run.name}"
     work.mkdir(parents=True, exist_ok=True)
     deck = work / "deck.sp"
-    # The NWell under the loads is tied by a row's TAPs and floats in a lone
-    # cell's netlist; 1 TOhm from every node gives it a DC path.
-    shunt = ".option rshunt=1e12"
-    deck.write_text("\n".join([f"* {name} at {run.name}", *header, shunt, f'.include "{run / "cells.spice"}"', body, ".end", ""]))
+    deck.write_text("\n".join([f"* {name} at {run.name}", *header, f'.include "{run / "cells.spice"}"', body, ".end", ""]))
 
     # signoff's own start-up file loads the kit's OSDI models
     setup = run.parents[2] / "spice"
