@@ -3,9 +3,11 @@ Design review
 
 The plan of the library was reviewed before any cell was built, hunting three kinds of failure:
 ordinary operation, limits and mode changes, and budgets. The cases below were worked through with
-schematic ngspice runs of the kit's models. A second review of the plan added cases S1 to S4, and
-building the first cells found cases B1 to B6. Each row names the test or run that covers it; a row
-whose part is not built yet names its row in ``signoff/pending``.
+schematic ngspice runs of the kit's models. A second review of the plan added cases S1 to S4,
+building the first cells found cases B1 to B5, and a review of those changes found A1 to A9. The
+plan then moved to tapped cells, reviewed as T1 to T4, and building them found C1 to C3. Each row
+names the test or run that covers it; a row whose part is not built yet names its row in
+``signoff/pending``.
 
 Figures quoted from a run name it. "Sign-off run" is ``signoff run signoff/odlay.toml`` on the
 extracted layouts, as CI runs it.
@@ -71,8 +73,9 @@ Review of the plan
      - CELL, FILL, FILL, CELL leaves an NWell gap that pairwise abutment does not see; pSD past the
        VDD edge covers the n-tap of a TAP in the mirrored row.
      - high
-     - FILL and TAP draw the full NWell and pSD bands; pSD stops at the top edge; the n-tap lies in a
-       closed hole of the pSD band, wholly inside TAP.
+     - FILL and TAP draw the full NWell and pSD bands. Since the tapped template, pSD stops short
+       of the n-tap strip under the VDD rail in every cell, so no cell of the mirrored row covers
+       an n-tap.
      - drc and lvs of the slices FILL_PAIR and ROWS2. The routed block is not built yet:
        ``odlay:routed``.
    * - R9
@@ -107,10 +110,10 @@ Second review of the plan
      - The 17 unit tails of CM42_SUM do not fit the widest row cell, and two unit devices do not
        stack in the NMOS band.
      - high
-     - Holds: a probe of 17 units of the drawn W 2 / L 2 um device is unsat within 80 sites, and the
-       band leaves 2.785 um for active. A wide cell would need taps of its own; open until CM42_SUM
-       is designed.
-     - Test ``seventeen_unit_tails_do_not_fit_a_row_cell``; ``plan:own:sum_tail_fit``.
+     - Held on the tapless template: 17 units of the drawn W 2 / L 2 um device were unsat within 80
+       sites. Fixed by the tapped template, whose cells tie their own wells and may be 240 sites
+       wide: the 17 units build in one row cell of 88 sites.
+     - Test ``seventeen_unit_tails_fit_a_row_cell`` (``tests/cases/sum_tails``).
    * - S3
      - Cout, Carry and Sum settle one, two and three comparing cells after the inputs; a DLYP2 shifts
        an output by far less than that, and no row bounds the skew.
@@ -123,8 +126,8 @@ Second review of the plan
        segments would lower the simulated mismatch but not the real one.
      - none
      - Does not hold for this kit. The model scales the sheet-resistance spread with area: in 200
-       seeded samples one 3.43 um segment spread 1.50 %, four in series 0.77 % and one whole
-       13.72 um load 0.81 %. The loads stay split because a 14 um resistor does not fit the row
+       samples, each with a fixed seed, one 3.43 um segment spread 1.50 %, four in series 0.78 %
+       and one whole 13.72 um load 0.81 %. The loads stay split because a 14 um resistor does not fit the row
        otherwise, not for matching.
      - Study ``benches/study_rppd_split.sp`` (``make study-rppd``).
 
@@ -151,7 +154,8 @@ Found while building the first cells
      - FILL_PAIR as DLY1, FILL, FILL, DLY1 alone fails LU.b and leaves an untied substrate, because a
        block must tie its wells inside.
      - high
-     - A TAP at each end, as in every row; the DLY1, FILL, FILL, DLY1 junctions stay in the middle.
+     - A TAP at each end at first. The tapped template ties the wells in every cell, so FILL_PAIR
+       is DLY1, FILL, FILL, DLY1 again, with no TAP.
      - drc and lvs of FILL_PAIR.
    * - B3
      - After extraction DLY1 toggled at only 2.66 GHz at ss with drain-source-drain switches of
@@ -164,10 +168,11 @@ Found while building the first cells
      - The loads lie over the NWell band, which a lone cell does not tie, so its extracted netlist has
        a floating node and ngspice finds the operating point only by its transient fallback.
      - low
-     - None in the cell, which is tapless by the template; in a row the TAPs tie the well. The outputs
-       are differential, so the well is an AC ground for them either way. The hand checks' second
-       simulations give every node 1 TOhm to ground.
-     - The sign-off run's note on the benches; ``tests/hand/figures.py``.
+     - Fixed by the tapped template: the n-tap strip under the VDD rail ties the NWell inside every
+       cell. The sign-off run no longer notes a transient fallback for the biasref and dly1 benches,
+       and the hand checks' second simulations dropped their 1 TOhm shunt with no change in their
+       figures.
+     - The sign-off run's notes on the benches; ``tests/hand/figures.py``.
    * - B5
      - lef21 3.0.0-pre.2 writes top-level SITE and MACRO lines and "CLASS CORE;" in forms that
        OpenROAD's LEF reader refuses.
@@ -203,9 +208,9 @@ and lvs on copies of the project, and schematic ngspice runs of the kit's models
      - Only two rppd rows fit the NWell band: a DLY1 load pair takes 40 sites, and the loads of the
        comparing cells and DLYH4 need 120 to 160 sites, past the 80-site limit.
      - high
-     - Wide cells with taps of their own (see S2), or restoring stages as cells of their own joined
-       by routing; to be settled with CM42_COUT.
-     - Not built yet: ``plan:own:load_area``.
+     - Fixed by the tapped template: cells tie their own wells and may be 240 sites wide.
+     - Test ``widest_row_cell_is_240_sites`` (``tests/cases/width``: 240 sites build, 241 and 242
+       are refused).
    * - A3
      - DLYH4 fits neither a row cell (A2) nor a slice, because slices only abut and never wire the
        stages together, and a slice with TAPs is a block the routed datapath cannot place as a row
@@ -244,8 +249,9 @@ and lvs on copies of the project, and schematic ngspice runs of the kit's models
      - The lone cell's floating NWell makes ngspice find operating points by its transient fallback,
        which characterisation and the 200-sample runs would rely on (see B4).
      - low
-     - ODLAY's own decks tie or shunt the node, and characterisation fails on a fallback in its logs.
-     - Hand checks' decks (``tests/hand/figures.py``); ``odlay:liberty`` for characterisation.
+     - Fixed by the tapped template (see B4). Characterisation will still fail on a fallback in its
+       logs.
+     - The sign-off run's notes on the benches; ``odlay:liberty`` for characterisation.
    * - A9
      - An extracted netlist older than the layout could be characterised.
      - low
@@ -258,3 +264,83 @@ mirrored rows sit 0.42 um apart (EXTB_b 0.31, Sal_b 0.42); signoff's lvs accepts
 well; FILL_PAIR's farthest NMOS active is 18.55 um from a tap (LU_a 20 um); DLY1's leg capacitances
 are equal (YP and YN 1.203 fF, AP and AN 0.493 fF); and its offset from threshold mismatch alone is
 31 mV at 3 sigma, inside 45 mV.
+
+Review of the template change
+-----------------------------
+
+The tapless template could not hold the comparing cells (A1, A2, A7 and S2), so the plan moved to
+tapped cells with strips under both rails, a 240-site bound, pair-local mirroring, an internal gate
+reach and PMOS in the NWell band. The change was reviewed once more against the kit's rule values,
+the Magic extraction file and schematic ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The n-tap strip at 7.41 um sits 0.06 um from the top rppd row's SalBlock (Sal.d 0.20 um), so
+       the rows drop 0.14 um and the channel falls from three tracks to two.
+     - high
+     - One SalBlock covers both rppd rows, so their pitch is set by the EXTBlocks (1.21 um) and not
+       by Sal.b, and the channel keeps three tracks over the unit tail device. The template check
+       fails below three channel tracks; the height stays at 18 tracks.
+     - Test ``channel_of_fewer_than_three_tracks_is_refused`` (17 tracks give two; the template holds
+       exactly three); drc of every cell.
+   * - T2
+     - Two full-width SP and SN trunks of 58 um add 11 to 27 fF a node, 242 to 295 ps at ss against
+       the 250 ps row.
+     - high
+     - CM42_COUT's switches carry 2I into 6 kOhm; the SP and SN spans are bounded to the input
+       pairs.
+     - Not built yet: ``odlay:spec:cout_delay``. The span bound is in the router (see below).
+   * - T3
+     - A third restoring stage for CM42_CARRY goes past its 300 ps row, because the stage count was
+       judged on swing alone.
+     - high
+     - The stage count is judged on swing and delay together at ss.
+     - Not built yet: ``odlay:spec:carry_delay``, ``odlay:spec:sum_delay``.
+   * - T4
+     - SP and SN declared as a mirrored net pair are unsat, and undeclared they are neither mirrored
+       nor measured.
+     - medium
+     - SP and SN cross at the axis through a Metal2 crossover, each the other's mirror, with a track
+       between them.
+     - The crossed-pair tests of the router (see below). Not built yet: ``odlay:spec:legs_cout``,
+       ``plan:fault:symmetry_dropped``.
+
+Found while building the tapped template
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - pSD drawn over the p-tap strip from side to side failed pSD.c1 at both sides of every lone
+       cell, where the strip's P+ Activ ends on the pSD edge.
+     - high
+     - The pSD over the p-tap strip reaches pSD_c1 past each side; neighbours' pieces overlap.
+     - drc and abutment of every cell.
+   * - C2
+     - A one-site FILL's pSD over the p-tap strip, 0.54 by 0.36 um, is under pSD_k (0.25 um2).
+       Found from the rule values before the first run.
+     - medium
+     - The strip's pSD is made tall enough for pSD_k in a one-site cell (0.47 um), the same in every
+       cell so that mirrored rows merge.
+     - drc of FILL.
+   * - C3
+     - TAP's p-tap column, stopped at NW_f below the NWell, would leave its pSD 0.21 um below the pSD
+       band, under pSD_b. Found from the rule values.
+     - medium
+     - The column stops pSD_b short of the band as well.
+     - drc of TAP.
