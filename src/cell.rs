@@ -33,6 +33,8 @@ pub struct Desc {
     pub rows: Vec<Vec<String>>,
     #[serde(default)]
     pub solver: SolverDesc,
+    #[serde(default)]
+    pub bound: Vec<BoundDesc>,
 }
 
 #[derive(Deserialize, Debug, Clone, Copy, PartialEq, Eq)]
@@ -83,6 +85,28 @@ pub struct SymmetryDesc {
     pub nets: Vec<[String; 2]>,
     #[serde(default)]
     pub centred_nets: Vec<String>,
+    #[serde(default)]
+    pub local: Vec<LocalDesc>,
+    #[serde(default)]
+    pub crossed: Vec<[String; 2]>,
+}
+
+/// A pair mirrored about the centre of its own device `about`.
+#[derive(Deserialize, Debug, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct LocalDesc {
+    pub pair: [String; 2],
+    pub about: String,
+    #[serde(default)]
+    pub centred_nets: Vec<String>,
+}
+
+/// Trunks of `nets` kept within the columns of `devices`.
+#[derive(Deserialize, Debug, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct BoundDesc {
+    pub nets: Vec<String>,
+    pub devices: Vec<String>,
 }
 
 #[derive(Deserialize, Debug, Clone)]
@@ -127,6 +151,8 @@ pub struct Report {
     pub width_sites: i64,
     pub tracks: i64,
     pub wire: i64,
+    /// one line per routed net: its tracks and column spans
+    pub trunks: Vec<String>,
 }
 
 pub fn build(desc: &Desc, built: &BTreeMap<String, Layout>, rules: &Rules, template: &Template) -> Result<(Layout, Report)> {
@@ -297,6 +323,83 @@ fn mirror_of(first: &DeviceDesc, second: &DeviceDesc, nets: &BTreeMap<String, St
     expected == *second
 }
 
+/// Net renaming of a mirrored device: the `nets` pairs and the crossed pairs.
+fn net_map(symmetry: &SymmetryDesc) -> BTreeMap<String, String> {
+    let mut nets = BTreeMap::new();
+    for [a, b] in symmetry.nets.iter().chain(&symmetry.crossed) {
+        nets.insert(a.clone(), b.clone());
+        nets.insert(b.clone(), a.clone());
+    }
+    nets
+}
+
+/// The second device of each mirror pair, about the cell's axis or locally, to the first.
+fn partners(symmetry: &SymmetryDesc) -> BTreeMap<&str, &str> {
+    let local = symmetry.local.iter().map(|l| &l.pair);
+    symmetry.pairs.iter().chain(local).map(|[a, b]| (b.as_str(), a.as_str())).collect()
+}
+
+/// Device and net names of the symmetry and bound entries.
+fn check_names(desc: &Desc) -> Result<()> {
+    let name = &desc.name;
+    let symmetry = &desc.symmetry;
+    let known_device = |d: &String| desc.device.iter().any(|x| &x.name == d);
+    let mut nets: Vec<&String> = desc.ports.iter().collect();
+    for d in &desc.device {
+        nets.extend([&d.d, &d.g, &d.s, &d.a, &d.b].into_iter().flatten());
+    }
+
+    let mut paired: Vec<&String> = Vec::new();
+    for [a, b] in symmetry.pairs.iter().chain(symmetry.local.iter().map(|l| &l.pair)) {
+        for d in [a, b] {
+            if !known_device(d) {
+                return Err(cell_error(name, format!("mirror pair names unknown device {d}")));
+            }
+            if paired.contains(&d) {
+                return Err(cell_error(name, format!("{d} is in more than one mirror pair")));
+            }
+            paired.push(d);
+        }
+    }
+    for l in &symmetry.local {
+        if !known_device(&l.about) {
+            return Err(cell_error(name, format!("pair {} {} is mirrored about unknown device {}", l.pair[0], l.pair[1], l.about)));
+        }
+        if l.pair.contains(&l.about) {
+            return Err(cell_error(name, format!("pair {} {} is mirrored about one of its own devices", l.pair[0], l.pair[1])));
+        }
+    }
+    if let Some(d) = symmetry.centred.iter().find(|d| !known_device(d)) {
+        return Err(cell_error(name, format!("centred names unknown device {d}")));
+    }
+
+    if symmetry.crossed.len() > 1 {
+        return Err(cell_error(name, "only one crossed net pair can cross at the cell's axis"));
+    }
+    for [a, b] in &symmetry.crossed {
+        if a == b {
+            return Err(cell_error(name, format!("crossed pair {a} {b} names one net twice")));
+        }
+        let mirrored = symmetry.nets.iter().flatten().chain(&symmetry.centred_nets);
+        if let Some(n) = mirrored.into_iter().find(|n| *n == a || *n == b) {
+            return Err(cell_error(name, format!("crossed net {n} is also mirrored or centred on one track")));
+        }
+    }
+
+    for bound in &desc.bound {
+        if let Some(n) = bound.nets.iter().find(|n| !nets.contains(n)) {
+            return Err(cell_error(name, format!("bound names unknown net {n}")));
+        }
+        if let Some(d) = bound.devices.iter().find(|d| !known_device(d)) {
+            return Err(cell_error(name, format!("bound names unknown device {d}")));
+        }
+        if bound.nets.is_empty() || bound.devices.is_empty() {
+            return Err(cell_error(name, "a bound needs nets and devices"));
+        }
+    }
+    Ok(())
+}
+
 fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> Result<(Layout, Report)> {
     let name = &desc.name;
     if !desc.outputs.is_empty() && desc.function.is_none() {
@@ -308,12 +411,9 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
         bias: template.bias_net.clone(),
         ports: desc.ports.clone(),
     };
-    let mut nets = BTreeMap::new();
-    for [a, b] in &desc.symmetry.nets {
-        nets.insert(a.clone(), b.clone());
-        nets.insert(b.clone(), a.clone());
-    }
-    let partner: BTreeMap<&str, &str> = desc.symmetry.pairs.iter().map(|[a, b]| (b.as_str(), a.as_str())).collect();
+    check_names(desc)?;
+    let nets = net_map(&desc.symmetry);
+    let partner = partners(&desc.symmetry);
 
     let mut devices: Vec<Device> = Vec::new();
     for d in &desc.device {
@@ -352,6 +452,7 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
     let symmetry = Symmetry {
         pairs: desc.symmetry.pairs.iter().map(|[a, b]| (a.clone(), b.clone())).collect(),
         centred: desc.symmetry.centred.clone(),
+        local: desc.symmetry.local.iter().map(|l| (l.pair[0].clone(), l.pair[1].clone(), l.about.clone())).collect(),
     };
     let placement = place::build(&mut model, &devices, &symmetry, template.max_sites);
     let drawn_pins: Vec<String> = devices.iter().flat_map(|d| d.pins.iter().map(|p| p.net.clone())).collect();
@@ -362,8 +463,16 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
         .cloned()
         .collect();
     let net_pairs: Vec<(String, String)> = desc.symmetry.nets.iter().map(|[a, b]| (a.clone(), b.clone())).collect();
-    let spec = route::Spec { pins: router_pins, net_pairs: &net_pairs, centred_nets: &desc.symmetry.centred_nets };
-    let routing = route::build(&mut model, &placement, &devices, &channel, dims, rules, &spec);
+    let crossed: Vec<(String, String)> = desc.symmetry.crossed.iter().map(|[a, b]| (a.clone(), b.clone())).collect();
+    let spec = route::Spec {
+        pins: router_pins,
+        net_pairs: &net_pairs,
+        centred_nets: &desc.symmetry.centred_nets,
+        crossed: &crossed,
+        local_centred: desc.symmetry.local.iter().flat_map(|l| l.centred_nets.iter().map(|n| (n.clone(), l.about.clone()))).collect(),
+        bounds: desc.bound.iter().map(|b| (b.nets.clone(), b.devices.clone())).collect(),
+    };
+    let routing = route::build(&mut model, &placement, &devices, &channel, dims, rules, &spec)?;
 
     // fewest tracks, then least width, then least wire
     model.group("track count");
@@ -436,6 +545,7 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
         layout.add_pin(&p.net, p.layer, p.rect);
     }
     let report = Report {
+        trunks: route::trunk_lines(&routing, &best),
         tracks: solver::value(&best, &routing.tracks_used),
         wire: solver::value(&best, &routing.wire),
         width_sites,

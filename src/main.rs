@@ -126,6 +126,9 @@ fn build(options: &Options) -> Result<()> {
                 stats.variables, stats.assertions, stats.checks, stats.rlimit_used, stats.seconds, report.tracks, report.wire
             );
         }
+        for line in &report.trunks {
+            lines += &format!("{line}\n");
+        }
         write_file(&options.out.join("report").join(format!("{name}.txt")), lines.as_bytes())?;
         println!("{name}: {} sites", report.width_sites);
         built.insert(name, layout);

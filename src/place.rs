@@ -13,6 +13,8 @@ pub struct Placement {
 pub struct Symmetry {
     pub pairs: Vec<(String, String)>,
     pub centred: Vec<String>,
+    /// pair mirrored about the centre of a third device
+    pub local: Vec<(String, String, String)>,
 }
 
 pub fn build(model: &mut Model, devices: &[Device], symmetry: &Symmetry, max_sites: i64) -> Placement {
@@ -48,5 +50,19 @@ pub fn build(model: &mut Model, devices: &[Device], symmetry: &Symmetry, max_sit
     for c in &symmetry.centred {
         model.assert(&(&x[c] * 2 + sites[c.as_str()]).eq(&width));
     }
+    local_mirrors(model, &x, &sites, &symmetry.local);
     Placement { width, x }
+}
+
+/// Centres of a pair symmetric about the centre of its own device, in half sites.
+fn local_mirrors(model: &mut Model, x: &BTreeMap<String, Int>, sites: &BTreeMap<&str, i64>, local: &[(String, String, String)]) {
+    if local.is_empty() {
+        return;
+    }
+    model.group("local mirror symmetry");
+    for (a, b, about) in local {
+        let pair = &x[a] * 2 + sites[a.as_str()] + &x[b] * 2 + sites[b.as_str()];
+        let centre = (&x[about] * 2 + sites[about.as_str()]) * 2;
+        model.assert(&pair.eq(&centre));
+    }
 }

@@ -3,9 +3,10 @@ use crate::geom::{Nm, Rect};
 use crate::layout::{Layer, Pin, Shape};
 use crate::place::Placement;
 use crate::rules::Rules;
+use crate::error::Result;
 use crate::solver::{any, value, Model};
 use std::collections::BTreeMap;
-use z3::ast::Int;
+use z3::ast::{Bool, Int};
 
 /// The horizontal Metal1 tracks between the device tops and the resistor rows.
 #[derive(Clone, Debug)]
@@ -29,17 +30,71 @@ struct Term {
     reach: Reach,
 }
 
-pub struct NetVars {
-    pub name: String,
+/// A horizontal run of trunk on one track, from column lo to column hi.
+pub struct Segment {
     pub track: Int,
     pub lo: Int,
     pub hi: Int,
+}
+
+pub struct NetVars {
+    pub name: String,
+    /// the trunk, or a crossed net's left and right segments
+    pub segments: Vec<Segment>,
     pub pin: Option<Int>,
+    /// track of the segment the pin hangs from
+    pin_track: Option<Int>,
+}
+
+impl NetVars {
+    fn lo(&self) -> &Int {
+        &self.segments[0].lo
+    }
+
+    fn hi(&self) -> &Int {
+        &self.segments[self.segments.len() - 1].hi
+    }
+}
+
+/// Two nets that swap tracks at the cell's axis column.
+struct Crossing {
+    axis: Int,
+    nets: [usize; 2],
+    lower: Int,
+    upper: Int,
+    /// the first net's left segment is on the lower track
+    first_low: Bool,
+}
+
+impl Crossing {
+    fn crossed(&self, net: usize) -> bool {
+        self.nets.contains(&net)
+    }
+
+    /// Clear of the bridge and jog: outside columns axis-1 to axis+1.
+    fn clear(&self, column: &Int) -> Bool {
+        any(&[column.le(&self.axis - 2), column.ge(&self.axis + 2)])
+    }
+
+    /// Track of the segment on the column's side of the axis.
+    fn side_track(&self, net: &NetVars, column: &Int) -> Int {
+        column.le(&self.axis - 2).ite(&net.segments[0].track, &net.segments[1].track)
+    }
+
+    /// A column of a crossed net joins the segment on its own side.
+    fn join(&self, model: &mut Model, net: &NetVars, column: &Int) {
+        model.assert(&self.clear(column));
+        model.assert(&column.le(&self.axis - 2).implies(&net.segments[0].lo.le(column)));
+        model.assert(&column.ge(&self.axis + 2).implies(&net.segments[1].hi.ge(column)));
+    }
 }
 
 pub struct Routing {
     pub nets: Vec<NetVars>,
     terms: Vec<Term>,
+    /// track of the segment each terminal lands on; Bias terminals have none
+    term_tracks: Vec<Option<Int>>,
+    crossing: Option<Crossing>,
     pub wire: Int,
     pub tracks_used: Int,
 }
@@ -49,7 +104,15 @@ pub struct Spec<'a> {
     pub pins: Vec<String>,
     pub net_pairs: &'a [(String, String)],
     pub centred_nets: &'a [String],
+    pub crossed: &'a [(String, String)],
+    /// nets centred on the centre column of a device
+    pub local_centred: Vec<(String, String)>,
+    /// nets whose trunks stay within the columns of devices
+    pub bounds: Vec<(Vec<String>, Vec<String>)>,
 }
+
+/// Tracks between a crossed pair's two tracks, so another net can run between them.
+const CROSSED_APART: i64 = 2;
 
 fn abs_column(placement: &Placement, t: &Term) -> Int {
     &placement.x[&t.device] + t.column
@@ -63,7 +126,7 @@ pub fn build(
     dims: &Dims,
     rules: &Rules,
     spec: &Spec,
-) -> Routing {
+) -> Result<Routing> {
     let terms: Vec<Term> = devices
         .iter()
         .flat_map(|d| {
@@ -81,6 +144,17 @@ pub fn build(
     names.extend(spec.pins.iter().cloned());
     names.sort();
     names.dedup();
+    let crossed_names: Vec<&String> = spec.crossed.iter().flat_map(|(a, b)| [a, b]).collect();
+    if let Some(n) = crossed_names.iter().find(|n| !names.contains(n)) {
+        return Err(model.error(format!("crossed net {n} has no trunk")));
+    }
+    if !spec.crossed.is_empty() && channel.tracks < CROSSED_APART + 1 {
+        let (a, b) = &spec.crossed[0];
+        return Err(model.error(format!(
+            "crossed nets {a} and {b} need tracks {CROSSED_APART} apart; the channel has {} tracks",
+            channel.tracks
+        )));
+    }
 
     let w = &placement.width;
     let end = dims.via / 2 + dims.via_end;
@@ -94,86 +168,126 @@ pub fn build(
     model.assert(&tracks_used.le(channel.tracks));
     let mut nets = Vec::new();
     for name in &names {
-        let track = model.int(&format!("track_{name}"));
-        let lo = model.int(&format!("lo_{name}"));
-        let hi = model.int(&format!("hi_{name}"));
-        model.assert(&track.ge(0));
-        model.assert(&track.lt(&tracks_used));
-        model.assert(&lo.ge(0));
-        model.assert(&hi.le(w - 1));
-        model.assert(&(&lo + 1).le(&hi));
+        let sides: &[&str] = if crossed_names.contains(&name) { &["", "_right"] } else { &[""] };
+        let mut segments = Vec::new();
+        for side in sides {
+            let track = model.int(&format!("track_{name}{side}"));
+            let lo = model.int(&format!("lo_{name}{side}"));
+            let hi = model.int(&format!("hi_{name}{side}"));
+            model.assert(&track.ge(0));
+            model.assert(&track.lt(&tracks_used));
+            model.assert(&lo.ge(0));
+            model.assert(&hi.le(w - 1));
+            model.assert(&(&lo + 1).le(&hi));
+            segments.push(Segment { track, lo, hi });
+        }
         let pin = spec.pins.contains(name).then(|| model.int(&format!("pin_{name}")));
-        nets.push(NetVars { name: name.clone(), track, lo, hi, pin });
+        nets.push(NetVars { name: name.clone(), segments, pin, pin_track: None });
     }
-    let index: BTreeMap<&str, usize> = nets.iter().enumerate().map(|(i, n)| (n.name.as_str(), i)).collect();
+    let index: BTreeMap<&str, usize> = names.iter().enumerate().map(|(i, n)| (n.as_str(), i)).collect();
+    let crossing = spec.crossed.first().map(|(a, b)| crossing(model, &nets, [index[a.as_str()], index[b.as_str()]], w));
 
     model.group("trunk spans");
-    for t in terms.iter().filter(|t| t.reach != Reach::Bias) {
-        let n = &nets[index[t.net.as_str()]];
-        let c = abs_column(placement, t);
-        model.assert(&n.lo.le(&c));
-        model.assert(&n.hi.ge(&c));
-    }
-    for n in &nets {
-        if let Some(p) = &n.pin {
-            model.assert(&n.lo.le(p));
-            model.assert(&n.hi.ge(p));
+    let mut term_tracks = Vec::new();
+    for t in &terms {
+        if t.reach == Reach::Bias {
+            term_tracks.push(None);
+            continue;
         }
+        let i = index[t.net.as_str()];
+        let n = &nets[i];
+        let c = abs_column(placement, t);
+        match &crossing {
+            Some(x) if x.crossed(i) => {
+                x.join(model, n, &c);
+                term_tracks.push(Some(x.side_track(n, &c)));
+            }
+            _ => {
+                model.assert(&n.lo().le(&c));
+                model.assert(&n.hi().ge(&c));
+                term_tracks.push(Some(n.segments[0].track.clone()));
+            }
+        }
+    }
+    for i in 0..nets.len() {
+        let Some(p) = nets[i].pin.clone() else { continue };
+        let n = &nets[i];
+        let track = match &crossing {
+            Some(x) if x.crossed(i) => {
+                x.join(model, n, &p);
+                x.side_track(n, &p)
+            }
+            _ => {
+                model.assert(&n.lo().le(&p));
+                model.assert(&n.hi().ge(&p));
+                n.segments[0].track.clone()
+            }
+        };
+        nets[i].pin_track = Some(track);
     }
 
     model.group("trunk spacing");
     for i in 0..nets.len() {
         for j in i + 1..nets.len() {
-            let (a, b) = (&nets[i], &nets[j]);
-            model.assert(&any(&[
-                a.track.eq(&b.track).not(),
-                (&a.hi + gap).le(&b.lo),
-                (&b.hi + gap).le(&a.lo),
-            ]));
+            for a in &nets[i].segments {
+                for b in &nets[j].segments {
+                    model.assert(&any(&[
+                        a.track.eq(&b.track).not(),
+                        (&a.hi + gap).le(&b.lo),
+                        (&b.hi + gap).le(&a.lo),
+                    ]));
+                }
+            }
         }
     }
 
     model.group("spur crossings");
     let pitch = channel.pitch;
     let need = columns_for(2 * end + rules.get("Mn_b"), pitch);
-    for t in &terms {
-        for u in &terms {
-            if t.net == u.net || t.reach != Reach::Up {
+    for (t, rt) in terms.iter().zip(&term_tracks) {
+        let Some(rt) = rt else { continue };
+        if t.reach != Reach::Up {
+            continue;
+        }
+        for (u, ru) in terms.iter().zip(&term_tracks) {
+            if t.net == u.net {
                 continue;
             }
             let (ct, cu) = (abs_column(placement, t), abs_column(placement, u));
             let apart = ct.eq(&cu).not();
-            match u.reach {
-                Reach::Down => {
-                    let (rt, ru) = (&nets[index[t.net.as_str()]].track, &nets[index[u.net.as_str()]].track);
-                    model.assert(&any(&[apart, (rt + need).le(ru)]));
-                }
-                Reach::Bias => model.assert(&apart),
-                Reach::Up => {}
+            match (u.reach, ru) {
+                (Reach::Down, Some(ru)) => model.assert(&any(&[apart, (rt + need).le(ru)])),
+                (Reach::Bias, _) => model.assert(&apart),
+                _ => {}
             }
         }
     }
 
     model.group("pins");
-    let pins: Vec<(usize, Int)> =
-        nets.iter().enumerate().filter_map(|(i, n)| n.pin.clone().map(|p| (i, p))).collect();
-    for (i, p) in &pins {
-        let n = &nets[*i];
+    let pins: Vec<(usize, Int, Int)> = nets
+        .iter()
+        .enumerate()
+        .filter_map(|(i, n)| Some((i, n.pin.clone()?, n.pin_track.clone()?)))
+        .collect();
+    for (i, p, track) in &pins {
         model.assert(&p.ge(0));
         model.assert(&p.le(w - 1));
         // the strip runs down from the trunk: clear of lower trunks and of the devices it reaches
         for (j, m) in nets.iter().enumerate() {
-            if j != *i {
-                model.assert(&any(&[m.track.ge(&n.track), (p + gap).le(&m.lo), (&m.hi + gap).le(p)]));
+            if j == *i {
+                continue;
+            }
+            for s in &m.segments {
+                model.assert(&any(&[s.track.ge(track), (p + gap).le(&s.lo), (&s.hi + gap).le(p)]));
             }
         }
         for d in devices.iter().filter(|d| d.band == Band::N) {
             let x = &placement.x[&d.name];
             let clear_y = channel.y(0) + half - pin_length - rules.get("M1_b") - d.reach_y;
-            let clear = (&n.track * pitch).ge(-clear_y);
+            let clear = (track * pitch).ge(-clear_y);
             model.assert(&any(&[clear, (p + 1).le(x), p.ge(x + d.sites)]));
         }
-        for (j, q) in &pins {
+        for (j, q, _) in &pins {
             if j > i {
                 model.assert(&p.eq(q).not());
             }
@@ -184,29 +298,197 @@ pub fn build(
     for (a, b) in spec.net_pairs {
         let (Some(&ia), Some(&ib)) = (index.get(a.as_str()), index.get(b.as_str())) else { continue };
         let (a, b) = (&nets[ia], &nets[ib]);
-        model.assert(&a.track.eq(&b.track));
-        model.assert(&(&a.lo + &b.hi).eq(w - 1));
-        model.assert(&(&a.hi + &b.lo).eq(w - 1));
+        model.assert(&a.segments[0].track.eq(&b.segments[0].track));
+        model.assert(&(a.lo() + b.hi()).eq(w - 1));
+        model.assert(&(a.hi() + b.lo()).eq(w - 1));
         if let (Some(pa), Some(pb)) = (&a.pin, &b.pin) {
             model.assert(&(pa + pb).eq(w - 1));
         }
     }
     for c in spec.centred_nets {
         if let Some(&i) = index.get(c.as_str()) {
-            model.assert(&(&nets[i].lo + &nets[i].hi).eq(w - 1));
+            model.assert(&(nets[i].lo() + nets[i].hi()).eq(w - 1));
         }
     }
 
+    if let Some(x) = &crossing {
+        crossover(model, &nets, x, &terms, &term_tracks, placement, channel, dims, rules)?;
+    }
+    centre_on_devices(model, &nets, &index, placement, devices, &spec.local_centred)?;
+    bound(model, &nets, &index, placement, devices, &spec.bounds)?;
+
     model.group("wire length");
     let wire = model.int("wire");
-    let spans: Vec<Int> = nets.iter().map(|n| &n.hi - &n.lo).collect();
+    let spans: Vec<Int> = nets.iter().flat_map(|n| n.segments.iter().map(|s| &s.hi - &s.lo)).collect();
     if spans.is_empty() {
         model.assert(&wire.eq(0));
     } else {
         model.assert(&wire.eq(Int::add(&spans)));
     }
 
-    Routing { nets, terms, wire, tracks_used }
+    Ok(Routing { nets, terms, term_tracks, crossing, wire, tracks_used })
+}
+
+/// Axis column, track order and mirrored extents of a crossed pair.
+fn crossing(model: &mut Model, nets: &[NetVars], pair: [usize; 2], w: &Int) -> Crossing {
+    model.group("crossed nets");
+    let axis = model.int("axis");
+    model.assert(&(&axis * 2 + 1).eq(w));
+    let (a, b) = (&nets[pair[0]].segments, &nets[pair[1]].segments);
+    model.assert(&a[0].track.eq(&b[1].track));
+    model.assert(&a[1].track.eq(&b[0].track));
+    let first_low = a[0].track.lt(&a[1].track);
+    let lower = first_low.ite(&a[0].track, &a[1].track);
+    let upper = first_low.ite(&a[1].track, &a[0].track);
+    model.assert(&(&lower + CROSSED_APART).le(&upper));
+
+    // the net on the lower track crosses on Metal2 from axis-1 to axis+1, the other jogs on Metal1 at the axis
+    let inner = |low: &[Segment], high: &[Segment]| {
+        Bool::and(&[
+            low[0].hi.eq(&axis - 1),
+            low[1].lo.eq(&axis + 1),
+            high[0].hi.eq(&axis),
+            high[1].lo.eq(&axis),
+        ])
+    };
+    model.assert(&first_low.ite(&inner(a, b), &inner(b, a)));
+    model.assert(&(&a[0].lo + &b[1].hi).eq(w - 1));
+    model.assert(&(&a[1].hi + &b[0].lo).eq(w - 1));
+    Crossing { axis, nets: pair, lower, upper, first_low }
+}
+
+/// Keeps other trunks and spurs off the crossover and checks its spacings against the rules.
+#[allow(clippy::too_many_arguments)]
+fn crossover(
+    model: &mut Model,
+    nets: &[NetVars],
+    crossing: &Crossing,
+    terms: &[Term],
+    term_tracks: &[Option<Int>],
+    placement: &Placement,
+    channel: &Channel,
+    dims: &Dims,
+    rules: &Rules,
+) -> Result<()> {
+    let end = dims.via / 2 + dims.via_end;
+    let m2_end = dims.via / 2 + dims.m2_end;
+    let half = dims.wire / 2;
+    let m2_half = dims.m2_wire / 2;
+
+    // Metal1 ends one column apart beside the jog, Metal2 of the bridge one column from a spur
+    let spacings = [
+        ("M1_b", dims.site - end - half),
+        ("Mn_b", dims.site - m2_end - m2_half),
+        ("Mn_b", dims.site - dims.m2_wire),
+    ];
+    for (rule, space) in spacings {
+        if space < rules.get(rule) {
+            return Err(model.error(format!("crossover spacing {space} nm is under {rule}")));
+        }
+    }
+    let gap = columns_for(2 * end + rules.get("M1_b"), dims.site);
+    let below = columns_for(m2_end + m2_half + rules.get("Mn_b"), channel.pitch);
+    let above = columns_for(2 * m2_end + rules.get("Mn_b"), channel.pitch);
+    let axis = &crossing.axis;
+
+    model.group("crossover");
+    for (i, n) in nets.iter().enumerate() {
+        if crossing.crossed(i) {
+            continue;
+        }
+        for s in &n.segments {
+            model.assert(&any(&[
+                s.track.le(&crossing.lower),
+                s.track.ge(&crossing.upper),
+                (&s.hi + gap).le(axis),
+                (axis + gap).le(&s.lo),
+            ]));
+        }
+    }
+    for (t, track) in terms.iter().zip(term_tracks) {
+        let c = abs_column(placement, t);
+        let clear = crossing.clear(&c);
+        match (t.reach, track) {
+            (Reach::Up, Some(track)) => model.assert(&any(&[clear, (track + below).le(&crossing.lower)])),
+            (Reach::Down, Some(track)) => model.assert(&any(&[clear, track.ge(&crossing.upper + above)])),
+            _ => model.assert(&clear),
+        }
+    }
+    model.settle()
+}
+
+/// Nets centred on the centre column of a device, as a local mirror pair's tail.
+fn centre_on_devices(
+    model: &mut Model,
+    nets: &[NetVars],
+    index: &BTreeMap<&str, usize>,
+    placement: &Placement,
+    devices: &[Device],
+    centred: &[(String, String)],
+) -> Result<()> {
+    if centred.is_empty() {
+        return Ok(());
+    }
+    model.group("locally centred nets");
+    for (net, about) in centred {
+        let Some(&i) = index.get(net.as_str()) else {
+            return Err(model.error(format!("net {net}, centred about {about}, has no trunk")));
+        };
+        let sites = devices.iter().find(|d| &d.name == about).map(|d| d.sites).unwrap_or(1);
+        let centre2 = &placement.x[about] * 2 + (sites - 1);
+        model.assert(&(nets[i].lo() + nets[i].hi()).eq(&centre2));
+    }
+    model.settle()
+}
+
+/// Every segment of the listed nets within the least and greatest columns of the listed devices.
+fn bound(
+    model: &mut Model,
+    nets: &[NetVars],
+    index: &BTreeMap<&str, usize>,
+    placement: &Placement,
+    devices: &[Device],
+    bounds: &[(Vec<String>, Vec<String>)],
+) -> Result<()> {
+    for (names, members) in bounds {
+        model.group(&format!("trunk bound of {}", names.join(", ")));
+        let mut starts = Vec::new();
+        let mut ends = Vec::new();
+        for d in devices.iter().filter(|d| members.contains(&d.name)) {
+            let x = &placement.x[&d.name];
+            starts.push(x.clone());
+            ends.push(x + (d.sites - 1));
+        }
+        for name in names {
+            let Some(&i) = index.get(name.as_str()) else {
+                return Err(model.error(format!("bound net {name} has no trunk")));
+            };
+            for s in &nets[i].segments {
+                let after: Vec<Bool> = starts.iter().map(|x| s.lo.ge(x)).collect();
+                let before: Vec<Bool> = ends.iter().map(|x| s.hi.le(x)).collect();
+                model.assert(&any(&after));
+                model.assert(&any(&before));
+            }
+        }
+        model.settle()?;
+    }
+    Ok(())
+}
+
+/// Tracks and column spans of each routed net, one line a net.
+pub fn trunk_lines(routing: &Routing, solved: &z3::Model) -> Vec<String> {
+    routing
+        .nets
+        .iter()
+        .map(|n| {
+            let spans: Vec<String> = n
+                .segments
+                .iter()
+                .map(|s| format!("track {} {}..{}", value(solved, &s.track), value(solved, &s.lo), value(solved, &s.hi)))
+                .collect();
+            format!("trunk {} {}", n.name, spans.join(" "))
+        })
+        .collect()
 }
 
 fn columns_for(length: Nm, step: Nm) -> i64 {
@@ -232,26 +514,43 @@ pub fn draw(
     let m2_area = rules.get("Mn_d") * 1000;
     let mut add = |layer: Layer, rect: Rect, net: &str| shapes.push(Shape { layer, rect, net: Some(net.to_string()) });
 
-    let mut tracks = BTreeMap::new();
-    for n in &routing.nets {
-        let track = value(solved, &n.track);
-        let (lo, hi) = (value(solved, &n.lo), value(solved, &n.hi));
-        let y = channel.y(track);
-        tracks.insert(n.name.clone(), y);
-        add(Layer::Metal1, Rect::new(cx(lo) - end, y - half, cx(hi) + end, y + half), &n.name);
-        if let Some(p) = &n.pin {
+    // which crossed net jogs on Metal1 at the axis and which bridges on Metal2
+    let crossover = routing.crossing.as_ref().map(|x| {
+        let first_low = solved.eval(&x.first_low, true).and_then(|b| b.as_bool()).expect("a solved model decides the track order");
+        let (low, high) = if first_low { (x.nets[0], x.nets[1]) } else { (x.nets[1], x.nets[0]) };
+        let (lower, upper) = (value(solved, &x.lower), value(solved, &x.upper));
+        (value(solved, &x.axis), low, high, channel.y(lower), channel.y(upper))
+    });
+
+    for (i, n) in routing.nets.iter().enumerate() {
+        for (k, s) in n.segments.iter().enumerate() {
+            let y = channel.y(value(solved, &s.track));
+            let (lo, hi) = (value(solved, &s.lo), value(solved, &s.hi));
+            let (mut x0, mut x1) = (cx(lo) - end, cx(hi) + end);
+            // the jogging net's segments end flush with its jog
+            if let Some((axis, _, high, _, _)) = crossover {
+                if high == i && k == 0 {
+                    x1 = cx(axis) + half;
+                } else if high == i {
+                    x0 = cx(axis) - half;
+                }
+            }
+            add(Layer::Metal1, Rect::new(x0, y - half, x1, y + half), &n.name);
+        }
+        if let (Some(p), Some(track)) = (&n.pin, &n.pin_track) {
             let x = cx(value(solved, p));
+            let y = channel.y(value(solved, track));
             let rect = Rect::new(x - half, y + half - dims.pin_length, x + half, y + half);
             pins.push(Pin { net: n.name.clone(), layer: Layer::Metal1, rect });
             add(Layer::Metal1, rect, &n.name);
         }
     }
-    for t in &routing.terms {
+    for (t, track) in routing.terms.iter().zip(&routing.term_tracks) {
         let x = cx(columns[&t.device] + t.column);
-        let (y0, y1) = match t.reach {
-            Reach::Bias => (dims.bias_top - dims.m2_wire, t.y + m2_end),
-            _ => {
-                let y = tracks[&t.net];
+        let (y0, y1) = match track {
+            None => (dims.bias_top - dims.m2_wire, t.y + m2_end),
+            Some(track) => {
+                let y = channel.y(value(solved, track));
                 add(Layer::Via1, Rect::centred(x, y, dims.via, dims.via), &t.net);
                 (t.y.min(y) - m2_end, t.y.max(y) + m2_end)
             }
@@ -261,6 +560,17 @@ pub fn draw(
             problems.push(format!("Metal2 spur of {} at column {} is under Mn_d", t.net, columns[&t.device] + t.column));
         }
         add(Layer::Metal2, spur, &t.net);
+    }
+
+    if let Some((axis, low, high, y_low, y_high)) = crossover {
+        let (low, high) = (&routing.nets[low].name, &routing.nets[high].name);
+        let m2_half = dims.m2_wire / 2;
+        let (left, right) = (cx(axis - 1), cx(axis + 1));
+        add(Layer::Metal1, Rect::new(cx(axis) - half, y_low - half, cx(axis) + half, y_high + half), high);
+        add(Layer::Via1, Rect::centred(left, y_low, dims.via, dims.via), low);
+        add(Layer::Via1, Rect::centred(right, y_high, dims.via, dims.via), low);
+        add(Layer::Metal2, Rect::new(left - m2_end, y_low - m2_half, right + m2_half, y_low + m2_half), low);
+        add(Layer::Metal2, Rect::new(right - m2_half, y_low - m2_half, right + m2_half, y_high + m2_end), low);
     }
     (shapes, pins, problems)
 }

@@ -81,6 +81,18 @@ impl Model {
         }
     }
 
+    /// A check of the constraints so far, so an unsat result names the group just added.
+    pub fn settle(&mut self) -> Result<()> {
+        match self.check()? {
+            Outcome::Sat(_) => Ok(()),
+            Outcome::Unsat => Err(self.failure("unsat")),
+        }
+    }
+
+    pub fn error(&self, what: impl Into<String>) -> Error {
+        crate::error::cell_error(&self.cell, what)
+    }
+
     pub fn failure(&self, result: &str) -> Error {
         Error::Solver { cell: self.cell.clone(), result: result.to_string(), group: self.group.clone() }
     }
