@@ -258,9 +258,9 @@ pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<
     if has_down {
         pitch = pitch.max(dims.wire + 2 * gate_pad.0 + 2 * r("M1_b"));
     }
-    // a gate that carries a pin sits on a Metal2 track, half a pitch from its columns
+    // a gate that carries a pin or a spur sits on a Metal2 track, half a pitch from its columns
     let pin_gate = fixed.ports.contains(&spec.gate) && spec.gate != fixed.bias;
-    let pitch = round_up(pitch, if pin_gate { 2 * dims.site } else { dims.site });
+    let pitch = round_up(pitch, if pin_gate || internal(&spec.gate, fixed) { 2 * dims.site } else { dims.site });
     let span = pitch * gates;
     let reach = r("Cnt_a") / 2 + r("Cnt_c");
     let left = dims.keep_n + reach;
@@ -334,9 +334,6 @@ pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<
         }
     }
     for (net, (x0, x1)) in &bar {
-        if !fixed.ports.contains(net) {
-            return Err(fail(format!("gate net {net} is no port; only input gates are drawn")));
-        }
         // the bar joins the gates on the row that ground columns cross on their way to the rail
         let crossed = columns.iter().enumerate().any(|(i, n)| {
             let x = column_x(i as i64);
@@ -355,6 +352,15 @@ pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<
             .map(|(g, _)| column_x(g as i64) + pitch / 2)
             .collect();
         let gx = *candidates.iter().min_by_key(|x| ((*x - middle).abs(), **x)).unwrap();
+        if internal(net, fixed) {
+            let lead = gate_lead(&spec.name, net, gx, pitch, dims, rules)?;
+            reach_y = reach_y.max(lead.top);
+            terminals.push(lead.terminal);
+            for (layer, rect) in lead.shapes {
+                out.add(layer, rect, net);
+            }
+            continue;
+        }
         let pin = Rect::new(gx - dims.wire / 2, dims.pin_bottom, gx + dims.wire / 2, dims.gate_y + gate_pad.1);
         pins.push(Pin { net: net.clone(), layer: Layer::Metal1, rect: pin });
         out.add(Layer::Metal1, pin, net);
@@ -368,6 +374,52 @@ pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<
         pins,
         terminals,
         reach_y,
+    })
+}
+
+/// A gate net driven inside the cell: neither a port, the bias net nor ground.
+fn internal(net: &str, fixed: &Fixed) -> bool {
+    !fixed.ports.iter().any(|p| p == net) && net != fixed.bias && net != fixed.ground
+}
+
+struct Lead {
+    shapes: Vec<(Layer, Rect)>,
+    terminal: Terminal,
+    top: Nm,
+}
+
+/// Metal1 lead from a gate pad up between the finger's source and drain strips
+/// to a Via1 high enough that its Metal2 spur clears the bias line.
+fn gate_lead(device: &str, net: &str, gx: Nm, pitch: Nm, dims: &Dims, rules: &Rules) -> Result<Lead> {
+    let r = |name: &str| rules.get(name);
+    let half = dims.wire / 2;
+    // long side along y, so the via sits between the strips
+    let pad = (dims.via / 2 + dims.via_side, dims.via / 2 + dims.via_end);
+    let lead_half = half.max(pad.0);
+    let gap = pitch / 2 - half - lead_half;
+    if gap < r("M1_b") {
+        return Err(cell_error(
+            device,
+            format!("the gate lead of {net} comes {gap} nm from the neighbouring strips, under M1_b"),
+        ));
+    }
+    let m2_gap = pitch / 2 - dims.m2_wire;
+    if m2_gap < r("Mn_b") {
+        return Err(cell_error(device, format!("the gate spur of {net} comes {m2_gap} nm from the strips' spurs, under Mn_b")));
+    }
+
+    let via_y = round_up(dims.bias_top + r("Mn_b") + dims.via / 2 + dims.m2_end, dims.grid);
+    let lead = Rect::new(gx - half, dims.gate_y, gx + half, via_y);
+    let via_pad = Rect::centred(gx, via_y, 2 * pad.0, 2 * pad.1);
+    Ok(Lead {
+        shapes: vec![
+            (Layer::Metal1, lead),
+            (Layer::Metal1, via_pad),
+            (Layer::Via1, Rect::centred(gx, via_y, dims.via, dims.via)),
+        ],
+        // the spur meets other spurs exactly as a strip's spur does, so it reaches up like one
+        terminal: Terminal { net: net.to_string(), column: (gx - dims.site / 2) / dims.site, y: via_y, reach: Reach::Up },
+        top: via_pad.y1,
     })
 }
 
