@@ -151,6 +151,9 @@ pub struct Report {
     pub width_sites: i64,
     pub tracks: i64,
     pub wire: i64,
+    pub channel_tracks: i64,
+    /// one line per device: its first column and its width
+    pub devices: Vec<String>,
     /// one line per routed net: its tracks and column spans
     pub trunks: Vec<String>,
 }
@@ -454,7 +457,7 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
         centred: desc.symmetry.centred.clone(),
         local: desc.symmetry.local.iter().map(|l| (l.pair[0].clone(), l.pair[1].clone(), l.about.clone())).collect(),
     };
-    let placement = place::build(&mut model, &devices, &symmetry, template.max_sites);
+    let placement = place::build(&mut model, &devices, &symmetry, template.max_sites)?;
     let drawn_pins: Vec<String> = devices.iter().flat_map(|d| d.pins.iter().map(|p| p.net.clone())).collect();
     let router_pins: Vec<String> = desc
         .ports
@@ -545,7 +548,9 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
         layout.add_pin(&p.net, p.layer, p.rect);
     }
     let report = Report {
+        devices: devices.iter().map(|d| format!("device {} column {} sites {}", d.name, columns[&d.name], d.sites)).collect(),
         trunks: route::trunk_lines(&routing, &best),
+        channel_tracks: channel.tracks,
         tracks: solver::value(&best, &routing.tracks_used),
         wire: solver::value(&best, &routing.wire),
         width_sites,

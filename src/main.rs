@@ -126,7 +126,10 @@ fn build(options: &Options) -> Result<()> {
                 stats.variables, stats.assertions, stats.checks, stats.rlimit_used, stats.seconds, report.tracks, report.wire
             );
         }
-        for line in &report.trunks {
+        if report.stats.is_some() {
+            lines += &format!("channel_tracks {}\n", report.channel_tracks);
+        }
+        for line in report.devices.iter().chain(&report.trunks) {
             lines += &format!("{line}\n");
         }
         write_file(&options.out.join("report").join(format!("{name}.txt")), lines.as_bytes())?;

@@ -1,4 +1,5 @@
 use crate::devices::{Band, Device};
+use crate::error::Result;
 use crate::solver::Model;
 use std::collections::BTreeMap;
 use z3::ast::Int;
@@ -17,7 +18,7 @@ pub struct Symmetry {
     pub local: Vec<(String, String, String)>,
 }
 
-pub fn build(model: &mut Model, devices: &[Device], symmetry: &Symmetry, max_sites: i64) -> Placement {
+pub fn build(model: &mut Model, devices: &[Device], symmetry: &Symmetry, max_sites: i64) -> Result<Placement> {
     model.group("placement bounds");
     let width = model.int("width");
     let mut x = BTreeMap::new();
@@ -50,14 +51,19 @@ pub fn build(model: &mut Model, devices: &[Device], symmetry: &Symmetry, max_sit
     for c in &symmetry.centred {
         model.assert(&(&x[c] * 2 + sites[c.as_str()]).eq(&width));
     }
-    local_mirrors(model, &x, &sites, &symmetry.local);
-    Placement { width, x }
+    local_mirrors(model, &x, &sites, &symmetry.local)?;
+    Ok(Placement { width, x })
 }
 
 /// Centres of a pair symmetric about the centre of its own device, in half sites.
-fn local_mirrors(model: &mut Model, x: &BTreeMap<String, Int>, sites: &BTreeMap<&str, i64>, local: &[(String, String, String)]) {
+fn local_mirrors(
+    model: &mut Model,
+    x: &BTreeMap<String, Int>,
+    sites: &BTreeMap<&str, i64>,
+    local: &[(String, String, String)],
+) -> Result<()> {
     if local.is_empty() {
-        return;
+        return Ok(());
     }
     model.group("local mirror symmetry");
     for (a, b, about) in local {
@@ -65,4 +71,5 @@ fn local_mirrors(model: &mut Model, x: &BTreeMap<String, Int>, sites: &BTreeMap<
         let centre = (&x[about] * 2 + sites[about.as_str()]) * 2;
         model.assert(&pair.eq(&centre));
     }
+    model.settle()
 }
