@@ -84,8 +84,8 @@ impl Crossing {
     /// A column of a crossed net joins the segment on its own side.
     fn join(&self, model: &mut Model, net: &NetVars, column: &Int) {
         model.assert(&self.clear(column));
-        model.assert(&column.le(&self.axis - 2).implies(&net.segments[0].lo.le(column)));
-        model.assert(&column.ge(&self.axis + 2).implies(&net.segments[1].hi.ge(column)));
+        model.assert(&column.le(&self.axis - 2).implies(net.segments[0].lo.le(column)));
+        model.assert(&column.ge(&self.axis + 2).implies(net.segments[1].hi.ge(column)));
     }
 }
 

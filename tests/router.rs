@@ -1,0 +1,418 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+/// A fresh folder; the count keeps tests that build the same case apart.
+fn scratch(name: &str) -> PathBuf {
+    static COUNT: AtomicUsize = AtomicUsize::new(0);
+    let n = COUNT.fetch_add(1, Ordering::SeqCst);
+    let dir = std::env::temp_dir().join(format!("odlay-router-{}-{n}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn build_with(out: &Path, cells: &Path, name: &str, deck: Option<&Path>) -> Output {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_odlay"));
+    command.args(["build", "--out", out.to_str().unwrap(), "--cells", cells.to_str().unwrap(), name]);
+    command.env_remove("ODLAY_DECK");
+    if let Some(dir) = deck {
+        command.env("ODLAY_DECK", dir);
+    }
+    command.output().unwrap()
+}
+
+fn stderr(output: &Output) -> String {
+    String::from_utf8_lossy(&output.stderr).into_owned()
+}
+
+/// Builds the case in tests/cases/FOLDER and returns the output folder.
+fn built(folder: &str, name: &str) -> PathBuf {
+    let out = scratch(name);
+    let output = build_with(&out, &Path::new("tests/cases").join(folder), name, None);
+    assert!(output.status.success(), "{name}: {}", stderr(&output));
+    out
+}
+
+fn refused(folder: &str, name: &str) -> String {
+    let out = scratch(name);
+    let output = build_with(&out, &Path::new("tests/cases").join(folder), name, None);
+    assert!(!output.status.success(), "{name} was built");
+    assert!(!out.join(format!("gds/{name}.gds")).exists());
+    stderr(&output)
+}
+
+/// A case's description with `edit` applied, built from a scratch folder.
+fn edited(folder: &str, name: &str, edit: impl Fn(String) -> String) -> Output {
+    let cells = scratch(&format!("{name}-cells"));
+    let text = std::fs::read_to_string(Path::new("tests/cases").join(folder).join(format!("{name}.toml"))).unwrap();
+    let changed = edit(text.clone());
+    assert_ne!(changed, text, "the edit changed nothing");
+    std::fs::write(cells.join(format!("{name}.toml")), changed).unwrap();
+    build_with(&scratch(&format!("{name}-out")), &cells, name, None)
+}
+
+type Segment = (i64, i64, i64);
+
+struct Report {
+    width: i64,
+    tracks: i64,
+    devices: BTreeMap<String, (i64, i64)>,
+    trunks: BTreeMap<String, Vec<Segment>>,
+}
+
+impl Report {
+    fn read(out: &Path, name: &str) -> Report {
+        let text = std::fs::read_to_string(out.join(format!("report/{name}.txt"))).unwrap();
+        let mut report = Report { width: 0, tracks: 0, devices: BTreeMap::new(), trunks: BTreeMap::new() };
+        for line in text.lines() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            match words.as_slice() {
+                ["width_sites", w] => report.width = w.parse().unwrap(),
+                ["tracks", t] => report.tracks = t.parse().unwrap(),
+                ["device", name, "column", x, "sites", s] => {
+                    report.devices.insert(name.to_string(), (x.parse().unwrap(), s.parse().unwrap()));
+                }
+                ["trunk", name, rest @ ..] => {
+                    let segments = rest
+                        .chunks(3)
+                        .map(|c| {
+                            assert_eq!(c[0], "track", "{line}");
+                            let (lo, hi) = c[2].split_once("..").unwrap();
+                            (c[1].parse().unwrap(), lo.parse().unwrap(), hi.parse().unwrap())
+                        })
+                        .collect();
+                    report.trunks.insert(name.to_string(), segments);
+                }
+                _ => {}
+            }
+        }
+        report
+    }
+
+    /// Twice the centre of a device, in sites.
+    fn centre2(&self, device: &str) -> i64 {
+        let (x, sites) = self.devices[device];
+        2 * x + sites
+    }
+
+    /// The column of a switch's drain: the middle of source, drain, source.
+    fn drain(&self, device: &str) -> i64 {
+        self.devices[device].0 + 3
+    }
+}
+
+/// Boundaries of one layer in a written cell, as (x0, y0, x1, y1) in nm.
+fn rects(gds: &Path, layer: i16) -> Vec<(i32, i32, i32, i32)> {
+    let library = gds21::GdsLibrary::load(gds).unwrap();
+    let mut found = Vec::new();
+    for s in &library.structs {
+        for e in &s.elems {
+            if let gds21::GdsElement::GdsBoundary(b) = e {
+                if b.layer == layer && b.datatype == 0 {
+                    let xs: Vec<i32> = b.xy.iter().map(|p| p.x).collect();
+                    let ys: Vec<i32> = b.xy.iter().map(|p| p.y).collect();
+                    found.push((*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap()));
+                }
+            }
+        }
+    }
+    found
+}
+
+const METAL1: i16 = 8;
+const VIA1: i16 = 19;
+const METAL2: i16 = 10;
+const SITE: i32 = 480;
+const PITCH: i32 = 420;
+
+fn column_x(column: i64) -> i32 {
+    SITE / 2 + column as i32 * SITE
+}
+
+// internal gates
+
+#[test]
+fn internal_gate_is_reached_over_the_bias_line() {
+    let out = built("ingate", "INGATE");
+    let report = Report::read(&out, "INGATE");
+    let mid = &report.trunks["MID"];
+    assert_eq!(mid.len(), 1);
+    let gds = out.join("gds/INGATE.gds");
+    // bias line top 1.41 um, Mn_b 0.21 um: the spur's foot at 1.62 um, its via 0.145 um above
+    let feet: Vec<_> = rects(&gds, METAL2).into_iter().filter(|r| r.1 == 1620).collect();
+    assert_eq!(feet.len(), 1, "one gate spur expected, found {feet:?}");
+    let x = (feet[0].0 + feet[0].2) / 2;
+    assert_eq!((x - SITE / 2) % SITE, 0, "gate spur at {x} nm is off the Metal2 tracks");
+    let column = ((x - SITE / 2) / SITE) as i64;
+    let (mb, _) = report.devices["MB"];
+    // the nearer of the two gates to the middle, the left one on a tie
+    assert_eq!(column, mb + 2);
+    assert!(mid[0].1 <= column && column <= mid[0].2, "MID {mid:?} misses the gate column {column}");
+    assert!(rects(&gds, VIA1).iter().any(|v| (v.0 + v.2) / 2 == x && (v.1 + v.3) / 2 == 1765));
+}
+
+fn deck_with_m1_space(space: &str) -> PathBuf {
+    let root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT names the kits"));
+    let klayout = root.join("ihp-sg13g2/libs.tech/klayout");
+    let decks = klayout.join("tech/drc/rule_decks");
+    let dir = scratch(&format!("deck-{space}"));
+    let default = std::fs::read_to_string(decks.join("sg13g2_tech_default.json")).unwrap();
+    assert!(default.contains("\"M1_b\": 0.18"));
+    std::fs::write(dir.join("sg13g2_tech_default.json"), default.replace("\"M1_b\": 0.18", &format!("\"M1_b\": {space}"))).unwrap();
+    std::fs::copy(klayout.join("python/sg13g2_pycell_lib/sg13g2_tech_mod.json"), dir.join("sg13g2_tech_mod.json")).unwrap();
+    std::fs::copy(decks.join("layers_def.drc"), dir.join("layers_def.drc")).unwrap();
+    dir
+}
+
+#[test]
+fn gate_lead_clears_its_neighbours_up_to_the_metal_space() {
+    // the lead comes 0.27 um from the strips either side of its gate
+    let cells = Path::new("tests/cases/ingate");
+    let at = build_with(&scratch("lead-at"), cells, "INGATE", Some(&deck_with_m1_space("0.27")));
+    assert!(at.status.success(), "{}", stderr(&at));
+    let past = build_with(&scratch("lead-past"), cells, "INGATE", Some(&deck_with_m1_space("0.275")));
+    assert!(!past.status.success());
+    let text = stderr(&past);
+    assert!(text.contains("cell MB") && text.contains("gate lead of MID") && text.contains("under M1_b"), "{text}");
+}
+
+#[test]
+fn gate_bar_across_ground_is_still_refused() {
+    let output = edited("ingate", "INGATE", |t| t.replace("d = \"Y\"\ng = \"MID\"\ns = \"TAIL\"", "d = \"Y\"\ng = \"MID\"\ns = \"VSS\"\nstart = \"drain\""));
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("MID would be joined across a VSS column"), "{}", stderr(&output));
+}
+
+// local mirror pairs
+
+fn check_local(report: &Report, groups: &[(&str, &str, &str, &str)]) {
+    for (a, b, about, tail) in groups {
+        assert_eq!(report.centre2(a) + report.centre2(b), 2 * report.centre2(about), "{a} {b} about {about}");
+        let trunk = &report.trunks[*tail];
+        assert_eq!(trunk[0].1 + trunk[0].2, report.centre2(about) - 1, "{tail} about {about}");
+    }
+}
+
+#[test]
+fn local_pairs_are_mirrored_about_their_tails() {
+    for name in ["XLEFT", "XRIGHT"] {
+        let report = Report::read(&built(&name.to_lowercase(), name), name);
+        check_local(&report, &[("SP0", "SN0", "T0", "TAIL0"), ("SP1", "SN1", "T1", "TAIL1")]);
+        // the loads stay mirrored about the cell's axis
+        assert_eq!(report.centre2("RP") + report.centre2("RN"), 2 * report.width);
+        // neither pair is centred on the cell's axis
+        assert_ne!(report.centre2("T0"), report.width);
+    }
+}
+
+#[test]
+fn local_pair_about_a_device_outside_it_is_unsat() {
+    let text = refused("localout", "LOCALOUT");
+    assert!(text.contains("unsat") && text.contains("'local mirror symmetry'"), "{text}");
+}
+
+#[test]
+fn local_pair_that_is_no_mirror_is_refused() {
+    let text = refused("localbad", "LOCALBAD");
+    assert!(text.contains("SN1 is not the mirror of SP1"), "{text}");
+}
+
+#[test]
+fn local_pair_about_an_unknown_device_is_refused() {
+    let output = edited("xleft", "XLEFT", |t| t.replace("about = \"T1\"", "about = \"T9\""));
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("unknown device T9"), "{}", stderr(&output));
+}
+
+#[test]
+fn garbled_local_entry_is_refused() {
+    let output = edited("xleft", "XLEFT", |t| t.replace("about = \"T1\"", "around = \"T1\""));
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("unknown field `around`"), "{}", stderr(&output));
+}
+
+// crossed pair
+
+/// The promises of a crossed pair, read from the report; returns the net on the Metal2 bridge.
+fn check_crossing(report: &Report, a: &str, b: &str) -> String {
+    let w = report.width;
+    assert_eq!(w % 2, 1, "a crossed pair needs an odd width");
+    let axis = (w - 1) / 2;
+    let (ta, tb) = (&report.trunks[a], &report.trunks[b]);
+    assert!(ta.len() == 2 && tb.len() == 2, "{ta:?} {tb:?}");
+    assert_eq!(ta[0].0, tb[1].0);
+    assert_eq!(ta[1].0, tb[0].0);
+    assert!((ta[0].0 - ta[1].0).abs() >= 2, "tracks {} and {} are less than 2 apart", ta[0].0, ta[1].0);
+    assert_eq!(ta[0].1 + tb[1].2, w - 1);
+    assert_eq!(ta[1].2 + tb[0].1, w - 1);
+    let (low, high, lower, upper) = if ta[0].0 < ta[1].0 { (a, b, ta[0].0, ta[1].0) } else { (b, a, tb[0].0, tb[1].0) };
+    let (tl, th) = (&report.trunks[low], &report.trunks[high]);
+    assert_eq!((tl[0].2, tl[1].1), (axis - 1, axis + 1), "{low} bridges from axis-1 to axis+1");
+    assert_eq!((th[0].2, th[1].1), (axis, axis), "{high} jogs at the axis");
+    for (net, segments) in &report.trunks {
+        if net == a || net == b {
+            continue;
+        }
+        for &(track, lo, hi) in segments {
+            assert!(track <= lower || track >= upper || hi < axis || lo > axis, "{net} runs through the crossover");
+        }
+    }
+    low.to_string()
+}
+
+/// A drain column lies on its net's segment on the drain's own side of the axis.
+fn check_sides(report: &Report, net: &str, switches: &[&str]) {
+    let axis = (report.width - 1) / 2;
+    let trunk = &report.trunks[net];
+    for s in switches {
+        let c = report.drain(s);
+        let segment = if c < axis { trunk[0] } else { trunk[1] };
+        assert!(segment.1 <= c && c <= segment.2, "{s} drain at {c} off {net} {trunk:?}");
+    }
+}
+
+/// The jog and the two bridge vias drawn at the axis.
+fn check_crossover_shapes(out: &Path, name: &str, report: &Report, low: &str) {
+    let gds = out.join(format!("gds/{name}.gds"));
+    let axis = (report.width - 1) / 2;
+    let t = &report.trunks[low];
+    let rise = (t[1].0 - t[0].0) as i32 * PITCH;
+    let jog = rects(&gds, METAL1).into_iter().any(|r| (r.0 + r.2) / 2 == column_x(axis) && r.3 - r.1 == rise + 210);
+    assert!(jog, "{name}: no Metal1 jog at the axis");
+    let vias = rects(&gds, VIA1);
+    let at = |column: i64| vias.iter().filter(|v| (v.0 + v.2) / 2 == column_x(column)).map(|v| (v.1 + v.3) / 2).collect::<Vec<_>>();
+    let bridged = at(axis - 1).iter().any(|y0| at(axis + 1).contains(&(y0 + rise)));
+    assert!(bridged, "{name}: no Via1 pair rising {rise} nm from axis-1 to axis+1");
+}
+
+#[test]
+fn crossed_nets_swap_tracks_at_the_axis() {
+    let mut bridged = Vec::new();
+    for name in ["XLEFT", "XRIGHT", "XWIDE"] {
+        let out = built(&name.to_lowercase(), name);
+        let report = Report::read(&out, name);
+        assert!(report.tracks <= 3, "{name}: {} tracks", report.tracks);
+        let low = check_crossing(&report, "SUMP", "SUMN");
+        check_sides(&report, "SUMP", &["SP0", "SP1"]);
+        check_sides(&report, "SUMN", &["SN0", "SN1"]);
+        check_crossover_shapes(&out, name, &report, &low);
+        bridged.push(low);
+    }
+    bridged.sort();
+    bridged.dedup();
+    assert_eq!(bridged, ["SUMN", "SUMP"], "each net should take the Metal2 bridge in some case");
+}
+
+#[test]
+fn crossed_segments_follow_the_outer_terminals() {
+    let length = |s: Segment| s.2 - s.1;
+    let left = Report::read(&built("xleft", "XLEFT"), "XLEFT");
+    let sump = &left.trunks["SUMP"];
+    assert!(length(sump[0]) > length(sump[1]), "XLEFT: SUMP {sump:?}");
+    let right = Report::read(&built("xright", "XRIGHT"), "XRIGHT");
+    let sump = &right.trunks["SUMP"];
+    assert!(length(sump[0]) < length(sump[1]), "XRIGHT: SUMP {sump:?}");
+}
+
+#[test]
+fn crossed_pair_in_a_two_track_channel_is_refused() {
+    let text = refused("xtall", "XTALL");
+    assert!(text.contains("need tracks 2 apart; the channel has 2 tracks"), "{text}");
+}
+
+#[test]
+fn crossed_net_without_a_trunk_is_refused() {
+    let text = refused("xnotrunk", "XNOTRUNK");
+    assert!(text.contains("crossed net AP0 has no trunk"), "{text}");
+}
+
+#[test]
+fn crossed_net_also_mirrored_on_one_track_is_refused() {
+    let output = edited("xleft", "XLEFT", |t| t.replace("[\"AP1\", \"AN1\"]]", "[\"AP1\", \"AN1\"], [\"SUMP\", \"SUMN\"]]"));
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("crossed net SUMP is also mirrored"), "{}", stderr(&output));
+}
+
+// trunk bounds
+
+#[test]
+fn bound_keeps_trunks_within_its_devices() {
+    let report = Report::read(&built("xleft", "XLEFT"), "XLEFT");
+    let members = ["SP0", "SN0", "SP1", "SN1"];
+    let least = members.iter().map(|d| report.devices[*d].0).min().unwrap();
+    let greatest = members.iter().map(|d| report.devices[*d].0 + report.devices[*d].1 - 1).max().unwrap();
+    for net in ["SUMP", "SUMN"] {
+        for &(_, lo, hi) in &report.trunks[net] {
+            assert!(least <= lo && hi <= greatest, "{net} {lo}..{hi} outside {least}..{greatest}");
+        }
+    }
+}
+
+#[test]
+fn bound_leaving_out_a_drain_is_unsat() {
+    let text = refused("boundout", "BOUNDOUT");
+    assert!(text.contains("unsat") && text.contains("'trunk bound of SUMP, SUMN'"), "{text}");
+}
+
+#[test]
+fn bound_with_unknown_names_is_refused() {
+    let text = refused("boundname", "BOUNDNAME");
+    assert!(text.contains("bound names unknown device SX1"), "{text}");
+    let output = edited("xleft", "XLEFT", |t| t.replace("nets = [\"SUMP\", \"SUMN\"]", "nets = [\"SUMP\", \"SUMQ\"]"));
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("bound names unknown net SUMQ"), "{}", stderr(&output));
+}
+
+#[test]
+fn garbled_bound_is_refused() {
+    let output = edited("xleft", "XLEFT", |t| t.replace("devices = [\"SP0\"", "device = [\"SP0\""));
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("unknown field `device`"), "{}", stderr(&output));
+}
+
+// three summing pairs
+
+#[test]
+#[ignore = "known miss: SUM3 needs 81 sites of n band, and its crossover needs a fourth track"]
+fn three_crossed_pairs_fit_three_tracks() {
+    let report = Report::read(&built("sum3", "SUM3"), "SUM3");
+    assert!(report.tracks <= 3);
+}
+
+#[test]
+fn three_pairs_about_the_cell_axis_are_unsat_in_three_tracks() {
+    for (folder, name) in [("sum3_pairs", "SUM3PAIRS"), ("sum3_short_pairs", "SUM3SPAIRS")] {
+        let text = refused(folder, name);
+        assert!(text.contains("unsat"), "{text}");
+    }
+}
+
+#[test]
+fn three_crossed_pairs_need_a_fourth_track() {
+    let text = refused("sum3_short", "SUM3S");
+    assert!(text.contains("unsat") && text.contains("'crossover'"), "{text}");
+    let report = Report::read(&built("sum3_low", "SUM3L"), "SUM3L");
+    assert_eq!(report.tracks, 4);
+    check_crossing(&report, "SUMP", "SUMN");
+    check_sides(&report, "SUMP", &["SP0", "SP1", "SP2"]);
+    check_sides(&report, "SUMN", &["SN0", "SN1", "SN2"]);
+    check_local(&report, &[("SP0", "SN0", "T0", "TAIL0"), ("SP1", "SN1", "T1", "TAIL1"), ("SP2", "SN2", "T2", "TAIL2")]);
+    let pairs = Report::read(&built("sum3_low_pairs", "SUM3LPAIRS"), "SUM3LPAIRS");
+    assert_eq!(pairs.tracks, 4);
+}
+
+// report
+
+#[test]
+fn report_lists_every_trunk() {
+    let out = scratch("dly1");
+    let output = build_with(&out, Path::new("cells"), "DLY1", None);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let text = std::fs::read_to_string(out.join("report/DLY1.txt")).unwrap();
+    for line in ["width_sites 41", "tracks 2", "trunk TAIL track 1 3..37", "trunk YN track 0 1..5", "trunk YP track 0 35..39"] {
+        assert!(text.lines().any(|l| l == line), "no line '{line}' in\n{text}");
+    }
+    assert_eq!(std::fs::read(out.join("lef/DLY1.lef")).unwrap(), std::fs::read("lef/DLY1.lef").unwrap());
+}
