@@ -46,9 +46,46 @@ with every new build.
 files are merged as the kit's deck merges them, so the default file wins on a shared key.
 
 A build writes `build/gds/NAME.gds`, `build/lef/NAME.lef` and `build/report/NAME.txt` (the z3 model's
-size, its resource count and the solve time). An unsat or unknown result, or the resource limit
+size, its resource count, the solve time, each device's first column, and each routed net's tracks
+and column spans, such as `trunk SUMP track 0 3..26 track 2 28..31`). An unsat or unknown result, or the resource limit
 reached, stops the build with the cell's name, the result and the last constraint group, and no file
 of that cell is written.
+
+## Describing a cell
+
+A cell's devices are listed in `[[device]]` tables, and the order of the list is their left-to-right
+order in each band. The `[symmetry]` table says what is mirrored:
+
+| Key | Meaning |
+|---|---|
+| `pairs` | device pairs mirrored about the cell's axis; the second is drawn as the first's mirror image |
+| `centred` | devices centred on the cell's axis |
+| `nets` | net pairs that swap in a mirror image; their trunks share a track and mirror about the axis |
+| `centred_nets` | nets whose trunk is centred on the cell's axis |
+| `local` | pairs mirrored about the centre of a device of their own, such as a switch pair about its tail |
+| `crossed` | one net pair whose trunks swap tracks at the cell's axis |
+
+A local pair is written `{ pair = ["SP0", "SN0"], about = "T0", centred_nets = ["TAIL0"] }`. Its second
+device is drawn as the mirror of the first with the `nets` and `crossed` pairs swapped, and the nets
+in its own `centred_nets` are centred on the centre column of `about`.
+
+A crossed pair (`crossed = [["SUMP", "SUMN"]]`) gives each net a left and a right trunk segment, on two
+tracks at least two apart, so another net can run between them. Each net's left track is the other's
+right track and their spans mirror about the axis, so both nets see the same neighbours. The cell then
+has an odd width and its axis is a column. The net whose left segment is on the lower track crosses
+on a Metal2 bridge from the column left of the axis to the column right of it; the other jogs down
+on Metal1 at the axis. No other trunk may run through the crossover between the two tracks, and
+the three columns about the axis take no spur or terminal that would cross the bridge.
+
+A `[[bound]]` table keeps the trunks of its `nets` within the columns of its `devices`:
+
+    [[bound]]
+    nets = ["SUMP", "SUMN"]
+    devices = ["SP0", "SN0", "SP1", "SN1"]
+
+A gate net that is no port, nor the bias net nor ground, is reached inside the cell. A Metal1 lead
+runs up over the middle finger from its gate pad to a Via1, high enough that the Metal2 spur from
+there to the net's trunk clears the bias line by Mn_b.
 
 ## Crates
 
