@@ -65,6 +65,8 @@ fn local_mirrors(
     if local.is_empty() {
         return Ok(());
     }
+    // settle the groups before, so an unsat result below is this group's own
+    model.settle()?;
     model.group("local mirror symmetry");
     for (a, b, about) in local {
         let pair = &x[a] * 2 + sites[a.as_str()] + &x[b] * 2 + sites[b.as_str()];

@@ -391,6 +391,7 @@ fn crossover(
     let above = columns_for(2 * m2_end + rules.get("Mn_b"), channel.pitch);
     let axis = &crossing.axis;
 
+    model.settle()?;
     model.group("crossover");
     for (i, n) in nets.iter().enumerate() {
         if crossing.crossed(i) {
