@@ -126,6 +126,12 @@ fn build(options: &Options) -> Result<()> {
                 stats.variables, stats.assertions, stats.checks, stats.rlimit_used, stats.seconds, report.tracks, report.wire
             );
         }
+        if report.stats.is_some() {
+            lines += &format!("channel_tracks {}\n", report.channel_tracks);
+        }
+        for line in report.devices.iter().chain(&report.trunks) {
+            lines += &format!("{line}\n");
+        }
         write_file(&options.out.join("report").join(format!("{name}.txt")), lines.as_bytes())?;
         println!("{name}: {} sites", report.width_sites);
         built.insert(name, layout);
