@@ -190,40 +190,16 @@ pub fn build(
     model.group("trunk spans");
     let mut term_tracks = Vec::new();
     for t in &terms {
-        if t.reach == Reach::Bias {
-            term_tracks.push(None);
-            continue;
-        }
-        let i = index[t.net.as_str()];
-        let n = &nets[i];
-        let c = abs_column(placement, t);
-        match &crossing {
-            Some(x) if x.crossed(i) => {
-                x.join(model, n, &c);
-                term_tracks.push(Some(x.side_track(n, &c)));
-            }
-            _ => {
-                model.assert(&n.lo().le(&c));
-                model.assert(&n.hi().ge(&c));
-                term_tracks.push(Some(n.segments[0].track.clone()));
-            }
-        }
+        let track = (t.reach != Reach::Bias).then(|| {
+            let i = index[t.net.as_str()];
+            join(model, crossing.as_ref(), i, &nets[i], &abs_column(placement, t))
+        });
+        term_tracks.push(track);
     }
     for i in 0..nets.len() {
-        let Some(p) = nets[i].pin.clone() else { continue };
-        let n = &nets[i];
-        let track = match &crossing {
-            Some(x) if x.crossed(i) => {
-                x.join(model, n, &p);
-                x.side_track(n, &p)
-            }
-            _ => {
-                model.assert(&n.lo().le(&p));
-                model.assert(&n.hi().ge(&p));
-                n.segments[0].track.clone()
-            }
-        };
-        nets[i].pin_track = Some(track);
+        if let Some(p) = nets[i].pin.clone() {
+            nets[i].pin_track = Some(join(model, crossing.as_ref(), i, &nets[i], &p));
+        }
     }
 
     model.group("trunk spacing");
@@ -327,6 +303,22 @@ pub fn build(
     }
 
     Ok(Routing { nets, terms, term_tracks, crossing, wire, tracks_used })
+}
+
+/// Holds a column of a net within its trunk and gives the track it lands on,
+/// the segment on its own side for a crossed net.
+fn join(model: &mut Model, crossing: Option<&Crossing>, i: usize, net: &NetVars, column: &Int) -> Int {
+    match crossing {
+        Some(x) if x.crossed(i) => {
+            x.join(model, net, column);
+            x.side_track(net, column)
+        }
+        _ => {
+            model.assert(&net.lo().le(column));
+            model.assert(&net.hi().ge(column));
+            net.segments[0].track.clone()
+        }
+    }
 }
 
 /// Axis column, track order and mirrored extents of a crossed pair.

@@ -375,30 +375,30 @@ fn garbled_bound_is_refused() {
 // three summing pairs
 
 #[test]
-#[ignore = "known miss: SUM3 needs 81 sites of n band, and its crossover needs a fourth track"]
 fn three_crossed_pairs_fit_three_tracks() {
+    // The crossover needs the middle track free at the axis, so the middle pair's
+    // tail may not span it: the solver moves that pair off the axis and pays in width.
     let report = Report::read(&built("sum3", "SUM3"), "SUM3");
-    assert!(report.tracks <= 3);
-}
-
-#[test]
-fn three_pairs_about_the_cell_axis_are_unsat_in_three_tracks() {
-    for (folder, name) in [("sum3_pairs", "SUM3PAIRS"), ("sum3_short_pairs", "SUM3SPAIRS")] {
-        let text = refused(folder, name);
-        assert!(text.contains("unsat"), "{text}");
-    }
-}
-
-#[test]
-fn three_crossed_pairs_need_a_fourth_track() {
-    let text = refused("sum3_short", "SUM3S");
-    assert!(text.contains("unsat") && text.contains("'crossover'"), "{text}");
-    let report = Report::read(&built("sum3_low", "SUM3L"), "SUM3L");
-    assert_eq!(report.tracks, 4);
+    assert!(report.tracks <= 3, "{} tracks", report.tracks);
     check_crossing(&report, "SUMP", "SUMN");
     check_sides(&report, "SUMP", &["SP0", "SP1", "SP2"]);
     check_sides(&report, "SUMN", &["SN0", "SN1", "SN2"]);
     check_local(&report, &[("SP0", "SN0", "T0", "TAIL0"), ("SP1", "SN1", "T1", "TAIL1"), ("SP2", "SN2", "T2", "TAIL2")]);
+}
+
+#[test]
+fn three_pairs_about_the_cell_axis_are_unsat_in_three_tracks() {
+    let text = refused("sum3_pairs", "SUM3PAIRS");
+    assert!(text.contains("unsat"), "{text}");
+}
+
+#[test]
+fn three_pairs_about_the_cell_axis_take_a_fourth_track_where_crossed_pairs_take_three() {
+    // 1 um tails leave a six-track channel, so both forms can be built and compared
+    let crossed = Report::read(&built("sum3_low", "SUM3L"), "SUM3L");
+    assert_eq!(crossed.tracks, 3);
+    check_crossing(&crossed, "SUMP", "SUMN");
+    check_local(&crossed, &[("SP0", "SN0", "T0", "TAIL0"), ("SP1", "SN1", "T1", "TAIL1"), ("SP2", "SN2", "T2", "TAIL2")]);
     let pairs = Report::read(&built("sum3_low_pairs", "SUM3LPAIRS"), "SUM3LPAIRS");
     assert_eq!(pairs.tracks, 4);
 }

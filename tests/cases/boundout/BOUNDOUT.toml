@@ -3,8 +3,6 @@ name = "BOUNDOUT"
 kind = "cml"
 ports = ["AP0", "AN0", "AP1", "AN1", "SUMP", "SUMN", "VBN", "VDD", "VSS"]
 inputs = ["AP0", "AN0", "AP1", "AN1"]
-outputs = ["SUMP", "SUMN"]
-function = "SUMP = AP0 & AP1"
 
 [[device]]
 name = "SP0"

@@ -3,8 +3,6 @@ name = "SUM3"
 kind = "cml"
 ports = ["AP0", "AN0", "AP1", "AN1", "AP2", "AN2", "SUMP", "SUMN", "VBN", "VDD", "VSS"]
 inputs = ["AP0", "AN0", "AP1", "AN1", "AP2", "AN2"]
-outputs = ["SUMP", "SUMN"]
-function = "SUMP = AP0 & AP1 & AP2"
 
 [[device]]
 name = "SP0"

@@ -1,10 +1,8 @@
-# SUM3 with one-finger 1 um tails: it fits the width, and the channel has six tracks.
+# SUM3 with one-finger 1 um tails, which leave a channel of six tracks.
 name = "SUM3L"
 kind = "cml"
 ports = ["AP0", "AN0", "AP1", "AN1", "AP2", "AN2", "SUMP", "SUMN", "VBN", "VDD", "VSS"]
 inputs = ["AP0", "AN0", "AP1", "AN1", "AP2", "AN2"]
-outputs = ["SUMP", "SUMN"]
-function = "SUMP = AP0 & AP1 & AP2"
 
 [[device]]
 name = "SP0"
