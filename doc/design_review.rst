@@ -201,9 +201,10 @@ and lvs on copies of the project, and schematic ngspice runs of the kit's models
        net crosses the axis and needs a track of its own, so three switch pairs (CM42_COUT's input
        stage) were unsat in a probe.
      - high
-     - Mirror each pair about its own tail, with the summing nodes on two full-width tracks (a probe
-       of three pairs then solved in 3 tracks and 66 sites), or add tracks.
-     - Not built yet: ``plan:own:three_pair_channel``.
+     - Each pair is mirrored about its own tail (``local`` in a description), and the summing nodes
+       are a crossed pair (T4). Three such pairs build in three tracks (see D1).
+     - Tests ``three_pairs_about_the_cell_axis_are_unsat_in_three_tracks`` and
+       ``three_crossed_pairs_fit_three_tracks`` (``tests/cases/sum3``).
    * - A2
      - Only two rppd rows fit the NWell band: a DLY1 load pair takes 40 sites, and the loads of the
        comparing cells and DLYH4 need 120 to 160 sites, past the 80-site limit.
@@ -243,8 +244,10 @@ and lvs on copies of the project, and schematic ngspice runs of the kit's models
        row. A spur down the gate's own track to about 1.77 um, then Metal1 over the finger to the
        pad, needs a gate pitch of 0.86 um, which L 0.13 um devices already have.
      - high
-     - A gate reach in the router with that geometry.
-     - Not built yet: ``plan:own:internal_gates``.
+     - Fixed: a gate net that is no port is reached by a Metal1 lead from its gate pad up to a Via1
+       at 1.765 um and a Metal2 spur, whose foot clears the bias line by Mn_b.
+     - Tests ``internal_gate_is_reached_over_the_bias_line`` and
+       ``gate_lead_clears_its_neighbours_up_to_the_metal_space`` (``tests/cases/ingate``).
    * - A8
      - The lone cell's floating NWell makes ngspice find operating points by its transient fallback,
        which characterisation and the 200-sample runs would rely on (see B4).
@@ -310,8 +313,9 @@ the Magic extraction file and schematic ngspice runs.
      - medium
      - SP and SN cross at the axis through a Metal2 crossover, each the other's mirror, with a track
        between them.
-     - The crossed-pair tests of the router (see below). Not built yet: ``odlay:spec:legs_cout``,
-       ``plan:fault:symmetry_dropped``.
+     - Tests ``crossed_nets_swap_tracks_at_the_axis`` and
+       ``crossed_segments_follow_the_outer_terminals`` (``tests/cases/xleft``, ``xright``, ``xwide``).
+       Not built yet: ``odlay:spec:legs_cout``, ``plan:fault:symmetry_dropped``.
 
 Found while building the tapped template
 ----------------------------------------
@@ -344,3 +348,50 @@ Found while building the tapped template
      - medium
      - The column stops pSD_b short of the band as well.
      - drc of TAP.
+
+Found while building the router
+-------------------------------
+
+Every case below that writes a layout was run through signoff's drc on a scratch copy of the
+project with the cases added to its library (INGATE, XLEFT, XRIGHT, XWIDE, SUM3, SUM3L, SUM3LPAIRS,
+W240 and SUMTAILS), and each gave no violation. That run is not part of CI, which judges the
+library's own cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The crossover needs the track between the crossed nets free at the axis, so with three tracks
+       no tail may span the axis on the middle track. Three crossed pairs with two-unit tails
+       (SUM3) build in three tracks only by moving the middle pair off the axis, at 109 sites.
+       Mirrored about the cell's axis instead, the same pairs are unsat in three tracks. A probe
+       drew one EXTBlock over both rppd rows as well as one SalBlock: the channel then held four
+       tracks, the axis-mirrored pairs built at 81 sites in four, drc, lvs and abutment of every
+       library cell were clean, and DLY1 gave 44.3 and 49.2 ps and 3.60 and 3.21 GHz at tt and ss
+       (against 44.0, 48.9, 3.65 and 3.25 GHz on the template as built).
+     - medium
+     - None here: the template keeps three tracks as planned. The width and summing-node
+       capacitance of CM42_COUT decide between the two forms in the next step, with these figures
+       at hand.
+     - Tests ``three_crossed_pairs_fit_three_tracks`` and
+       ``three_pairs_about_the_cell_axis_take_a_fourth_track_where_crossed_pairs_take_three``.
+   * - D2
+     - A cell takes one crossed pair at most, and the three columns about its axis take no
+       terminal whose spur would cross the bridge.
+     - low
+     - None needed for CM42_COUT, which has one summing pair. A second pair would need a crossover
+       of its own away from the axis.
+     - Tests ``crossed_nets_swap_tracks_at_the_axis`` and ``second_crossed_pair_is_refused``.
+   * - D3
+     - The gate lead's check against its neighbouring strips cannot fail from a description in
+       this kit: the gate pitch is at least 0.96 um, which leaves 0.27 um against M1_b (0.18 um).
+     - none
+     - The check stays for other rule values.
+     - Test ``gate_lead_clears_its_neighbours_up_to_the_metal_space`` runs it on a copied deck
+       with M1_b at 0.27 um (builds) and 0.275 um (refused).

@@ -329,6 +329,13 @@ fn crossed_net_without_a_trunk_is_refused() {
 }
 
 #[test]
+fn second_crossed_pair_is_refused() {
+    let output = edited("xleft", "XLEFT", |t| t.replace("crossed = [[\"SUMP\", \"SUMN\"]]", "crossed = [[\"SUMP\", \"SUMN\"], [\"TAIL0\", \"TAIL1\"]]"));
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("only one crossed net pair"), "{}", stderr(&output));
+}
+
+#[test]
 fn crossed_net_also_mirrored_on_one_track_is_refused() {
     let output = edited("xleft", "XLEFT", |t| t.replace("[\"AP1\", \"AN1\"]]", "[\"AP1\", \"AN1\"], [\"SUMP\", \"SUMN\"]]"));
     assert!(!output.status.success());
