@@ -53,6 +53,13 @@ fn edited(folder: &str, name: &str, edit: impl Fn(String) -> String) -> Output {
     build_with(&scratch(&format!("{name}-out")), &cells, name, None)
 }
 
+/// The stderr of an edited case that must not build.
+fn refused_after(folder: &str, name: &str, edit: impl Fn(String) -> String) -> String {
+    let output = edited(folder, name, edit);
+    assert!(!output.status.success(), "the edited {name} was built");
+    stderr(&output)
+}
+
 type Segment = (i64, i64, i64);
 
 struct Report {
@@ -180,9 +187,8 @@ fn gate_lead_clears_its_neighbours_up_to_the_metal_space() {
 
 #[test]
 fn gate_bar_across_ground_is_still_refused() {
-    let output = edited("ingate", "INGATE", |t| t.replace("d = \"Y\"\ng = \"MID\"\ns = \"TAIL\"", "d = \"Y\"\ng = \"MID\"\ns = \"VSS\"\nstart = \"drain\""));
-    assert!(!output.status.success());
-    assert!(stderr(&output).contains("MID would be joined across a VSS column"), "{}", stderr(&output));
+    let text = refused_after("ingate", "INGATE", |t| t.replace("d = \"Y\"\ng = \"MID\"\ns = \"TAIL\"", "d = \"Y\"\ng = \"MID\"\ns = \"VSS\"\nstart = \"drain\""));
+    assert!(text.contains("MID would be joined across a VSS column"), "{text}");
 }
 
 // local mirror pairs
@@ -221,16 +227,14 @@ fn local_pair_that_is_no_mirror_is_refused() {
 
 #[test]
 fn local_pair_about_an_unknown_device_is_refused() {
-    let output = edited("xleft", "XLEFT", |t| t.replace("about = \"T1\"", "about = \"T9\""));
-    assert!(!output.status.success());
-    assert!(stderr(&output).contains("unknown device T9"), "{}", stderr(&output));
+    let text = refused_after("xleft", "XLEFT", |t| t.replace("about = \"T1\"", "about = \"T9\""));
+    assert!(text.contains("unknown device T9"), "{text}");
 }
 
 #[test]
 fn garbled_local_entry_is_refused() {
-    let output = edited("xleft", "XLEFT", |t| t.replace("about = \"T1\"", "around = \"T1\""));
-    assert!(!output.status.success());
-    assert!(stderr(&output).contains("unknown field `around`"), "{}", stderr(&output));
+    let text = refused_after("xleft", "XLEFT", |t| t.replace("about = \"T1\"", "around = \"T1\""));
+    assert!(text.contains("unknown field `around`"), "{text}");
 }
 
 // crossed pair
@@ -330,16 +334,14 @@ fn crossed_net_without_a_trunk_is_refused() {
 
 #[test]
 fn second_crossed_pair_is_refused() {
-    let output = edited("xleft", "XLEFT", |t| t.replace("crossed = [[\"SUMP\", \"SUMN\"]]", "crossed = [[\"SUMP\", \"SUMN\"], [\"TAIL0\", \"TAIL1\"]]"));
-    assert!(!output.status.success());
-    assert!(stderr(&output).contains("only one crossed net pair"), "{}", stderr(&output));
+    let text = refused_after("xleft", "XLEFT", |t| t.replace("crossed = [[\"SUMP\", \"SUMN\"]]", "crossed = [[\"SUMP\", \"SUMN\"], [\"TAIL0\", \"TAIL1\"]]"));
+    assert!(text.contains("only one crossed net pair"), "{text}");
 }
 
 #[test]
 fn crossed_net_also_mirrored_on_one_track_is_refused() {
-    let output = edited("xleft", "XLEFT", |t| t.replace("[\"AP1\", \"AN1\"]]", "[\"AP1\", \"AN1\"], [\"SUMP\", \"SUMN\"]]"));
-    assert!(!output.status.success());
-    assert!(stderr(&output).contains("crossed net SUMP is also mirrored"), "{}", stderr(&output));
+    let text = refused_after("xleft", "XLEFT", |t| t.replace("[\"AP1\", \"AN1\"]]", "[\"AP1\", \"AN1\"], [\"SUMP\", \"SUMN\"]]"));
+    assert!(text.contains("crossed net SUMP is also mirrored"), "{text}");
 }
 
 // trunk bounds
@@ -367,16 +369,14 @@ fn bound_leaving_out_a_drain_is_unsat() {
 fn bound_with_unknown_names_is_refused() {
     let text = refused("boundname", "BOUNDNAME");
     assert!(text.contains("bound names unknown device SX1"), "{text}");
-    let output = edited("xleft", "XLEFT", |t| t.replace("nets = [\"SUMP\", \"SUMN\"]", "nets = [\"SUMP\", \"SUMQ\"]"));
-    assert!(!output.status.success());
-    assert!(stderr(&output).contains("bound names unknown net SUMQ"), "{}", stderr(&output));
+    let text = refused_after("xleft", "XLEFT", |t| t.replace("nets = [\"SUMP\", \"SUMN\"]", "nets = [\"SUMP\", \"SUMQ\"]"));
+    assert!(text.contains("bound names unknown net SUMQ"), "{text}");
 }
 
 #[test]
 fn garbled_bound_is_refused() {
-    let output = edited("xleft", "XLEFT", |t| t.replace("devices = [\"SP0\"", "device = [\"SP0\""));
-    assert!(!output.status.success());
-    assert!(stderr(&output).contains("unknown field `device`"), "{}", stderr(&output));
+    let text = refused_after("xleft", "XLEFT", |t| t.replace("devices = [\"SP0\"", "device = [\"SP0\""));
+    assert!(text.contains("unknown field `device`"), "{text}");
 }
 
 // three summing pairs

@@ -5,7 +5,7 @@ source feeds into the extracted netlist of the cell (`abs(i(vsupply))` in the TA
 That netlist holds only wire capacitors: the kit has no diode that the extraction would place on a
 plain NWell over the p-substrate, so nothing conducts from VDD and both rows read 0 nA. They cannot
 see the reverse current of the junction between the NWell, tied to VDD by the n-tap strip under the
-VDD rail in every cell, and the p-substrate at VSS. The table estimates that current by hand from
+VDD rail in every cell, and the p-substrate at VSS. The table estimates that current from
 two of the kit's junction models, for one cell alone.
 
 | Cell | NWell, um (area um², perimeter um) | Corner | `dsub_2kv_mod` | `ddnwpsub` | 1 nA / larger |
