@@ -14,7 +14,7 @@ pub const USED: &[&str] = &[
     "pSD_k", "pSD_l", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
     "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "V1_a", "V1_b", "V1_c", "V1_c1", "Mn_a", "Mn_b",
     "Mn_c", "Mn_d", "Vn_c1", "Sal_a", "Sal_b", "Sal_c", "Sal_d", "Sal_e", "EXTB_a", "EXTB_b",
-    "Rppd_a", "Rppd_b", "Rppd_c", "Rppd_d", "Rppd_e", "LU_a", "LU_b",
+    "Rppd_a", "Rppd_b", "Rppd_c", "Rppd_d", "Rppd_e",
 ];
 
 pub const DEFAULT_FILE: &str = "sg13g2_tech_default.json";

@@ -4,7 +4,7 @@ ODLAY synthesises the layout of current-mode differential (CML) cells for the IH
 sg13_lv devices at 1.2 V. Each cell is described once in `cells/NAME.toml` as devices, nets and
 symmetry. ODLAY poses its placement and routing as a z3 model, solves it with a fixed seed and a
 resource limit, and writes the cell's GDS (gds21) and LEF (lef21). Every width, spacing, enclosure,
-grid and latch-up value is read by name from the kit's KLayout deck values, and the row template lives
+grid and area value is read by name from the kit's KLayout deck values, and the row template lives
 in `tech/template.toml`. The schematic of each cell, `cells/NAME.cdl`, is written apart from the
 layout and never derived from it.
 
