@@ -565,8 +565,10 @@ fn slice(desc: &Desc, built: &BTreeMap<String, Layout>, template: &Template) -> 
                     pins.push(Pin { net: format!("{}{}", p.net, index), layer: p.layer, rect: place(&p.rect, x) });
                 }
             }
+            // nets as the slice's ports name them, so a pin's own metal joins its pin in the LEF
+            let renamed = |n: &String| if shared.contains(&n) { n.clone() } else { format!("{n}{index}") };
             for s in layout.shapes.iter().filter(|s| matches!(s.layer, Layer::Metal1 | Layer::Metal2)) {
-                flat.push(Shape { layer: s.layer, rect: place(&s.rect, x), net: None });
+                flat.push(Shape { layer: s.layer, rect: place(&s.rect, x), net: s.net.as_ref().map(renamed) });
             }
             *index += 1;
             instances.push(Instance { cell: cell.clone(), x, y, flipped });

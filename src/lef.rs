@@ -85,14 +85,23 @@ pub fn cell(layout: &Layout, template: &Template) -> Result<String> {
         mac.class = Some(LefMacroClass::Block { tp: None });
     }
 
+    let metal: Vec<&crate::layout::Shape> =
+        if layout.instances.is_empty() { layout.shapes.iter().collect() } else { layout.flat.iter().collect() };
+    let is_port = |net: &Option<String>| net.as_ref().is_some_and(|n| layout.ports.iter().any(|p| &p.name == n));
+
     for port in &layout.ports {
         let shapes: Vec<_> = layout.pins.iter().filter(|p| p.net == port.name).collect();
         if shapes.is_empty() {
             return Err(Error::Cell { cell: layout.name.clone(), what: format!("port {} has no pin shape", port.name) });
         }
+        // metal of the port's own net is part of its pin, so the router may land on it
+        let own = metal.iter().filter(|s| s.net.as_deref() == Some(port.name.as_str()));
+        let mut rects: Vec<(Layer, Rect)> = shapes.iter().map(|p| (p.layer, p.rect)).chain(own.map(|s| (s.layer, s.rect))).collect();
+        rects.sort();
+        rects.dedup();
         let mut layers: Vec<LefLayerGeometries> = Vec::new();
         for layer in [Layer::Metal1, Layer::Metal2] {
-            let geometries: Vec<_> = shapes.iter().filter(|p| p.layer == layer).map(|p| rect(&p.rect)).collect();
+            let geometries: Vec<_> = rects.iter().filter(|(l, _)| *l == layer).map(|(_, r)| rect(r)).collect();
             if !geometries.is_empty() {
                 let mut g = LefLayerGeometries::default();
                 g.layer_name = layer.lef_name().unwrap().to_string();
@@ -119,12 +128,10 @@ pub fn cell(layout: &Layout, template: &Template) -> Result<String> {
         mac.pins.push(pin);
     }
 
-    let metal: Vec<&crate::layout::Shape> =
-        if layout.instances.is_empty() { layout.shapes.iter().collect() } else { layout.flat.iter().collect() };
     for layer in [Layer::Metal1, Layer::Metal2] {
         let mut geometries = Vec::new();
         for shape in metal.iter().filter(|s| s.layer == layer) {
-            let is_pin = layout.pins.iter().any(|p| p.layer == layer && p.rect.contains(&shape.rect));
+            let is_pin = is_port(&shape.net) || layout.pins.iter().any(|p| p.layer == layer && p.rect.contains(&shape.rect));
             if !is_pin {
                 geometries.push(rect(&shape.rect));
             }

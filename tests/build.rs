@@ -1,3 +1,4 @@
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
@@ -298,4 +299,46 @@ fn fill_ties_both_wells_along_its_width() {
     assert!(psd.iter().any(|r| r.1 < -150 && r.3 > 150 && r.0 < 0 && r.2 > 480), "{psd:?}");
     assert!(psd.iter().all(|r| r.3 < 7410), "{psd:?}");
     assert!(nwell.iter().any(|r| r.3 > 7710 && r.0 < 0 && r.2 > 480), "{nwell:?}");
+}
+
+/// (pin or "OBS", layer, rect in nm) of every RECT in a LEF macro, and the USE of each pin.
+fn lef_rects(text: &str) -> (Vec<(String, String, [i64; 4])>, BTreeMap<String, String>) {
+    let (mut rects, mut uses) = (Vec::new(), BTreeMap::new());
+    let (mut owner, mut layer) = (String::new(), String::new());
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["PIN", name] => owner = name.to_string(),
+            ["OBS"] => owner = "OBS".into(),
+            ["USE", what, ";"] => {
+                uses.insert(owner.clone(), what.to_string());
+            }
+            ["LAYER", name, ";"] => layer = name.to_string(),
+            ["RECT", x0, y0, x1, y1, ";"] => {
+                let nm = |w: &str| (w.parse::<f64>().unwrap() * 1000.0).round() as i64;
+                rects.push((owner.clone(), layer.clone(), [nm(x0), nm(y0), nm(x1), nm(y1)]));
+            }
+            _ => {}
+        }
+    }
+    (rects, uses)
+}
+
+#[test]
+fn no_obstruction_covers_a_signal_pin() {
+    let out = scratch("lef-obs");
+    assert!(build(&out, "cells", &[], None).status.success());
+    for cell in ["BIASREF", "DLY1", "FILL_PAIR", "ROWS2"] {
+        let text = std::fs::read_to_string(out.join(format!("lef/{cell}.lef"))).unwrap();
+        let (rects, uses) = lef_rects(&text);
+        let pins: Vec<_> = rects.iter().filter(|r| r.0 != "OBS" && uses.get(&r.0).map(String::as_str) == Some("SIGNAL")).collect();
+        assert!(!pins.is_empty(), "{cell} has no signal pin");
+        for obs in rects.iter().filter(|r| r.0 == "OBS") {
+            for pin in &pins {
+                let (a, b) = (obs.2, pin.2);
+                let overlap = obs.1 == pin.1 && a[0] < b[2] && b[0] < a[2] && a[1] < b[3] && b[1] < a[3];
+                assert!(!overlap, "{cell}: OBS {:?} on {} covers pin {} {:?}", a, obs.1, pin.0, b);
+            }
+        }
+    }
 }

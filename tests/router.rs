@@ -421,5 +421,5 @@ fn report_lists_every_trunk() {
     for line in ["width_sites 41", "tracks 2", "trunk TAIL track 1 3..37", "trunk YN track 0 1..5", "trunk YP track 0 35..39"] {
         assert!(text.lines().any(|l| l == line), "no line '{line}' in\n{text}");
     }
-    assert_eq!(std::fs::read(out.join("lef/DLY1.lef")).unwrap(), std::fs::read("lef/DLY1.lef").unwrap());
+    assert_eq!(std::fs::read_to_string(out.join("lef/DLY1.lef")).unwrap(), std::fs::read_to_string("lef/DLY1.lef").unwrap());
 }
