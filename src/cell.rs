@@ -99,6 +99,9 @@ pub struct LocalDesc {
     pub about: String,
     #[serde(default)]
     pub centred_nets: Vec<String>,
+    /// net pairs swapped in this pair's mirror image only; their trunks are not mirrored
+    #[serde(default)]
+    pub nets: Vec<[String; 2]>,
 }
 
 /// Trunks of `nets` kept within the columns of `devices`.
@@ -305,10 +308,12 @@ fn mirror_of(first: &DeviceDesc, second: &DeviceDesc, nets: &BTreeMap<String, St
     expected == *second
 }
 
-/// Net renaming of a mirrored device: the `nets` pairs and the crossed pairs.
-fn net_map(symmetry: &SymmetryDesc) -> BTreeMap<String, String> {
+/// Net renaming of a mirrored device: the `nets` pairs, the crossed pairs and,
+/// for the second device of a local pair, that pair's own nets.
+fn net_map(symmetry: &SymmetryDesc, device: &str) -> BTreeMap<String, String> {
+    let local = symmetry.local.iter().filter(|l| l.pair[1] == device).flat_map(|l| &l.nets);
     let mut nets = BTreeMap::new();
-    for [a, b] in symmetry.nets.iter().chain(&symmetry.crossed) {
+    for [a, b] in symmetry.nets.iter().chain(&symmetry.crossed).chain(local) {
         nets.insert(a.clone(), b.clone());
         nets.insert(b.clone(), a.clone());
     }
@@ -349,6 +354,17 @@ fn check_names(desc: &Desc) -> Result<()> {
         }
         if l.pair.contains(&l.about) {
             return Err(cell_error(name, format!("pair {} {} is mirrored about one of its own devices", l.pair[0], l.pair[1])));
+        }
+    }
+    let axis_nets: Vec<&String> = symmetry.nets.iter().chain(&symmetry.crossed).flatten().collect();
+    for l in &symmetry.local {
+        for n in l.nets.iter().flatten() {
+            if !nets.contains(&n) {
+                return Err(cell_error(name, format!("pair {} {} swaps unknown net {n}", l.pair[0], l.pair[1])));
+            }
+            if axis_nets.contains(&n) {
+                return Err(cell_error(name, format!("net {n} of pair {} {} is also mirrored about the cell's axis", l.pair[0], l.pair[1])));
+            }
         }
     }
     if let Some(d) = symmetry.centred.iter().find(|d| !known_device(d)) {
@@ -394,7 +410,6 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
         ports: desc.ports.clone(),
     };
     check_names(desc)?;
-    let nets = net_map(&desc.symmetry);
     let partner = partners(&desc.symmetry);
 
     let mut devices: Vec<Device> = Vec::new();
@@ -402,6 +417,7 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
         let device = match partner.get(d.name.as_str()) {
             Some(first) => {
                 let first_desc = desc.device.iter().find(|x| x.name == *first).ok_or_else(|| cell_error(name, format!("no device {first}")))?;
+                let nets = net_map(&desc.symmetry, &d.name);
                 if !mirror_of(first_desc, d, &nets) {
                     return Err(cell_error(name, format!("{} is not the mirror of {first}", d.name)));
                 }

@@ -81,10 +81,9 @@ impl Dims {
         .into_iter()
         .min()
         .unwrap();
-        // One SalBlock covers both rows, so their pitch is set by the
-        // EXTBlocks, the poly and the head pads, not by Sal_b.
+        // One SalBlock and one EXTBlock cover both rows, so their pitch is
+        // set by the poly and the head pads, not by Sal_b or EXTB_b.
         let resistor_pitch = [
-            r("Rppd_a") + 2 * outer + r("EXTB_b"),
             r("Rppd_a") + r("Gat_b"),
             2 * head_pad_half.1 + r("M1_b"),
         ]
@@ -531,7 +530,6 @@ pub fn rppd(spec: &ResistorSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> R
 
     for &cy in &row_y {
         out.add(Layer::GatPoly, Rect::new(poly_x0, cy - half, poly_x1, cy + half), &inner(0));
-        out.add(Layer::ExtBlock, Rect::new(poly_x0 - r("Rppd_d"), cy - half - outer, poly_x1 + r("Rppd_d"), cy + half + outer), &inner(0));
         out.add(Layer::PSD, Rect::new(poly_x0 - r("Rppd_b"), cy - half - r("Rppd_b"), poly_x1 + r("Rppd_b"), cy + half + r("Rppd_b")), &inner(0));
         for k in 0..per_row {
             let body_x0 = poly_x0 + head + k * (spec.l + junction);
@@ -539,8 +537,13 @@ pub fn rppd(spec: &ResistorSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> R
         }
     }
 
-    // one SalBlock a segment column, over both rows
+    // one EXTBlock over both rows, and one SalBlock a segment column
     let (low, high) = (row_y[row_y.len() - 1], row_y[0]);
+    out.add(
+        Layer::ExtBlock,
+        Rect::new(poly_x0 - r("Rppd_d"), low - half - outer, poly_x1 + r("Rppd_d"), high + half + outer),
+        &inner(0),
+    );
     for k in 0..per_row {
         let body_x0 = poly_x0 + head + k * (spec.l + junction);
         out.add(

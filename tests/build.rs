@@ -219,15 +219,15 @@ fn widest_row_cell_is_240_sites() {
 
 #[test]
 fn channel_of_fewer_than_three_tracks_is_refused() {
-    // one track less in the row puts the rppd rows 0.42 um lower: two channel tracks
-    let output = site_lef("tests/cases/template/tracks_17.toml");
+    // two tracks less in the row put the rppd rows 0.84 um lower: two channel tracks
+    let output = site_lef("tests/cases/template/tracks_16.toml");
     assert!(!output.status.success());
     assert!(stderr(&output).contains("channel holds 2 tracks, fewer than 3"), "{}", stderr(&output));
 
-    // the template itself holds exactly three
-    let output = site_lef("tests/cases/template/min_tracks_4.toml");
+    // the template itself holds exactly four
+    let output = site_lef("tests/cases/template/min_tracks_5.toml");
     assert!(!output.status.success());
-    assert!(stderr(&output).contains("channel holds 3 tracks, fewer than 4"), "{}", stderr(&output));
+    assert!(stderr(&output).contains("channel holds 4 tracks, fewer than 5"), "{}", stderr(&output));
 }
 
 #[test]

@@ -13,9 +13,16 @@ fn scratch(name: &str) -> PathBuf {
     dir
 }
 
+/// A row of 17 tracks, whose channel holds three tracks over the unit tail device.
+const THREE_TRACKS: &str = "tests/cases/template/tracks_17.toml";
+
 fn build_with(out: &Path, cells: &Path, name: &str, deck: Option<&Path>) -> Output {
+    build_on(out, cells, name, deck, "tech/template.toml")
+}
+
+fn build_on(out: &Path, cells: &Path, name: &str, deck: Option<&Path>, template: &str) -> Output {
     let mut command = Command::new(env!("CARGO_BIN_EXE_odlay"));
-    command.args(["build", "--out", out.to_str().unwrap(), "--cells", cells.to_str().unwrap(), name]);
+    command.args(["build", "--out", out.to_str().unwrap(), "--cells", cells.to_str().unwrap(), "--template", template, name]);
     command.env_remove("ODLAY_DECK");
     if let Some(dir) = deck {
         command.env("ODLAY_DECK", dir);
@@ -29,15 +36,23 @@ fn stderr(output: &Output) -> String {
 
 /// Builds the case in tests/cases/FOLDER and returns the output folder.
 fn built(folder: &str, name: &str) -> PathBuf {
+    built_on(folder, name, "tech/template.toml")
+}
+
+fn built_on(folder: &str, name: &str, template: &str) -> PathBuf {
     let out = scratch(name);
-    let output = build_with(&out, &Path::new("tests/cases").join(folder), name, None);
+    let output = build_on(&out, &Path::new("tests/cases").join(folder), name, None, template);
     assert!(output.status.success(), "{name}: {}", stderr(&output));
     out
 }
 
 fn refused(folder: &str, name: &str) -> String {
+    refused_on(folder, name, "tech/template.toml")
+}
+
+fn refused_on(folder: &str, name: &str, template: &str) -> String {
     let out = scratch(name);
-    let output = build_with(&out, &Path::new("tests/cases").join(folder), name, None);
+    let output = build_on(&out, &Path::new("tests/cases").join(folder), name, None, template);
     assert!(!output.status.success(), "{name} was built");
     assert!(!out.join(format!("gds/{name}.gds")).exists());
     stderr(&output)
@@ -322,8 +337,11 @@ fn crossed_segments_follow_the_outer_terminals() {
 
 #[test]
 fn crossed_pair_in_a_two_track_channel_is_refused() {
-    let text = refused("xtall", "XTALL");
+    // on the 17-track row, 2.46 um switches leave two tracks and 2.45 um switches three
+    let text = refused_on("xtall", "XTALL", THREE_TRACKS);
     assert!(text.contains("need tracks 2 apart; the channel has 2 tracks"), "{text}");
+    let report = Report::read(&built_on("xwide", "XWIDE", THREE_TRACKS), "XWIDE");
+    assert_eq!(report.tracks, 3);
 }
 
 #[test]
@@ -385,8 +403,8 @@ fn garbled_bound_is_refused() {
 fn three_crossed_pairs_fit_three_tracks() {
     // The crossover needs the middle track free at the axis, so the middle pair's
     // tail may not span it: the solver moves that pair off the axis and pays in width.
-    let report = Report::read(&built("sum3", "SUM3"), "SUM3");
-    assert!(report.tracks <= 3, "{} tracks", report.tracks);
+    let report = Report::read(&built_on("sum3", "SUM3", THREE_TRACKS), "SUM3");
+    assert_eq!(report.tracks, 3);
     check_crossing(&report, "SUMP", "SUMN");
     check_sides(&report, "SUMP", &["SP0", "SP1", "SP2"]);
     check_sides(&report, "SUMN", &["SN0", "SN1", "SN2"]);
@@ -394,9 +412,11 @@ fn three_crossed_pairs_fit_three_tracks() {
 }
 
 #[test]
-fn three_pairs_about_the_cell_axis_are_unsat_in_three_tracks() {
-    let text = refused("sum3_pairs", "SUM3PAIRS");
+fn three_pairs_about_the_cell_axis_need_a_fourth_track() {
+    let text = refused_on("sum3_pairs", "SUM3PAIRS", THREE_TRACKS);
     assert!(text.contains("unsat"), "{text}");
+    let report = Report::read(&built("sum3_pairs", "SUM3PAIRS"), "SUM3PAIRS");
+    assert_eq!(report.tracks, 4);
 }
 
 #[test]
@@ -408,6 +428,46 @@ fn three_pairs_about_the_cell_axis_take_a_fourth_track_where_crossed_pairs_take_
     check_local(&crossed, &[("SP0", "SN0", "T0", "TAIL0"), ("SP1", "SN1", "T1", "TAIL1"), ("SP2", "SN2", "T2", "TAIL2")]);
     let pairs = Report::read(&built("sum3_low_pairs", "SUM3LPAIRS"), "SUM3LPAIRS");
     assert_eq!(pairs.tracks, 4);
+}
+
+#[test]
+fn chained_stages_are_mirrored_each_about_its_own_tail() {
+    // the first stage's outputs drive the second stage's gates, so they are
+    // swapped in that pair's mirror image without being mirrored about the axis
+    let report = Report::read(&built("chain", "CHAIN2"), "CHAIN2");
+    check_local(&report, &[("SP1", "SN1", "T1", "TAIL1"), ("SN2", "SP2", "T2", "TAIL2")]);
+    for (a, b, about) in [("R1N", "R1P", "T1"), ("R2P", "R2N", "T2")] {
+        assert_eq!(report.centre2(a) + report.centre2(b), 2 * report.centre2(about), "{a} {b} about {about}");
+    }
+    assert!(report.trunks.contains_key("MN") && report.trunks.contains_key("MP"));
+}
+
+#[test]
+fn local_net_also_mirrored_about_the_axis_is_refused() {
+    let text = refused_after("chain", "CHAIN2", |t| t.replace("nets = [[\"AP\", \"AN\"]]", "nets = [[\"AP\", \"AN\"], [\"MN\", \"MP\"]]"));
+    assert!(text.contains("net MN of pair SP1 SN1 is also mirrored about the cell's axis"), "{text}");
+}
+
+#[test]
+fn local_pair_swapping_an_unknown_net_is_refused() {
+    let text = refused_after("chain", "CHAIN2", |t| t.replacen("nets = [[\"MN\", \"MP\"]] }", "nets = [[\"MN\", \"MQ\"]] }", 1));
+    assert!(text.contains("swaps unknown net MQ"), "{text}");
+}
+
+#[test]
+fn cout_input_pairs_and_first_stage_fit_the_channel() {
+    // three crossed pairs with a restoring stage beside them need a fourth track:
+    // the crossover keeps the middle track free at the axis
+    let report = Report::read(&built("cout_stage", "COUTSTAGE"), "COUTSTAGE");
+    assert!(report.tracks <= 4, "{} tracks", report.tracks);
+    check_crossing(&report, "SP", "SN");
+    check_sides(&report, "SN", &["SP0", "SP1", "SP2"]);
+    check_sides(&report, "SP", &["SN0", "SN1", "SN2"]);
+    check_local(
+        &report,
+        &[("SP0", "SN0", "T0", "TAIL0"), ("SP1", "SN1", "T1", "TAIL1"), ("SP2", "SN2", "T2", "TAIL2"), ("RA", "RB", "T3", "TAIL3")],
+    );
+    refused_on("cout_stage", "COUTSTAGE", THREE_TRACKS);
 }
 
 // report

@@ -1,4 +1,4 @@
-# XLEFT with 2.46 um switches: the channel keeps two tracks, too few to cross.
+# XLEFT with 2.46 um switches: on a 17-track row the channel keeps two tracks, too few to cross.
 name = "XTALL"
 kind = "cml"
 ports = ["AP0", "AN0", "AP1", "AN1", "SUMP", "SUMN", "VBN", "VDD", "VSS"]

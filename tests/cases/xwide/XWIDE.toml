@@ -1,4 +1,4 @@
-# XLEFT with 2.45 um switches: the tallest that leaves the channel its three tracks.
+# XLEFT with 2.45 um switches: the tallest that leaves a 17-track row three channel tracks.
 name = "XWIDE"
 kind = "cml"
 ports = ["AP0", "AN0", "AP1", "AN1", "SUMP", "SUMN", "VBN", "VDD", "VSS"]

@@ -6,7 +6,7 @@ kit = "ihp-sg13g2"
 name = "odlay_site"
 width = 0.48
 track_pitch = 0.42
-tracks = 18
+tracks = 16
 max_sites = 240
 
 [rails]
@@ -38,7 +38,7 @@ psd_off_ntap = "pSD_d1"
 # The routing channel between the NMOS band and the rppd rows, checked for
 # the tallest device it must serve, the unit tail device.
 [channel]
-min_tracks = 4
+min_tracks = 3
 device_width = 2.0
 
 [pins]
