@@ -47,7 +47,7 @@ Review of the plan
        row can never pass.
      - high
      - Unit device W 2 / L 2 um; the row spans the tails' real drain range, 0.3 to 0.8 V.
-     - Rows biasref_unit_min and biasref_unit_max. Sign-off run: 9.40 to 10.65 uA.
+     - Rows biasref_unit_min and biasref_unit_max. Sign-off run: 9.44 to 10.65 uA.
    * - R5
      - Nothing wrote the extracted netlists, and a fault's rebuilt layout would be measured from a
        stale one.
@@ -84,7 +84,7 @@ Review of the plan
      - high
      - 4I tail; 5 by 5 tables with the slowest side state found once; faults rebuild one cell;
        stage times recorded.
-     - Rows dly1_delay and dly1_toggle. Sign-off run: 44 and 49 ps; 3.65 and 3.25 GHz at tt and ss.
+     - Rows dly1_delay and dly1_toggle. Sign-off run: 44 and 49 ps; 3.60 and 3.21 GHz at tt and ss.
        Stage times in ``doc/ci_times.md``.
 
 Second review of the plan
@@ -162,7 +162,7 @@ Found while building the first cells
        1 um fingers.
      - high
      - Source-drain-source switches (one drain diffusion on each output) and 0.8 um fingers:
-       3.25 GHz at ss, delay 49 ps.
+       3.25 GHz at ss, delay 49 ps; 3.21 GHz on the tapped template, whose rppd rows are closer.
      - Row dly1_toggle at tt and ss; hand check ``tests/hand/toggle.py``.
    * - B4
      - The loads lie over the NWell band, which a lone cell does not tie, so its extracted netlist has
@@ -203,8 +203,8 @@ and lvs on copies of the project, and schematic ngspice runs of the kit's models
      - high
      - Each pair is mirrored about its own tail (``local`` in a description), and the summing nodes
        are a crossed pair (T4). Three such pairs build in three tracks (see D1).
-     - Tests ``three_pairs_about_the_cell_axis_are_unsat_in_three_tracks`` and
-       ``three_crossed_pairs_fit_three_tracks`` (``tests/cases/sum3``).
+     - Tests ``three_pairs_about_the_cell_axis_need_a_fourth_track`` and
+       ``three_crossed_pairs_fit_three_tracks`` (``tests/cases/sum3``, ``sum3_pairs``).
    * - A2
      - Only two rppd rows fit the NWell band: a DLY1 load pair takes 40 sites, and the loads of the
        comparing cells and DLYH4 need 120 to 160 sites, past the 80-site limit.
@@ -289,11 +289,12 @@ the Magic extraction file and schematic ngspice runs.
      - The n-tap strip at 7.41 um sits 0.06 um from the top rppd row's SalBlock (Sal.d 0.20 um), so
        the rows drop 0.14 um and the channel falls from three tracks to two.
      - high
-     - One SalBlock covers both rppd rows, so their pitch is set by the EXTBlocks (1.21 um) and not
-       by Sal.b, and the channel keeps three tracks over the unit tail device. The template check
-       fails below three channel tracks; the height stays at 18 tracks.
-     - Test ``channel_of_fewer_than_three_tracks_is_refused`` (17 tracks give two; the template holds
-       exactly three); drc of every cell.
+     - One SalBlock covers both rppd rows, and so does one EXTBlock (see D1), so their pitch is set
+       by Gat.b (0.68 um) and not by Sal.b or EXTB.b: the channel holds four tracks over the unit
+       tail device. The template check fails below three channel tracks; the height stays at 18
+       tracks.
+     - Test ``channel_of_fewer_than_three_tracks_is_refused`` (16 tracks give two; the template holds
+       exactly four); drc of every cell.
    * - T2
      - Two full-width SP and SN trunks of 58 um add 11 to 27 fF a node, 242 to 295 ps at ss against
        the 250 ps row.
@@ -368,19 +369,20 @@ library's own cells.
      - Covered by
    * - D1
      - The crossover needs the track between the crossed nets free at the axis, so with three tracks
-       no tail may span the axis on the middle track. Three crossed pairs with two-unit tails
-       (SUM3) build in three tracks only by moving the middle pair off the axis, at 109 sites.
-       Mirrored about the cell's axis instead, the same pairs are unsat in three tracks. A probe
-       drew one EXTBlock over both rppd rows as well as one SalBlock: the channel then held four
-       tracks, the axis-mirrored pairs built at 81 sites in four, drc, lvs and abutment of every
-       library cell were clean, and DLY1 gave 44.3 and 49.2 ps and 3.60 and 3.21 GHz at tt and ss
-       (against 44.0, 48.9, 3.65 and 3.25 GHz on the template as built).
-     - medium
-     - None here: the template keeps three tracks as planned. The width and summing-node
-       capacitance of CM42_COUT decide between the two forms in the next step, with these figures
-       at hand.
-     - Tests ``three_crossed_pairs_fit_three_tracks`` and
-       ``three_pairs_about_the_cell_axis_take_a_fourth_track_where_crossed_pairs_take_three``.
+       no tail may span the axis on the middle track. On a three-track channel, three crossed pairs
+       with two-unit tails (SUM3) build only by moving the middle pair off the axis, at 109 sites,
+       and the same pairs mirrored about the cell's axis are unsat. CM42_COUT's pairs with a
+       restoring stage beside them were unsat in three tracks (E1).
+     - high
+     - Fixed: one EXTBlock covers both rppd rows, as the SalBlock does, and the channel holds four
+       tracks. drc, lvs and abutment of every cell stayed clean, and DLY1 went from 44.0 and 48.9 ps
+       and 3.65 and 3.25 GHz to 44.3 and 49.2 ps and 3.60 and 3.21 GHz at tt and ss, since its rppd
+       rows now lie 0.68 um apart. The axis-mirrored pairs build at 81 sites in four tracks.
+     - Tests ``three_crossed_pairs_fit_three_tracks`` (on a 17-track row),
+       ``three_pairs_about_the_cell_axis_need_a_fourth_track``,
+       ``cout_input_pairs_and_first_stage_fit_the_channel`` and
+       ``three_pairs_about_the_cell_axis_take_a_fourth_track_where_crossed_pairs_take_three``;
+       drc, lvs and abutment of every cell.
    * - D2
      - A cell takes one crossed pair at most, and the three columns about its axis take no
        terminal whose spur would cross the bridge.
@@ -395,3 +397,86 @@ library's own cells.
      - The check stays for other rule values.
      - Test ``gate_lead_clears_its_neighbours_up_to_the_metal_space`` runs it on a copied deck
        with M1_b at 0.27 um (builds) and 0.275 um (refused).
+
+Review of this issue's changes
+------------------------------
+
+The tapped template, the router's new features and the repairs were given to one reviewer with no
+part in the work, who hunted for their failures in ordinary operation, at limits and in budgets,
+with probe cells built by ODLAY, signoff's drc, lvs, pex and abutment on scratch copies of the
+project, and a small OpenROAD block of the row cells' LEF views. E1, E2, E5 and E6 were fixed in
+this issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - CM42_COUT's three crossed input pairs with a 4I restoring stage beside them, whose gates SP
+       and SN are reached inside the cell, were unsat in the three-track channel, with the stage
+       beside the pairs or between them, bounded or not.
+     - high
+     - Fixed by a fourth channel track (D1). The input pairs and the first stage (COUTSTAGE) build
+       in four tracks at 123 sites, and stay unsat on a 17-track row.
+     - Test ``cout_input_pairs_and_first_stage_fit_the_channel``; drc of COUTSTAGE in a sign-off
+       run on a scratch copy, not part of CI.
+   * - E2
+     - Stages mirrored each about its own tail could not be chained: the nets between them had to
+       be listed in ``nets`` for the mirror image, which also mirrors their trunks about the cell's
+       axis, and two chained DLY1 stages were unsat.
+     - high
+     - Fixed: a local pair may list net pairs of its own, which its mirror image swaps and which
+       are not mirrored about the cell's axis. Their trunks are not mirrored at all, so the legs
+       between chained stages are balanced only by their order (in CHAIN2, MN spans 40 columns and
+       MP 46).
+     - Tests ``chained_stages_are_mirrored_each_about_its_own_tail``,
+       ``local_net_also_mirrored_about_the_axis_is_refused`` and
+       ``local_pair_swapping_an_unknown_net_is_refused``. Leg balance: not built yet,
+       ``odlay:spec:legs_cout``, ``odlay:spec:legs_dly1``.
+   * - E3
+     - The crossed pair's mirrored extents make the summing trunks long, and the bound does not
+       shorten them: a probe of SUM3 with 6 kOhm loads had SP and SN trunks of 82 columns (39 um)
+       and 9.9 fF of extracted wiring a node, about 6 fF of it to the tail trunks; at about 2.8 ps a
+       fF at ss that is some 28 ps on CM42_COUT's delay (estimated, not simulated).
+     - medium
+     - None in this issue. CM42_COUT's delay row is judged on the extracted layout in the next step,
+       where the summing span may join the solver's objective or the stage order may change.
+     - Not built yet: ``odlay:spec:cout_delay``.
+   * - E4
+     - OpenROAD's tapcell with a 30 um distance, as first tried on our site, put tap columns
+       inside rows, and a 71.5 um probe cell then failed detailed placement (DPL-0036).
+     - medium
+     - Every cell ties its own wells, so the block script places TAP as the endcap only.
+     - Not built yet: ``odlay:routed``.
+   * - E5
+     - The LEF wrote metal of a pin's own net as an obstruction over the pin, and OpenROAD's
+       detailed router found no access point for DLY1's YP (DRT-0073).
+     - medium
+     - Fixed: metal of a port's own net is part of its PIN. A probe block of three DLY1 and one
+       SUM3 then routed with an empty DRC report.
+     - Test ``no_obstruction_covers_a_signal_pin``; lef and rebuilt checks.
+   * - E6
+     - LU_a and LU_b were still read and validated though nothing draws with them since every cell
+       ties its wells.
+     - low
+     - Fixed: dropped from the rules ODLAY reads.
+     - Rule-reading tests.
+   * - E7
+     - The channel's upper tracks (4.62, 5.04 and 5.46 um) lie in the NWell band, where a PMOS
+       must stand at least NW_c (0.31 um) inside, so over a PMOS's columns only the lowest track
+       stays free. Found from the rule values.
+     - medium
+     - None yet: the PMOS kind treats its columns as an obstacle to the upper tracks, and CM2CMOS
+       is sized for that.
+     - Not built yet: ``plan:own:pmos``, ``plan:cell:CM2CMOS``.
+
+The reviewer found these sound: the template check counts the channel as the synthesiser does
+(every cell with a W 2 um device reports the same count); the tap strips, pSD and NWell read their
+rules by name; a Metal1 sliver planted in a probe was caught by drc, so the check is not blind;
+INGATE and the crossed probe passed lvs and pex; OpenROAD accepted TAP as the endcap; and every
+figure of the well leakage note and the rppd study matched a rerun.

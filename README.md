@@ -73,7 +73,10 @@ order in each band. The `[symmetry]` table says what is mirrored:
 
 A local pair is written `{ pair = ["SP0", "SN0"], about = "T0", centred_nets = ["TAIL0"] }`. Its second
 device is drawn as the mirror of the first with the `nets` and `crossed` pairs swapped, and the nets
-in its own `centred_nets` are centred on the centre column of `about`.
+in its own `centred_nets` are centred on the centre column of `about`. A local pair may also list
+net pairs of its own, `nets = [["MN", "MP"]]`, which its mirror image swaps but whose trunks are not
+mirrored about the cell's axis; chained stages, each mirrored about its own tail, need them for the
+nets between the stages (`tests/cases/chain`).
 
 A crossed pair (`crossed = [["SUMP", "SUMN"]]`) gives each net a left and a right trunk segment, on two
 tracks at least two apart, so another net can run between them. Each net's left track is the other's
