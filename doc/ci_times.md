@@ -49,5 +49,5 @@ come from the CI run above, the router's cases from a build of the same commit o
 | SUMTAILS (17 unit tails) | 8 | 43 | 8 | 1,652 | 0.001 s | 88 sites | 1 of 4 |
 
 The solver takes the fewest tracks first and the least width second, so SUM3 keeps to three tracks
-at 109 sites where four would let it be narrower. TAP, FILL and the two slices are drawn without a
+at 109 sites although the channel has four; whether four would make it narrower was not tried. TAP, FILL and the two slices are drawn without a
 solver.
