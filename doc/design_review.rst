@@ -397,6 +397,15 @@ library's own cells.
      - The check stays for other rule values.
      - Test ``gate_lead_clears_its_neighbours_up_to_the_metal_space`` runs it on a copied deck
        with M1_b at 0.27 um (builds) and 0.275 um (refused).
+   * - D4
+     - The solver takes the fewest tracks first and the least width second, where the architecture
+       sets area first. A probe that let every cell use the whole channel before stepping
+       the width down gave SUM3 85 sites in four tracks instead of 109 in three, CHAIN2 82 instead
+       of 84 and BIASREF 18 instead of 19; DLY1 and COUTSTAGE kept 41 and 123.
+     - medium
+     - None in this issue: of the library's cells only BIASREF would change, by one site.
+       CM42_COUT's summing capacitance (E3) decides the order in the next step.
+     - Not built yet: ``odlay:spec:cout_delay``.
 
 Review of this issue's changes
 ------------------------------
