@@ -489,3 +489,64 @@ The reviewer found these sound: the template check counts the channel as the syn
 rules by name; a Metal1 sliver planted in a probe was caught by drc, so the check is not blind;
 INGATE and the crossed probe passed lvs and pex; OpenROAD accepted TAP as the endcap; and every
 figure of the well leakage note and the rppd study matched a rerun.
+
+Review of the fixes
+-------------------
+
+The fixes of E1, E2 and E5 changed the template, the description and the LEF, so they were given to
+one more reviewer with no part in the work, who worked them through the same way, with the parent
+commit built beside them for comparison. F1, F4 and F5 were fixed in this issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The rppd rows' pitch and the top row are drawn for a body Rppd_a wide, yet a wider load was
+       built without an error: at 0.6 um drc failed Gat.b, and at 0.8 and 1.0 um the two rows'
+       poly merged and lvs found YP, YN and VDD shorted.
+     - low
+     - Fixed: an rppd load of any other width is refused. Every load of the library is 0.5 um.
+     - Test ``rppd_of_another_width_is_refused`` (``tests/cases/wide_rppd``).
+   * - F2
+     - CM42_COUT's form with both restoring stages (COUTSTAGE and a second stage, each mirrored
+       about its own tail) built at 205 sites, with columns 0 to 39 empty, because the crossed
+       pair and its loads are mirrored about the cell's axis while the stages sit to one side.
+       drc, lvs, pex and lef passed.
+     - medium
+     - None in this issue. The next step settles CM42_COUT's form, where the crossed pair and its
+       loads may be mirrored about a named device as local pairs are.
+     - Not built yet: ``plan:cell:CM42_COUT``.
+   * - F3
+     - Local net pairs leave the legs between chained stages unmirrored: in that probe QN and QP
+       extracted 10.63 and 7.02 fF with the better stage order (about 19 ps of skew at 7.6 kOhm,
+       estimated), and SP and SN 16.40 and 19.59 fF.
+     - high
+     - None in this issue. The leg-imbalance rows judge the extracted figure; a report line of each
+       local pair's trunk lengths would show it at build time.
+     - Not built yet: ``odlay:spec:legs_cout``, ``odlay:spec:legs_dly1``.
+   * - F4
+     - A net swapped by a local pair could also be centred, about the axis or a device, and the
+       cell then built 40 sites wider.
+     - low
+     - Fixed: a local pair's net in any ``centred_nets`` list is refused.
+     - Test ``local_net_also_mirrored_or_centred_is_refused``.
+   * - F5
+     - A slice numbers its pins per cell name, so two different cells with a port of one name
+       (DLY1 and a copy under another name) gave one pin AP0 holding both cells' metal, and ODLAY
+       raised no error. This predates the issue.
+     - low
+     - Fixed: such a slice is refused, naming the port and both cells.
+     - Test ``slice_of_two_cells_with_one_port_name_is_refused`` (``tests/cases/slice_names``).
+
+The reviewer found these sound: with one EXTBlock, drc, lvs and pex passed for one row of one
+segment, two rows of one, three and four segments and odd counts in one row, and every extracted
+rppd line (count, l and w) equalled the parent commit's; DLY1's legs stayed equal (YP and YN 1.276
+fF each, up from 1.202); an OpenROAD block of BIASREF, five DLY1 and a crossed cell routed with no
+detailed-routing violation and every pin accessed, with no via on a gate pad under the bias line;
+and signoff's lef and rebuilt checks caught a pin moved onto another net's metal and a 1 nm edit.

@@ -356,14 +356,16 @@ fn check_names(desc: &Desc) -> Result<()> {
             return Err(cell_error(name, format!("pair {} {} is mirrored about one of its own devices", l.pair[0], l.pair[1])));
         }
     }
-    let axis_nets: Vec<&String> = symmetry.nets.iter().chain(&symmetry.crossed).flatten().collect();
+    let local_centred = symmetry.local.iter().flat_map(|l| &l.centred_nets);
+    let axis_nets: Vec<&String> =
+        symmetry.nets.iter().chain(&symmetry.crossed).flatten().chain(&symmetry.centred_nets).chain(local_centred).collect();
     for l in &symmetry.local {
         for n in l.nets.iter().flatten() {
             if !nets.contains(&n) {
                 return Err(cell_error(name, format!("pair {} {} swaps unknown net {n}", l.pair[0], l.pair[1])));
             }
             if axis_nets.contains(&n) {
-                return Err(cell_error(name, format!("net {n} of pair {} {} is also mirrored about the cell's axis", l.pair[0], l.pair[1])));
+                return Err(cell_error(name, format!("net {n} of pair {} {} is also mirrored or centred", l.pair[0], l.pair[1])));
             }
         }
     }
@@ -558,6 +560,7 @@ fn slice(desc: &Desc, built: &BTreeMap<String, Layout>, template: &Template) -> 
     let mut width = None;
     let mut instances = Vec::new();
     let mut count: BTreeMap<String, usize> = BTreeMap::new();
+    let mut owners: BTreeMap<String, (String, usize)> = BTreeMap::new();
     let mut pins = Vec::new();
     let mut flat = Vec::new();
     let shared = [&template.power, &template.ground, &template.bias_net];
@@ -578,7 +581,14 @@ fn slice(desc: &Desc, built: &BTreeMap<String, Layout>, template: &Template) -> 
                 }
                 let has_signals = layout.pins.iter().any(|q| !shared.contains(&&q.net));
                 if has_signals {
-                    pins.push(Pin { net: format!("{}{}", p.net, index), layer: p.layer, rect: place(&p.rect, x) });
+                    let net = format!("{}{}", p.net, index);
+                    // the numbering is a cell's own, so two cells with a port of one name would share a pin
+                    if let Some(other) = owners.insert(net.clone(), (cell.clone(), *index)) {
+                        if other != (cell.clone(), *index) {
+                            return Err(cell_error(name, format!("{} of {cell} and of {} would both be pin {net}", p.net, other.0)));
+                        }
+                    }
+                    pins.push(Pin { net, layer: p.layer, rect: place(&p.rect, x) });
                 }
             }
             // nets as the slice's ports name them, so a pin's own metal joins its pin in the LEF

@@ -496,7 +496,11 @@ pub struct ResistorSpec {
 pub fn rppd(spec: &ResistorSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<Device> {
     let r = |name: &str| rules.get(name);
     let fail = |what: String| cell_error(&spec.name, what);
-    if spec.w < r("Rppd_a") || spec.l < r("Rppd_e").max(r("Sal_a")) || spec.segments < 1 {
+    // the rows' pitch and the top row are drawn for a body exactly Rppd_a wide
+    if spec.w != r("Rppd_a") {
+        return Err(fail(format!("w {} nm: an rppd load is drawn {} nm wide (Rppd_a)", spec.w, r("Rppd_a"))));
+    }
+    if spec.l < r("Rppd_e").max(r("Sal_a")) || spec.segments < 1 {
         return Err(fail(format!("w {} nm, l {} nm or {} segments below the rules", spec.w, spec.l, spec.segments)));
     }
     let rows = if spec.segments >= 2 && spec.segments % 2 == 0 { 2 } else { 1 };

@@ -342,3 +342,25 @@ fn no_obstruction_covers_a_signal_pin() {
         }
     }
 }
+
+#[test]
+fn rppd_of_another_width_is_refused() {
+    let out = scratch("wide-rppd");
+    let output = build(&out, "tests/cases/wide_rppd", &["WIDERPPD"], None);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("cell R: w 600 nm: an rppd load is drawn 500 nm wide (Rppd_a)"), "{}", stderr(&output));
+}
+
+#[test]
+fn slice_of_two_cells_with_one_port_name_is_refused() {
+    let cells = scratch("slice-names");
+    std::fs::copy("tests/cases/slice_names/PAIRNAMES.toml", cells.join("PAIRNAMES.toml")).unwrap();
+    std::fs::copy("cells/FILL.toml", cells.join("FILL.toml")).unwrap();
+    let dly1 = std::fs::read_to_string("cells/DLY1.toml").unwrap();
+    std::fs::write(cells.join("DLY1.toml"), &dly1).unwrap();
+    std::fs::write(cells.join("DLYB.toml"), dly1.replace("name = \"DLY1\"", "name = \"DLYB\"")).unwrap();
+    let out = scratch("slice-names-out");
+    let output = build(&out, cells.to_str().unwrap(), &["PAIRNAMES"], None);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("AN of DLYB and of DLY1 would both be pin AN0"), "{}", stderr(&output));
+}

@@ -443,9 +443,13 @@ fn chained_stages_are_mirrored_each_about_its_own_tail() {
 }
 
 #[test]
-fn local_net_also_mirrored_about_the_axis_is_refused() {
+fn local_net_also_mirrored_or_centred_is_refused() {
     let text = refused_after("chain", "CHAIN2", |t| t.replace("nets = [[\"AP\", \"AN\"]]", "nets = [[\"AP\", \"AN\"], [\"MN\", \"MP\"]]"));
-    assert!(text.contains("net MN of pair SP1 SN1 is also mirrored about the cell's axis"), "{text}");
+    assert!(text.contains("net MN of pair SP1 SN1 is also mirrored or centred"), "{text}");
+    let text = refused_after("chain", "CHAIN2", |t| t.replace("nets = [[\"AP\", \"AN\"]]", "nets = [[\"AP\", \"AN\"]]\ncentred_nets = [\"MN\"]"));
+    assert!(text.contains("net MN of pair SP1 SN1 is also mirrored or centred"), "{text}");
+    let text = refused_after("chain", "CHAIN2", |t| t.replace("centred_nets = [\"TAIL2\"]", "centred_nets = [\"TAIL2\", \"MN\"]"));
+    assert!(text.contains("net MN of pair SP1 SN1 is also mirrored or centred"), "{text}");
 }
 
 #[test]
