@@ -501,7 +501,7 @@ pub fn rppd(spec: &ResistorSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> R
         return Err(fail(format!("w {} nm: an rppd load is drawn {} nm wide (Rppd_a)", spec.w, r("Rppd_a"))));
     }
     if spec.l < r("Rppd_e").max(r("Sal_a")) || spec.segments < 1 {
-        return Err(fail(format!("w {} nm, l {} nm or {} segments below the rules", spec.w, spec.l, spec.segments)));
+        return Err(fail(format!("l {} nm or {} segments below the rules", spec.l, spec.segments)));
     }
     let rows = if spec.segments >= 2 && spec.segments % 2 == 0 { 2 } else { 1 };
     let per_row = spec.segments / rows;
@@ -532,11 +532,11 @@ pub fn rppd(spec: &ResistorSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> R
     let mut terminals = Vec::new();
     let inner = |k: i64| format!("{}_{}", spec.name, k);
 
+    let bodies: Vec<Nm> = (0..per_row).map(|k| poly_x0 + head + k * (spec.l + junction)).collect();
     for &cy in &row_y {
         out.add(Layer::GatPoly, Rect::new(poly_x0, cy - half, poly_x1, cy + half), &inner(0));
         out.add(Layer::PSD, Rect::new(poly_x0 - r("Rppd_b"), cy - half - r("Rppd_b"), poly_x1 + r("Rppd_b"), cy + half + r("Rppd_b")), &inner(0));
-        for k in 0..per_row {
-            let body_x0 = poly_x0 + head + k * (spec.l + junction);
+        for &body_x0 in &bodies {
             out.add(Layer::PolyRes, Rect::new(body_x0, cy - half, body_x0 + spec.l, cy + half), &inner(0));
         }
     }
@@ -548,8 +548,7 @@ pub fn rppd(spec: &ResistorSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> R
         Rect::new(poly_x0 - r("Rppd_d"), low - half - outer, poly_x1 + r("Rppd_d"), high + half + outer),
         &inner(0),
     );
-    for k in 0..per_row {
-        let body_x0 = poly_x0 + head + k * (spec.l + junction);
+    for &body_x0 in &bodies {
         out.add(
             Layer::SalBlock,
             Rect::new(body_x0, low - half - r("Sal_c"), body_x0 + spec.l, high + half + r("Sal_c")),
