@@ -1,3 +1,4 @@
+mod cdl;
 mod cell;
 mod devices;
 mod error;
@@ -8,7 +9,9 @@ mod lef;
 mod place;
 mod route;
 mod rules;
+mod sense;
 mod solver;
+mod spice;
 mod template;
 
 use cell::{Desc, Kind};
@@ -57,7 +60,8 @@ fn parse(args: &[String]) -> std::result::Result<Options, String> {
 
 const USAGE: &str = "usage:
   odlay build [--out DIR] [--cells DIR] [--template FILE] [CELL ...]
-  odlay site-lef [--template FILE] [--file FILE]";
+  odlay site-lef [--template FILE] [--file FILE]
+  odlay sense [--cells DIR] [--out DIR] [CELL ...]";
 
 fn load(options: &Options) -> Result<(rules::Rules, template::Template)> {
     let kit = template::Template::read_kit(&options.template)?;
@@ -162,6 +166,7 @@ fn main() {
     let result = match command.as_str() {
         "build" => build(&options),
         "site-lef" => site_lef(&options),
+        "sense" => sense::run(&options.cells, &options.out, &options.names),
         _ => {
             eprintln!("{USAGE}");
             std::process::exit(2);
