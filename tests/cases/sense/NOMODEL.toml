@@ -1,0 +1,7 @@
+# ngspice stops on the unknown tail device model
+name = "NOMODEL"
+kind = "cml"
+ports = ["AP", "AN", "YP", "YN", "VBN", "VDD", "VSS"]
+inputs = ["AP", "AN"]
+outputs = ["YP", "YN"]
+function = "YP = AP"
