@@ -4,7 +4,7 @@ CONFIG  := signoff/odlay.toml
 PYTHON  ?= python3
 VALUES  := build/signoff/odlay/spec/values.csv
 
-.PHONY: all odlay cells lef extract lib block signoff test hand check study-rppd study-leakage clean
+.PHONY: all odlay cells lef extract lib block signoff test sense hand check study-rppd study-leakage clean
 
 all: cells extract
 
@@ -34,12 +34,16 @@ test:
 	cargo test --release --locked
 	$(PYTHON) tests/hand/run_tests.py
 
+# each cell's CDL at tt over every input code against its function
+sense: odlay
+	$(ODLAY) sense
+
 # bench figures of the last sign-off run against hand calculations and second simulations
 hand:
 	for check in swing delay toggle tail bias_line unit; do $(PYTHON) tests/hand/$$check.py $(VALUES) || exit 1; done
 
 check:
-	@for stage in test cells extract signoff hand; do \
+	@for stage in test sense cells extract signoff hand; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
