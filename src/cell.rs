@@ -89,6 +89,18 @@ pub struct SymmetryDesc {
     pub local: Vec<LocalDesc>,
     #[serde(default)]
     pub crossed: Vec<[String; 2]>,
+    #[serde(default)]
+    pub crossed_at: CrossedAt,
+}
+
+/// Where a crossed pair swaps tracks: at the cell's axis, or at the centre of
+/// the pair's own span, wherever the solver puts it.
+#[derive(Deserialize, Debug, Clone, Copy, Default, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum CrossedAt {
+    #[default]
+    Axis,
+    Span,
 }
 
 /// A pair mirrored about the centre of its own device `about`.
@@ -466,6 +478,7 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
         net_pairs: &net_pairs,
         centred_nets: &desc.symmetry.centred_nets,
         crossed: &crossed,
+        crossed_at_axis: desc.symmetry.crossed_at == CrossedAt::Axis,
         local_centred: desc.symmetry.local.iter().flat_map(|l| l.centred_nets.iter().map(|n| (n.clone(), l.about.clone()))).collect(),
         bounds: desc.bound.iter().map(|b| (b.nets.clone(), b.devices.clone())).collect(),
     };

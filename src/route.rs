@@ -105,6 +105,8 @@ pub struct Spec<'a> {
     pub net_pairs: &'a [(String, String)],
     pub centred_nets: &'a [String],
     pub crossed: &'a [(String, String)],
+    /// the crossed pair swaps at the cell's axis, else at the centre of its span
+    pub crossed_at_axis: bool,
     /// nets centred on the centre column of a device
     pub local_centred: Vec<(String, String)>,
     /// nets whose trunks stay within the columns of devices
@@ -185,7 +187,7 @@ pub fn build(
         nets.push(NetVars { name: name.clone(), segments, pin, pin_track: None });
     }
     let index: BTreeMap<&str, usize> = names.iter().enumerate().map(|(i, n)| (n.as_str(), i)).collect();
-    let crossing = spec.crossed.first().map(|(a, b)| crossing(model, &nets, [index[a.as_str()], index[b.as_str()]], w));
+    let crossing = spec.crossed.first().map(|(a, b)| crossing(model, &nets, [index[a.as_str()], index[b.as_str()]], w, spec.crossed_at_axis));
 
     model.group("trunk spans");
     let mut term_tracks = Vec::new();
@@ -321,11 +323,16 @@ fn join(model: &mut Model, crossing: Option<&Crossing>, i: usize, net: &NetVars,
     }
 }
 
-/// Axis column, track order and mirrored extents of a crossed pair.
-fn crossing(model: &mut Model, nets: &[NetVars], pair: [usize; 2], w: &Int) -> Crossing {
+/// Crossing column, track order and mirrored extents of a crossed pair.
+fn crossing(model: &mut Model, nets: &[NetVars], pair: [usize; 2], w: &Int, at_axis: bool) -> Crossing {
     model.group("crossed nets");
     let axis = model.int("axis");
-    model.assert(&(&axis * 2 + 1).eq(w));
+    if at_axis {
+        model.assert(&(&axis * 2 + 1).eq(w));
+    } else {
+        model.assert(&axis.ge(1));
+        model.assert(&(&axis + 2).le(w));
+    }
     let (a, b) = (&nets[pair[0]].segments, &nets[pair[1]].segments);
     model.assert(&a[0].track.eq(&b[1].track));
     model.assert(&a[1].track.eq(&b[0].track));
@@ -344,8 +351,8 @@ fn crossing(model: &mut Model, nets: &[NetVars], pair: [usize; 2], w: &Int) -> C
         ])
     };
     model.assert(&first_low.ite(&inner(a, b), &inner(b, a)));
-    model.assert(&(&a[0].lo + &b[1].hi).eq(w - 1));
-    model.assert(&(&a[1].hi + &b[0].lo).eq(w - 1));
+    model.assert(&(&a[0].lo + &b[1].hi).eq(&axis * 2));
+    model.assert(&(&a[1].hi + &b[0].lo).eq(&axis * 2));
     Crossing { axis, nets: pair, lower, upper, first_low }
 }
 

@@ -254,18 +254,27 @@ fn garbled_local_entry_is_refused() {
 
 // crossed pair
 
-/// The promises of a crossed pair, read from the report; returns the net on the Metal2 bridge.
+/// The promises of a crossed pair at the cell's axis; returns the net on the Metal2 bridge.
 fn check_crossing(report: &Report, a: &str, b: &str) -> String {
     let w = report.width;
-    assert_eq!(w % 2, 1, "a crossed pair needs an odd width");
-    let axis = (w - 1) / 2;
+    assert_eq!(w % 2, 1, "a crossed pair at the axis needs an odd width");
+    check_crossing_at(report, a, b, (w - 1) / 2)
+}
+
+/// The column where the net on the upper track jogs.
+fn jog_column(report: &Report, a: &str, b: &str) -> i64 {
+    let (ta, tb) = (&report.trunks[a], &report.trunks[b]);
+    if ta[0].0 > ta[1].0 { ta[0].2 } else { tb[0].2 }
+}
+
+fn check_crossing_at(report: &Report, a: &str, b: &str, axis: i64) -> String {
     let (ta, tb) = (&report.trunks[a], &report.trunks[b]);
     assert!(ta.len() == 2 && tb.len() == 2, "{ta:?} {tb:?}");
     assert_eq!(ta[0].0, tb[1].0);
     assert_eq!(ta[1].0, tb[0].0);
     assert!((ta[0].0 - ta[1].0).abs() >= 2, "tracks {} and {} are less than 2 apart", ta[0].0, ta[1].0);
-    assert_eq!(ta[0].1 + tb[1].2, w - 1);
-    assert_eq!(ta[1].2 + tb[0].1, w - 1);
+    assert_eq!(ta[0].1 + tb[1].2, 2 * axis);
+    assert_eq!(ta[1].2 + tb[0].1, 2 * axis);
     let (low, high, lower, upper) = if ta[0].0 < ta[1].0 { (a, b, ta[0].0, ta[1].0) } else { (b, a, tb[0].0, tb[1].0) };
     let (tl, th) = (&report.trunks[low], &report.trunks[high]);
     assert_eq!((tl[0].2, tl[1].1), (axis - 1, axis + 1), "{low} bridges from axis-1 to axis+1");
@@ -294,8 +303,11 @@ fn check_sides(report: &Report, net: &str, switches: &[&str]) {
 
 /// The jog and the two bridge vias drawn at the axis.
 fn check_crossover_shapes(out: &Path, name: &str, report: &Report, low: &str) {
+    check_crossover_shapes_at(out, name, report, low, (report.width - 1) / 2);
+}
+
+fn check_crossover_shapes_at(out: &Path, name: &str, report: &Report, low: &str, axis: i64) {
     let gds = out.join(format!("gds/{name}.gds"));
-    let axis = (report.width - 1) / 2;
     let t = &report.trunks[low];
     let rise = (t[1].0 - t[0].0) as i32 * PITCH;
     let jog = rects(&gds, METAL1).into_iter().any(|r| (r.0 + r.2) / 2 == column_x(axis) && r.3 - r.1 == rise + 210);
@@ -333,6 +345,42 @@ fn crossed_segments_follow_the_outer_terminals() {
     let right = Report::read(&built("xright", "XRIGHT"), "XRIGHT");
     let sump = &right.trunks["SUMP"];
     assert!(length(sump[0]) < length(sump[1]), "XRIGHT: SUMP {sump:?}");
+}
+
+#[test]
+fn crossed_pair_swaps_at_the_centre_of_its_span() {
+    // two restoring stages on one side: at the cell's axis the pair would need empty columns
+    let out = built("cout_span", "COUTSPAN");
+    let report = Report::read(&out, "COUTSPAN");
+    let axis = jog_column(&report, "SP", "SN");
+    assert!(axis < (report.width - 1) / 2 - 10, "crossing at {axis} of {} sites", report.width);
+    let low = check_crossing_at(&report, "SP", "SN", axis);
+    check_crossover_shapes_at(&out, "COUTSPAN", &report, &low, axis);
+    for net in ["SP", "SN"] {
+        let trunk = &report.trunks[net];
+        let (first, last) = (report.devices["SP0"], report.devices["RB"]);
+        assert!(trunk[0].1 >= first.0 && trunk[1].2 < last.0 + last.1, "{net} {trunk:?}");
+    }
+}
+
+#[test]
+fn crossed_pair_at_the_axis_takes_empty_columns() {
+    let span = Report::read(&built("cout_span", "COUTSPAN"), "COUTSPAN");
+    let cells = scratch("COUTSPAN-axis-cells");
+    let text = std::fs::read_to_string("tests/cases/cout_span/COUTSPAN.toml").unwrap();
+    std::fs::write(cells.join("COUTSPAN.toml"), text.replace("crossed_at = \"span\"\n", "")).unwrap();
+    let out = scratch("COUTSPAN-axis");
+    let output = build_with(&out, &cells, "COUTSPAN", None);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let axis = Report::read(&out, "COUTSPAN");
+    check_crossing(&axis, "SP", "SN");
+    assert!(axis.width >= span.width + 30, "{} sites at the axis against {} at the span", axis.width, span.width);
+}
+
+#[test]
+fn garbled_crossing_place_is_refused() {
+    let text = refused_after("cout_span", "COUTSPAN", |t| t.replace("crossed_at = \"span\"", "crossed_at = \"middle\""));
+    assert!(text.contains("middle"), "{text}");
 }
 
 #[test]
