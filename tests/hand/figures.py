@@ -187,6 +187,133 @@ print plus_ff minus_ff
     return (plus + minus) / 2 * 1e-15
 
 
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text, where):
+    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise InputError(f"{where}: {text!r} is no number")
+    return _number(match[1], where) * SCALES.get(match[2], 1)
+
+
+def deck_value(run, pattern, what):
+    """A number that the run's deck states, found by a pattern with one group."""
+    path = run / "run.sp"
+    found = re.findall(pattern, path.read_text(), flags=re.I | re.M)
+    if len(found) != 1:
+        raise InputError(f"{path}: {len(found)} places give {what}, not one")
+    return spice_number(found[0], path)
+
+
+def cell_block(run, cell):
+    path = run / "cells.spice"
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    block = re.search(rf"(?ims)^\.subckt {cell}\s.*?^\.ends", path.read_text())
+    if not block:
+        raise InputError(f"{path} has no {cell}")
+    return re.sub(r"\n\+", " ", block[0])
+
+
+def cell_devices(run, cell):
+    """(nodes, model, parameters) of each resistor and transistor of a cell, nets in lower case."""
+    devices = []
+    for line in cell_block(run, cell).splitlines()[1:-1]:
+        words = line.split()
+        if not words or words[0][0] not in "xXrR":
+            continue
+        parameters = [word for word in words[1:] if "=" in word and not word.startswith("$")]
+        bare = [word for word in words[1:] if "=" not in word and not word.startswith("$")]
+        if "$[rppd]" in (word.lower() for word in words):
+            body = re.search(r"\$SUB=(\S+)", line, flags=re.I)
+            devices.append(((*bare[:2], body[1] if body else "vdd"), "rppd", parameters))
+        elif words[0][0] in "xX" and len(bare) >= 2:
+            devices.append((bare[:-1], bare[-1].lower(), parameters))
+    devices = [([node.lower() for node in nodes], model, parameters) for nodes, model, parameters in devices]
+    if not devices:
+        raise InputError(f"{cell} in {run / 'cells.spice'} has no devices")
+    return devices
+
+
+def load_chain(devices, node):
+    """The parameters of each rppd segment on the path from VDD to a node."""
+    segments = [device for device in devices if device[1] == "rppd"]
+    chain, net, last = [], node.lower(), None
+    while net != "vdd":
+        touching = [segment for segment in segments if net in segment[0][:2] and segment is not last]
+        if len(touching) != 1 or len(chain) > len(segments):
+            raise InputError(f"no single rppd path from VDD to {node}: {len(touching)} segments at {net}")
+        last = touching[0]
+        chain.append(" ".join(last[2]))
+        ends = last[0][:2]
+        net = ends[1] if ends[0] == net else ends[0]
+    return chain
+
+
+def load_drops(run, cell, node, currents):
+    """Voltage across the load from VDD to a node of a cell, at each current, from the kit's rppd model."""
+    chain = load_chain(cell_devices(run, cell), node)
+    lines, names = ["vsupply TOP 0 {vdd}"], []
+    for index, current in enumerate(currents):
+        nets = ["TOP", *(f"N{index}_{step}" for step in range(1, len(chain))), f"END{index}"]
+        for step, parameters in enumerate(chain):
+            lines.append(f"xsegment{index}_{step} {nets[step]} {nets[step + 1]} TOP rppd {parameters}")
+        lines.append(f"isink{index} END{index} 0 {current:.6e}")
+        names.append(f"drop{index}")
+    control = [".control", "op", *(f"let drop{index} = v(top) - v(end{index})" for index in range(len(currents))),
+               f"print {' '.join(names)}", ".endc"]
+    return simulate(run, "\n".join(lines + control), f"load_{node.lower()}", *names)
+
+
+def tail_units(devices):
+    """{tail net: count of unit devices} of the transistors gated by VBN with one end on VSS."""
+    tails = {}
+    for nodes, model, _ in devices:
+        if model != "rppd" and len(nodes) >= 3 and nodes[1] == "vbn" and "vss" in (nodes[0], nodes[2]):
+            tail = nodes[2] if nodes[0] == "vss" else nodes[0]
+            tails[tail] = tails.get(tail, 0) + 1
+    return tails
+
+
+def pair_tails(devices, nets):
+    """{tail net: count of unit devices} of the pairs whose switches drain into any of the nets."""
+    tails, nets = tail_units(devices), {net.lower() for net in nets}
+    found = {}
+    for nodes, model, _ in devices:
+        if model != "rppd" and len(nodes) >= 3 and {nodes[0], nodes[2]} & nets:
+            found |= {end: tails[end] for end in (nodes[0], nodes[2]) if end in tails}
+    if not found:
+        raise InputError(f"no tail feeds {', '.join(sorted(nets))}")
+    return found
+
+
+def switch_stages(devices, first):
+    """The pairs of nets that a decision passes through, from the first pair on, with each later stage's tail net."""
+    tails = tail_units(devices)
+    nets = tuple(net.lower() for net in first)
+    stages = [(nets, None)]
+    while True:
+        drains, feeding = {}, set()
+        for nodes, model, _ in devices:
+            if model == "rppd" or len(nodes) < 3 or nodes[1] not in nets:
+                continue
+            ends = [end for end in (nodes[0], nodes[2]) if end not in tails]
+            feeding |= {end for end in (nodes[0], nodes[2]) if end in tails}
+            if len(ends) != 1:
+                raise InputError(f"the switch gated by {nodes[1]} has no single tail: {nodes}")
+            drains.setdefault(nodes[1], set()).add(ends[0])
+        if not drains:
+            return stages
+        if sorted(drains) != sorted(nets) or any(len(ends) != 1 for ends in drains.values()) or len(feeding) != 1:
+            raise InputError(f"the nets {', '.join(nets)} don't drive one pair about one tail: {drains}")
+        # the drain of the switch on the plus side is the next minus side
+        nets = (drains[nets[1]].pop(), drains[nets[0]].pop())
+        if len(stages) > len(devices):
+            raise InputError(f"the stages from {', '.join(first)} form a loop")
+        stages.append((nets, feeding.pop()))
+
+
 def corners_of(figures, *benches):
     """The corners at which any of the benches printed figures."""
     prefixes = tuple(f"{bench}." for bench in benches)

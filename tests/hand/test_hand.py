@@ -8,18 +8,57 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import bias_line  # noqa: E402
+import cout_delay  # noqa: E402
 import delay  # noqa: E402
+import margin  # noqa: E402
 import swing  # noqa: E402
 import tail  # noqa: E402
 import toggle  # noqa: E402
 import unit  # noqa: E402
-from figures import InputError, load  # noqa: E402
+from figures import InputError, cell_devices, load, load_chain, switch_stages  # noqa: E402
 
-SCRIPTS = ["swing.py", "delay.py", "toggle.py", "tail.py", "bias_line.py", "unit.py"]
+SCRIPTS = ["swing.py", "delay.py", "toggle.py", "tail.py", "bias_line.py", "unit.py", "margin.py", "cout_delay.py"]
 OUTPUT = """biasref tt: unit_min_ua=9.5488, unit_max_ua=10.652
 dly1 tt: swing_mv=300.43..300.48, tail_err_pct=1.0212, delay_ps=46.208, toggle_ghz=3.7592
 row dly1_swing, met on the schematic: 300.4289 mV (at least 240, at most 380) at tt
 Not a sign-off. Schematic of BIASREF, DLY1; runs in build/signoff/odlay.sim.dly1+biasref/spec
+"""
+
+
+# CM42_COUT reduced to what the checks read: pairs of two units, restoring stages of four, two-segment loads
+PAIR = """XT{i}A TAIL{i} VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XT{i}B VSS VBN TAIL{i} VSS sg13_lv_nmos w=2u l=2u ng=1
+XSP{i} SN X{i}P TAIL{i} VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XSN{i} TAIL{i} X{i}N SP VSS sg13_lv_nmos w=1u l=0.13u ng=1
+"""
+STAGES = """XT3{unit} TAIL3 VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XT4{unit} TAIL4 VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+"""
+REST = """XRA QN SP TAIL3 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XRB TAIL3 SN QP VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XRD CP QN TAIL4 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XRC CN QP TAIL4 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+X40 VDD mid_sp VDD rppd l=2.82u w=0.5u
+X41 sp mid_sp VDD rppd l=2.82u w=0.5u
+RLSN1 VDD LSN1 1.56K $SUB=VDD $[rppd] m=1 l=2.82u w=500n ps=180n trise=0.0 b=0
+RLSN2 LSN1 SN 1.56K $SUB=VDD $[rppd] m=1 l=2.82u w=500n ps=180n trise=0.0 b=0
+Cw0 SP VSS 1e-15
+.ends
+"""
+CELL = "".join([".subckt CM42_COUT X0P X0N X1P X1N X2P X2N CP CN VBN VDD VSS\n",
+                *(PAIR.format(i=i) for i in range(3)), *(STAGES.format(unit=unit) for unit in "ABCD"), REST])
+DECK = """* run at tt
+.include cells.spice
+iref VDD IREF 10u
+let tail_err_pct = (i(vground) / 140e-6 - 1) * 100
+"""
+LOG = """levels 0 0: 0 1 0 0 1 1
+delay_rise_ps = 3.4e+02
+delay_fall_ps = 3.5e+02
+levels 0 1: 0 1 1 1 0 0
+in_rise             =  2.4e-10
+delay_rise_ps = 3.559e+02
+delay_fall_ps = 3.45e+02
 """
 
 
@@ -72,6 +111,103 @@ class Judges(unittest.TestCase):
         self.assertTrue(bias_line.judge(1.0, 1.0 - bound * 0.99)[0])
         self.assertFalse(bias_line.judge(1.0, 1.0 - bound * 1.01)[0])
         self.assertFalse(bias_line.judge(1.0 - bound * 1.01, 1.0)[0])
+
+    def test_margin(self):
+        for sign in (1, -1):
+            self.assertTrue(margin.judge(130 * (1 + sign * margin.TOLERANCE * 0.99), 130)[0])
+            self.assertFalse(margin.judge(130 * (1 + sign * margin.TOLERANCE * 1.01), 130)[0])
+        for wrong in (-130, 65, 260):
+            self.assertFalse(margin.judge(wrong, 130)[0])
+
+    def test_one_unit(self):
+        self.assertAlmostEqual(margin.one_unit((0.125, 0.25), (0.13, 0.26)), 0.12)
+        self.assertAlmostEqual(margin.one_unit((0.13, 0.26), (0.125, 0.25)), 0.12)
+
+    def test_cout_delay(self):
+        stages = [(6300, 36e-15), (7500, 26e-15), (7500, 14.5e-15)]
+        expected = sum(0.69 * load_ohm * node_f for load_ohm, node_f in stages) * 1e12
+        for factor in (cout_delay.FACTOR, 1 / cout_delay.FACTOR):
+            self.assertTrue(cout_delay.judge(expected * factor ** 0.99, stages)[0])
+            self.assertFalse(cout_delay.judge(expected * factor ** 1.01, stages)[0])
+        for wrong in (-expected, expected / 2, expected * 2):
+            self.assertFalse(cout_delay.judge(wrong, stages)[0])
+
+    def test_edges(self):
+        runs = [("levels 0 0", 340.0, 350.0), ("levels 0 1", 355.9, 345.0)]
+        swapped = [(levels, fall, rise) for levels, rise, fall in runs]
+        for order in (runs, runs[::-1], swapped, swapped[::-1]):
+            self.assertEqual(cout_delay.judge_edges(order, 2, 355.9), [])
+            self.assertTrue(cout_delay.judge_edges(order, 2, 350.0))
+        self.assertTrue(cout_delay.judge_edges(runs, 6, 355.9))
+        for broken in ((340.0, None), (None, 340.0), (340.0, -650.0), (-650.0, 340.0), (0.0, 340.0)):
+            self.assertTrue(cout_delay.judge_edges([("levels 0 0", *broken), runs[1]], 2, 355.9), broken)
+
+
+class Netlists(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.run = Path(self.folder.name)
+        (self.run / "run.sp").write_text(DECK)
+        (self.run / "run.log").write_text(LOG)
+        (self.run / "cells.spice").write_text(CELL)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_stages(self):
+        devices = cell_devices(self.run, "CM42_COUT")
+        stages = [(("sp", "sn"), None), (("qp", "qn"), "tail3"), (("cp", "cn"), "tail4")]
+        self.assertEqual(switch_stages(devices, ("sp", "sn")), stages)
+        self.assertEqual(load_chain(devices, "sp"), ["l=2.82u w=0.5u"] * 2)
+        self.assertEqual(len(load_chain(devices, "SN")), 2)
+        with self.assertRaises(InputError):
+            load_chain(devices, "qp")
+
+    def test_switch_current(self):
+        self.assertAlmostEqual(margin.switch_current(self.run, [1.0, 3.0]), 20.4e-6)
+        (self.run / "run.sp").write_text(DECK.replace("140e-6", "120e-6"))
+        with self.assertRaises(InputError):
+            margin.switch_current(self.run, [2.0])
+        (self.run / "run.sp").write_text(DECK)
+        (self.run / "cells.spice").write_text(CELL.replace("XT1B VSS VBN TAIL1", "XT1B VSS VBN TAIL3"))
+        with self.assertRaises(InputError):
+            margin.switch_current(self.run, [2.0])
+
+    def test_log(self):
+        self.assertEqual(cout_delay.read_edges(self.run / "run.log"),
+                         [("levels 0 0", 340.0, 350.0), ("levels 0 1", 355.9, 345.0)])
+        for broken in (LOG.replace("3.5e+02", "abc"), LOG.replace("3.5e+02", "nan"),
+                       LOG.replace("levels 0 0: 0 1 0 0 1 1\n", ""), LOG + "delay_fall_ps = 3.4e+02\n"):
+            (self.run / "run.log").write_text(broken)
+            with self.assertRaises(InputError):
+                cout_delay.read_edges(self.run / "run.log")
+        (self.run / "run.log").unlink()
+        with self.assertRaises(InputError):
+            cout_delay.read_edges(self.run / "run.log")
+
+    def test_run_folder(self):
+        folder = self.run / "spec/cout/tt"
+        folder.mkdir(parents=True)
+        output = self.run / "out.txt"
+        output.write_text(f"cout tt: tail_err_pct=2.0, margin_mv=127.6, delay_ps=355.9\n"
+                          f"Not a sign-off. Extracted netlists; runs in {self.run / 'spec'}\n")
+
+        def reason(script):
+            done = subprocess.run([sys.executable, str(HERE / script), str(output)], capture_output=True, text=True)
+            self.assertTrue(done.returncode and done.stderr.startswith("FAIL ") and "Traceback" not in done.stderr)
+            return done.stderr
+
+        for script in ("margin.py", "cout_delay.py"):
+            self.assertIn("no run of cout at tt", reason(script))
+        (folder / "run.sp").write_text(DECK)
+        self.assertIn("cells.spice: no such file", reason("margin.py"))
+        self.assertIn("run.log: no such file", reason("cout_delay.py"))
+
+        # both refuse before any simulation
+        (folder / "cells.spice").write_text(CELL.replace("XT1B VSS VBN TAIL1", "XT1B VSS VBN TAIL3"))
+        (folder / "run.log").write_text(LOG.replace("3.5e+02", "abc"))
+        self.assertIn("unequal tails", reason("margin.py"))
+        self.assertIn("'abc' is no number", reason("cout_delay.py"))
 
 
 class Inputs(unittest.TestCase):
