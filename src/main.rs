@@ -113,7 +113,11 @@ fn build(options: &Options) -> Result<()> {
     let mut built: BTreeMap<String, Layout> = BTreeMap::new();
     for name in order(&all, &options.names)? {
         let desc = &all[&name];
-        let (layout, report) = cell::build(desc, &built, &rules, &template)?;
+        // Each cell is solved on a thread of its own, so it gets a fresh z3 context and its
+        // layout does not depend on the cells built before it in the same run.
+        let (layout, report) = std::thread::scope(|scope| {
+            scope.spawn(|| cell::build(desc, &built, &rules, &template)).join().expect("the solver thread panicked")
+        })?;
         let mut referenced: Vec<&Layout> = vec![&layout];
         for instance in &layout.instances {
             if !referenced.iter().any(|l| l.name == instance.cell) {

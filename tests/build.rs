@@ -77,6 +77,24 @@ fn same_inputs_give_same_bytes() {
 }
 
 #[test]
+fn layout_does_not_depend_on_the_cells_built_before_it() {
+    // BIASREF is solved before CM42_COUT in a build of both; on one shared z3 context that changed
+    // CM42_COUT's track order
+    let (alone, after) = (scratch("order-alone"), scratch("order-after"));
+    assert!(build(&alone, "cells", &["CM42_COUT"], None).status.success());
+    assert!(build(&after, "cells", &["BIASREF", "CM42_COUT"], None).status.success());
+    for name in ["gds/CM42_COUT.gds", "lef/CM42_COUT.lef", "report/CM42_COUT.txt"] {
+        let (x, y) = (std::fs::read(alone.join(name)).unwrap(), std::fs::read(after.join(name)).unwrap());
+        let strip = |bytes: Vec<u8>| String::from_utf8_lossy(&bytes).lines().filter(|l| !l.starts_with("solve_seconds")).collect::<Vec<_>>().join("\n");
+        if name.ends_with(".gds") {
+            assert!(x == y, "{name} depends on the cells built before it");
+        } else {
+            assert_eq!(strip(x), strip(y), "{name} depends on the cells built before it");
+        }
+    }
+}
+
+#[test]
 fn garbled_contact_reaches_the_layout() {
     let deck = deck_copy("cnt-a", |t| t.replace("\"Cnt_a\": 0.16", "\"Cnt_a\": 0.15"), keep);
     let out = scratch("cnt-a-out");

@@ -20,6 +20,7 @@ The library so far:
 | FILL | VBN, VDD, VSS | one site of rails with their tap strips, bias line and well bands |
 | BIASREF | IREF, VBN, VDD, VSS | unit tail device, diode-connected through an rppd, dummies on each side; 10 uA into IREF sets VBN |
 | DLY1 | AP AN, YP YN, VBN, VDD, VSS | one CML buffer stage, YP follows AP, 40 uA tail, rppd loads |
+| CM42_COUT | X0P X0N, X1P X1N, X2P X2N, CP CN, VBN, VDD, VSS | majority of three: three 40 uA input pairs into summing loads, two 60 uA restoring stages (`doc/cm42_cout.md`) |
 | FILL_PAIR | | DLY1, FILL, FILL, DLY1 abutted, to check the edges |
 | ROWS2 | | two mirrored rows whose cells are staggered, to check the edges |
 
@@ -91,6 +92,7 @@ order in each band. The `[symmetry]` table says what is mirrored:
 | `centred_nets` | nets whose trunk is centred on the cell's axis |
 | `local` | pairs mirrored about the centre of a device of their own, such as a switch pair about its tail |
 | `crossed` | one net pair whose trunks swap tracks at the cell's axis |
+| `crossed_at` | `"axis"` (the default) or `"span"`, where the crossed pair swaps at the centre of its own span |
 
 A local pair is written `{ pair = ["SP0", "SN0"], about = "T0", centred_nets = ["TAIL0"] }`. Its second
 device is drawn as the mirror of the first with the `nets` and `crossed` pairs swapped, and the nets
@@ -106,6 +108,11 @@ has an odd width and its axis is a column. The net whose left segment is on the 
 on a Metal2 bridge from the column left of the axis to the column right of it; the other jogs down
 on Metal1 at the axis. No other trunk may run through the crossover between the two tracks, and
 the three columns about the axis take no spur or terminal that would cross the bridge.
+
+With `crossed_at = "span"` the same holds about a column that the solver chooses, and the spans mirror
+about that column instead of the cell's axis. CM42_COUT needs it because its restoring stages sit to
+the right of the summing section: crossed at the axis, the cell took about 40 empty columns on its left
+(`tests/cases/cout_span` builds at 149 sites with the crossing at its span and at least 30 more at the axis).
 
 A `[[bound]]` table keeps the trunks of its `nets` within the columns of its `devices`:
 
