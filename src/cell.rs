@@ -91,6 +91,8 @@ pub struct SymmetryDesc {
     pub crossed: Vec<[String; 2]>,
     #[serde(default)]
     pub crossed_at: CrossedAt,
+    /// the only nets whose trunks may run between the crossed pair's tracks; any when absent
+    pub crossed_between: Option<Vec<String>>,
 }
 
 /// Where a crossed pair swaps tracks: at the cell's axis, or at the centre of
@@ -397,6 +399,19 @@ fn check_names(desc: &Desc) -> Result<()> {
             return Err(cell_error(name, format!("crossed net {n} is also mirrored or centred on one track")));
         }
     }
+    if let Some(between) = &symmetry.crossed_between {
+        if symmetry.crossed.is_empty() {
+            return Err(cell_error(name, "crossed_between is given without a crossed pair"));
+        }
+        for n in between {
+            if !nets.contains(&n) {
+                return Err(cell_error(name, format!("crossed_between names unknown net {n}")));
+            }
+            if symmetry.crossed[0].contains(n) {
+                return Err(cell_error(name, format!("crossed_between names the crossed net {n}")));
+            }
+        }
+    }
 
     for bound in &desc.bound {
         if let Some(n) = bound.nets.iter().find(|n| !nets.contains(n)) {
@@ -479,6 +494,7 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
         centred_nets: &desc.symmetry.centred_nets,
         crossed: &crossed,
         crossed_at_axis: desc.symmetry.crossed_at == CrossedAt::Axis,
+        crossed_between: desc.symmetry.crossed_between.as_deref(),
         local_centred: desc.symmetry.local.iter().flat_map(|l| l.centred_nets.iter().map(|n| (n.clone(), l.about.clone()))).collect(),
         bounds: desc.bound.iter().map(|b| (b.nets.clone(), b.devices.clone())).collect(),
     };

@@ -107,6 +107,8 @@ pub struct Spec<'a> {
     pub crossed: &'a [(String, String)],
     /// the crossed pair swaps at the cell's axis, else at the centre of its span
     pub crossed_at_axis: bool,
+    /// the only nets allowed between the crossed pair's tracks, if limited
+    pub crossed_between: Option<&'a [String]>,
     /// nets centred on the centre column of a device
     pub local_centred: Vec<(String, String)>,
     /// nets whose trunks stay within the columns of devices
@@ -291,6 +293,9 @@ pub fn build(
 
     if let Some(x) = &crossing {
         crossover(model, &nets, x, &terms, &term_tracks, placement, channel, dims, rules)?;
+        if let Some(allowed) = spec.crossed_between {
+            between(model, &nets, x, allowed)?;
+        }
     }
     centre_on_devices(model, &nets, &index, placement, devices, &spec.local_centred)?;
     bound(model, &nets, &index, placement, devices, &spec.bounds)?;
@@ -412,6 +417,23 @@ fn crossover(
             (Reach::Up, Some(track)) => model.assert(&any(&[clear, (track + below).le(&crossing.lower)])),
             (Reach::Down, Some(track)) => model.assert(&any(&[clear, track.ge(&crossing.upper + above)])),
             _ => model.assert(&clear),
+        }
+    }
+    model.settle()
+}
+
+/// Keeps every trunk but the allowed ones from between the crossed pair's tracks along its span.
+fn between(model: &mut Model, nets: &[NetVars], crossing: &Crossing, allowed: &[String]) -> Result<()> {
+    model.group("nets between the crossed pair");
+    let [a, b] = crossing.nets.map(|i| &nets[i]);
+    let lo = a.lo().le(b.lo()).ite(a.lo(), b.lo());
+    let hi = a.hi().ge(b.hi()).ite(a.hi(), b.hi());
+    for (i, n) in nets.iter().enumerate() {
+        if crossing.crossed(i) || allowed.contains(&n.name) {
+            continue;
+        }
+        for s in &n.segments {
+            model.assert(&any(&[s.track.le(&crossing.lower), s.track.ge(&crossing.upper), s.hi.lt(&lo), s.lo.gt(&hi)]));
         }
     }
     model.settle()

@@ -377,6 +377,53 @@ fn crossed_pair_at_the_axis_takes_empty_columns() {
     assert!(axis.width >= span.width + 30, "{} sites at the axis against {} at the span", axis.width, span.width);
 }
 
+/// Nets with a trunk segment between the crossed pair's tracks within the pair's span.
+fn nets_between(report: &Report, a: &str, b: &str) -> Vec<String> {
+    let (ta, tb) = (&report.trunks[a], &report.trunks[b]);
+    let (lower, upper) = (ta[0].0.min(ta[1].0), ta[0].0.max(ta[1].0));
+    let (lo, hi) = (ta[0].1.min(tb[0].1), ta[1].2.max(tb[1].2));
+    let mut found: Vec<String> = report
+        .trunks
+        .iter()
+        .filter(|(net, segments)| {
+            *net != a && *net != b && segments.iter().any(|&(track, l, h)| track > lower && track < upper && h >= lo && l <= hi)
+        })
+        .map(|(net, _)| net.clone())
+        .collect();
+    found.sort();
+    found
+}
+
+#[test]
+fn only_the_listed_nets_run_between_the_crossed_pair() {
+    let free = Report::read(&built("cout_span", "COUTSPAN"), "COUTSPAN");
+    assert_eq!(nets_between(&free, "SP", "SN"), ["TAIL0", "TAIL3"]);
+
+    let cells = scratch("COUTSPAN-between-cells");
+    let text = std::fs::read_to_string("tests/cases/cout_span/COUTSPAN.toml").unwrap();
+    let listed = text.replace("crossed_at = \"span\"", "crossed_at = \"span\"\ncrossed_between = [\"TAIL0\", \"TAIL1\", \"TAIL2\", \"TAIL3\"]");
+    std::fs::write(cells.join("COUTSPAN.toml"), listed).unwrap();
+    let out = scratch("COUTSPAN-between");
+    let output = build_with(&out, &cells, "COUTSPAN", None);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let between = nets_between(&Report::read(&out, "COUTSPAN"), "SP", "SN");
+    assert!(between.iter().all(|n| n.starts_with("TAIL") && n != "TAIL4"), "{between:?}");
+
+    // the two tails between can go nowhere else in four tracks
+    let text = refused_after("cout_span", "COUTSPAN", |t| t.replace("crossed_at = \"span\"", "crossed_at = \"span\"\ncrossed_between = []"));
+    assert!(text.contains("unsat after constraint group 'nets between the crossed pair'"), "{text}");
+}
+
+#[test]
+fn crossed_between_with_unknown_or_crossed_net_is_refused() {
+    for (net, words) in [("TAIL9", "unknown net TAIL9"), ("SP", "the crossed net SP")] {
+        let text = refused_after("cout_span", "COUTSPAN", |t| t.replace("crossed_at = \"span\"", &format!("crossed_at = \"span\"\ncrossed_between = [\"{net}\"]")));
+        assert!(text.contains(words), "{text}");
+    }
+    let text = refused_after("xleft", "XLEFT", |t| t.replace("crossed = [[\"SUMP\", \"SUMN\"]]", "crossed_between = [\"TAIL0\"]"));
+    assert!(text.contains("without a crossed pair"), "{text}");
+}
+
 #[test]
 fn garbled_crossing_place_is_refused() {
     let text = refused_after("cout_span", "COUTSPAN", |t| t.replace("crossed_at = \"span\"", "crossed_at = \"middle\""));

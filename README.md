@@ -93,6 +93,7 @@ order in each band. The `[symmetry]` table says what is mirrored:
 | `local` | pairs mirrored about the centre of a device of their own, such as a switch pair about its tail |
 | `crossed` | one net pair whose trunks swap tracks at the cell's axis |
 | `crossed_at` | `"axis"` (the default) or `"span"`, where the crossed pair swaps at the centre of its own span |
+| `crossed_between` | the only nets whose trunks may run between the crossed pair's tracks along its span (any net when absent) |
 
 A local pair is written `{ pair = ["SP0", "SN0"], about = "T0", centred_nets = ["TAIL0"] }`. Its second
 device is drawn as the mirror of the first with the `nets` and `crossed` pairs swapped, and the nets
@@ -113,6 +114,8 @@ With `crossed_at = "span"` the same holds about a column that the solver chooses
 about that column instead of the cell's axis. CM42_COUT needs it because its restoring stages sit to
 the right of the summing section: crossed at the axis, the cell took about 40 empty columns on its left
 (`tests/cases/cout_span` builds at 149 sites with the crossing at its span and at least 30 more at the axis).
+A signal trunk between the two tracks couples into both summing nodes, so CM42_COUT lists its tails in
+`crossed_between` and nothing else may run there.
 
 A `[[bound]]` table keeps the trunks of its `nets` within the columns of its `devices`:
 
