@@ -36,12 +36,14 @@ Review of the plan
      - high
      - Unit drops of 0.12 V (CM42_COUT) and 0.075 V (CM42_CARRY, CM42_SUM); the delay bench
        includes the 7I and 9I transient depths.
-     - Not built yet: ``odlay:spec:cout_margin``, ``odlay:spec:carry_swing``, ``odlay:spec:sum_swing``.
+     - Sign-off run: ``cout_margin`` (125.5 and 130.0 mV at tt and ss, see G1). Not built yet:
+       ``odlay:spec:carry_swing``, ``odlay:spec:sum_swing``.
    * - R3
      - One restoring stage cannot turn one unit of difference into the standard swing.
      - high
      - Two restoring stages with DLY1-sized loads in every comparing cell.
-     - Not built yet: ``odlay:spec:cout_swing``, ``odlay:spec:carry_swing``, ``odlay:spec:sum_swing``.
+     - Sign-off run: ``cout_swing`` (256.5 and 256.0 mV at a one-unit code). Not built yet:
+       ``odlay:spec:carry_swing``, ``odlay:spec:sum_swing``.
    * - R4
      - A W 2 / L 1 um unit mirror gives 9.5 to 12.25 uA over its drain range, so the unit-current
        row can never pass.
@@ -231,7 +233,7 @@ and lvs on copies of the project, and schematic ngspice runs of the kit's models
        leaves CARRY and SUM under 50 mV of margin; W 2 x 2.0 um gives 273 and 289 mV.
      - high
      - "DLY1-sized" restoring stages take DLY1's loads and tail only; their switches are sized apart.
-     - Not built yet: ``odlay:spec:cout_swing``, ``plan:own:carry_mc_margin``,
+     - Sign-off run: ``cout_swing``. Not built yet: ``plan:own:carry_mc_margin``,
        ``plan:own:sum_mc_margin``.
    * - A6
      - An input gate with a ground source and three fingers (or two, drain first) joined its gates
@@ -301,7 +303,7 @@ the Magic extraction file and schematic ngspice runs.
      - high
      - CM42_COUT's switches carry 2I into 6 kOhm; the SP and SN spans are bounded to the input
        pairs.
-     - Not built yet: ``odlay:spec:cout_delay``. The span bound is in the router (see below).
+     - Sign-off run: ``cout_delay``, 199.9 and 218.3 ps at tt and ss, after G1 raised the currents.
    * - T3
      - A third restoring stage for CM42_CARRY goes past its 300 ps row, because the stage count was
        judged on swing alone.
@@ -405,7 +407,7 @@ library's own cells.
      - medium
      - None in this issue: of the library's cells only BIASREF would change, by one site.
        CM42_COUT's summing capacitance (E3) decides the order in the next step.
-     - Not built yet: ``odlay:spec:cout_delay``.
+     - Sign-off run: ``cout_delay`` met with the order unchanged (G1).
 
 Review of this issue's changes
 ------------------------------
@@ -455,7 +457,8 @@ this issue.
      - medium
      - None in this issue. CM42_COUT's delay row is judged on the extracted layout in the next step,
        where the summing span may join the solver's objective or the stage order may change.
-     - Not built yet: ``odlay:spec:cout_delay``.
+     - Sign-off run: ``cout_delay``. The summing nodes carry 18.3 and 20.2 fF and the row is met
+       after G1.
    * - E4
      - OpenROAD's tapcell with a 30 um distance, as first tried on our site, put tap columns
        inside rows, and a 71.5 um probe cell then failed detailed placement (DPL-0036).
@@ -521,7 +524,7 @@ commit built beside them for comparison. F1, F4 and F5 were fixed in this issue.
      - medium
      - None in this issue. The next step settles CM42_COUT's form, where the crossed pair and its
        loads may be mirrored about a named device as local pairs are.
-     - Not built yet: ``plan:cell:CM42_COUT``.
+     - Fixed by G2: CM42_COUT is 193 sites with no empty columns.
    * - F3
      - Local net pairs leave the legs between chained stages unmirrored: in that probe QN and QP
        extracted 10.63 and 7.02 fF with the better stage order (about 19 ps of skew at 7.6 kOhm,
@@ -550,3 +553,66 @@ rppd line (count, l and w) equalled the parent commit's; DLY1's legs stayed equa
 fF each, up from 1.202); an OpenROAD block of BIASREF, five DLY1 and a crossed cell routed with no
 detailed-routing violation and every pin accessed, with no via on a gate pad under the bias line;
 and signoff's lef and rebuilt checks caught a pin moved onto another net's metal and a 1 nm edit.
+
+Found while building CM42_COUT
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - The planned form (three 2I pairs into 6 kOhm, two 4I stages with DLY1's loads) misses
+       cout_delay on its extracted layout: 391 ps at ss with two-finger input switches crossed at
+       the cell's axis, 358 ps with single-finger switches crossed at their span
+       (``tests/cases/cout_span``), both ``signoff sim ... cout --corner ss``. SP and SN carried 14
+       to 18 fF of wiring, QN and QP 7 to 10 fF.
+     - high
+     - Fixed in the circuit: 4I pairs into 3.2 kOhm (u about 0.128 V), two 6I stages with 5.1 kOhm
+       loads, single-finger W 2 um input switches and 2 x 1.5 um stage switches. 240 uA against the
+       planned 140 uA; the power goal is judged with the compressor slice.
+     - Sign-off run: ``cout_delay`` 199.9 and 218.3 ps, ``cout_swing`` 256.5 and 256.0 mV,
+       ``cout_toggle`` 1.48 and 1.33 GHz; ``doc/cm42_cout.md``.
+   * - G2
+     - A crossed pair swaps at the cell's axis, so a cell whose stages sit to one side of its
+       summing section takes empty columns on the other side (F2).
+     - medium
+     - Fixed: ``crossed_at = "span"`` lets the pair swap at the centre of its own span, at a column
+       the solver chooses; loads and input nets of such a cell are local pairs.
+     - Tests ``crossed_pair_swaps_at_the_centre_of_its_span``,
+       ``crossed_pair_at_the_axis_takes_empty_columns``, ``garbled_crossing_place_is_refused``.
+   * - G3
+     - A cell's layout depended on the cells solved before it in the same run, because the z3
+       crate keeps one context a thread: CM42_COUT built alone and in ``make cells`` gave two
+       different track orders, 202 and 216 ps at tt.
+     - high
+     - Fixed: each cell is solved on a thread of its own.
+     - Test ``layout_does_not_depend_on_the_cells_built_before_it``.
+   * - G4
+     - The router did not keep a signal trunk from between the crossed pair's tracks. In the layout
+       of G3's shared context QN ran there over the first stage and cost 14 to 15 ps.
+     - medium
+     - Fixed: ``crossed_between`` lists the only nets allowed there, and CM42_COUT lists its four
+       tails. Its layout then moved TAIL0 between the tracks as well and gave 199.9 and 218.3 ps,
+       but SP and SN now extract 18.3 and 20.2 fF (18.5 each before), for the leg-imbalance row.
+     - Tests ``only_the_listed_nets_run_between_the_crossed_pair``,
+       ``crossed_between_with_unknown_or_crossed_net_is_refused``; ``cout_delay`` in the sign-off run.
+   * - G5
+     - A two-finger switch of L 0.13 um takes 7 sites and a single finger of the same width 5, so
+       two-finger input switches cost 12 sites of summing span.
+     - low
+     - Fixed: single-finger W 2 um input switches. The stage switches keep two fingers for their
+       gain.
+     - Sign-off run: ``cout_margin``, ``cout_swing``.
+   * - G6
+     - The sense check of the schematics was missing, so a schematic whose legs are swapped and a
+       layout that matches it would pass lvs together.
+     - high
+     - Fixed: ``odlay sense`` simulates each CDL at tt over every input code and compares the sense
+       of each output with the description's function, at 120 mV either way.
+     - ``make sense`` in CI; tests in ``tests/sense.rs``, among them the leg-swap patch.

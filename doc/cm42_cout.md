@@ -26,13 +26,14 @@ image, and a `[[bound]]` keeps both trunks within the input pairs and the first 
 loads sit above it in the rppd rows and are mirrored about its tail. The cell is 193 sites wide
 (92.64 x 7.56 um, 700 um2) and uses the four channel tracks.
 
-In the extracted netlist of the sign-off run below, SP and SN carry 18.5 fF of wiring each, QN and QP
-7.7 and 8.2 fF, and CN and CP 1.5 and 1.4 fF. Most of the summing nodes' wiring is coupling to the
-trunks beside them.
+In the extracted netlist of the sign-off run below, SP and SN carry 18.3 and 20.2 fF of wiring, QN and
+QP 7.6 and 8.2 fF, and CN and CP 1.4 fF each. Most of the summing nodes' wiring is coupling to the
+trunks beside them. The two summing nodes differ by 10 %, although their trunks mirror each other,
+because the trunks beside their halves differ. The leg-imbalance row will judge that.
 
 ## Figures
 
-From the sign-off run of commit 602a6d0 on the extracted layout, with DLY1 drivers and one DLY1 as
+From the sign-off run of commit 12904ec on the extracted layout, with DLY1 drivers and one DLY1 as
 the load (`benches/cout.sp`):
 
 | Row | tt | ss | Limit |
@@ -40,7 +41,7 @@ the load (`benches/cout.sp`):
 | cout_swing, least (a one-unit code) | 256.5 mV | 256.0 mV | 240 to 380 mV |
 | cout_swing, greatest | 302.2 mV | 318.3 mV | 240 to 380 mV |
 | cout_tail | +0.6 to +1.2 % | -3.1 to -2.4 % | within 10 % |
-| cout_delay, worst of six runs | 202.2 ps | 220.6 ps | at most 250 ps |
+| cout_delay, worst of six runs | 199.9 ps | 218.3 ps | at most 250 ps |
 | cout_toggle | 1.48 GHz | 1.33 GHz | at least 1 GHz |
 | cout_margin, least of eight codes | 125.5 mV | 130.0 mV | at least 80 mV |
 
@@ -49,7 +50,7 @@ zero crossing of the deciding pair at the cell's pins to that of CP minus CN. Ea
 turn, with the other two apart in both ways, and the slowest of the six runs and their two edges
 counts. The toggle rate is found by an eight-step bisection in that slowest case. `make hand`
 compares the margin with the switch current times the extracted summing load (0.99 and 0.98 of it)
-and the delay with 0.69 R C summed over the three stages (1.12 and 1.13 times it).
+and the delay with 0.69 R C summed over the three stages (1.11 and 1.12 times it).
 
 ## Why the currents are higher than planned
 
@@ -67,7 +68,7 @@ power goal against the kit's full adders is judged with the compressor slice.
 
 The order of the four tracks matters too. In the sign-off run of commit 68219da, whose layout had QN
 on the track between SP and SN over the first stage, the delay was 216 and 236 ps at tt and ss,
-against 202 and 221 ps with a tail trunk there. QN moves against SP, so its coupling to SP is
+against 202 and 221 ps in that of commit 602a6d0, with a tail trunk there. QN moves against SP, so its coupling to SP is
 multiplied by the first stage's gain (the Miller effect); this explanation was not measured apart.
-The router does not yet insist on a tail or VSS trunk between the crossed pair (see
-`signoff/pending`).
+CM42_COUT now lists its four tails in `crossed_between`, so no signal trunk may run between SP
+and SN.
