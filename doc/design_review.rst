@@ -5,9 +5,9 @@ The plan of the library was reviewed before any cell was built, hunting three ki
 ordinary operation, limits and mode changes, and budgets. The cases below were worked through with
 schematic ngspice runs of the kit's models. A second review of the plan added cases S1 to S4,
 building the first cells found cases B1 to B5, and a review of those changes found A1 to A9. The
-plan then moved to tapped cells, reviewed as T1 to T4, and building them found C1 to C3. Each row
-names the test or run that covers it; a row whose part is not built yet names its row in
-``signoff/pending``.
+plan then moved to tapped cells, reviewed as T1 to T4, and building them found C1 to C3. Building
+CM42_COUT found G1 to G6, and its review H1 to H9. Each row names the test or run that covers it; a
+row whose part is not built yet names its row in ``signoff/pending``.
 
 Figures quoted from a run name it. "Sign-off run" is ``signoff run signoff/odlay.toml`` on the
 extracted layouts, as CI runs it.
@@ -616,3 +616,96 @@ Found while building CM42_COUT
      - Fixed: ``odlay sense`` simulates each CDL at tt over every input code and compares the sense
        of each output with the description's function, at 120 mV either way.
      - ``make sense`` in CI; tests in ``tests/sense.rs``, among them the leg-swap patch.
+
+Review of CM42_COUT's changes
+-----------------------------
+
+CM42_COUT's currents (G1), the crossing at the span (G2) and the sense check changed the plan, so
+they were given to one reviewer with no part in them, who read the changes from commit f9d1cb0 and
+probed them on scratch copies, with ``crossed_between`` still uncommitted. The mismatch figures
+below come from the reviewer's own 60-sample benches at tt, which are not in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - The restoring stages have too little gain for mismatch. With X0 deciding, the input offset
+       had a sigma of 22.4 mV (67 mV at 3 sigma against the 45 mV row), 13.6 mV of it from the
+       input pair, and at a one-unit code the output ranged from 206 to 287 mV, 15 of 60 samples
+       under 240 mV. The first stage gives only 189 mV at QN and QP from one unit, so the second
+       never switches fully and the least swing (256 mV) is near its 240 mV limit.
+     - high
+     - None in this issue, whose rows are nominal. The mismatch step must choose larger input and
+       first-stage switches and more stage gain, and judge cout_delay at ss again.
+     - Open: ``odlay:spec:cout_mc_offset``, ``odlay:spec:cout_mc_yield``.
+   * - H2
+     - QN and QP run across both restoring stages on different tracks with different spans, and
+       mirroring each pair about its own tail cannot balance them: 7.6 against 8.2 fF (7 %), and
+       SP and SN 18.3 against 20.2 fF (10 %) in the present layout, against a 2 % row.
+     - high
+     - None in this issue. QN and QP could become a second crossed pair, or their spans could be
+       bound equal; the leg-imbalance bench must be built before the layout is taken as final.
+     - Open: ``odlay:spec:legs_cout``; ``plan:fault:symmetry_dropped``.
+   * - H3
+     - A crossing mirrors the trunks' extents, not their neighbours. SN ran beside QN for 41 columns
+       (3.68 fF) where SP had no such neighbour. Moving that capacitance from QN to QP in the
+       extracted netlist of commit f7b4ed8, which leaves both totals equal, took the ss delay from
+       220.6 to 239.1 ps and the toggle rate from 1.33 to 1.23 GHz.
+     - high
+     - None in this issue: the present layout meets the rows, and the sign-off run judges every
+       rebuilt layout. Keeping signal trunks off the tracks next to a crossed pair would make it
+       robust.
+     - ``cout_delay`` and ``cout_toggle`` in the sign-off run; ``odlay:spec:legs_cout``.
+   * - H4
+     - The plan puts a tail or VSS trunk between the crossed tracks wherever the pair runs side by
+       side. ``crossed_between`` only keeps other signals out, and the middle track is empty over
+       columns 32 to 99, where SP and SN couple 2.4 to 3.0 fF directly.
+     - low
+     - None: the router has no VSS trunk in the channel, and an empty track carries no signal.
+     - Test ``only_the_listed_nets_run_between_the_crossed_pair``.
+   * - H5
+     - The plan's rows still give CM42_COUT 2I pairs into 6 kOhm and 14 units. CM42_CARRY and
+       CM42_SUM on G1's recipe would need some 40 and 48 unit tail devices, and SUM's tails alone
+       would take about 276 sites against the 240-site bound.
+     - medium
+     - None in this issue. The plan's rows are the specification's and are not edited here; the
+       compressor step must sum width and power before it takes the recipe.
+     - Open: ``plan:cell:CM42_CARRY``, ``plan:cell:CM42_SUM``, ``odlay:goals:cm42_power_vs_fa2``.
+   * - H6
+     - The margin row judges the summing network only (a review probe gave a sigma of 4.4 mV), so
+       the stage offset that dominates H1 never reaches it.
+     - medium
+     - None: the row is the specification's. The yield and offset rows judge the decision.
+     - Open: ``odlay:spec:cout_mc_yield``, ``odlay:spec:cout_mc_offset``.
+   * - H7
+     - The tail row sums all 24 units, so a stage two units short (about -8 %) would pass, and at a
+       one-unit code at ss TAIL3 sits at 0.32 V, 20 mV above the low end of the unit current's
+       range.
+     - low
+     - None: lvs catches a missing unit device, and the mismatch step will size the stages again.
+     - lvs in the sign-off run.
+   * - H8
+     - The sense check lists a cell with input and output pairs but no function and passes, which
+       is the case of the slices FILL_PAIR and ROWS2 today; it runs at tt only and refuses CMOS
+       ports, which CM2CMOS, C2CM and DLYP2 have.
+     - low
+     - None in this issue: ``odlay build`` refuses a CML cell with outputs and no function, and
+       CMOS ports come with CM2CMOS.
+     - Open: ``plan:cell:CM2CMOS``.
+   * - H9
+     - The toggle search takes the peak-to-peak of CP minus CN without asking for a zero crossing in
+       every half period.
+     - low
+     - None: with levels nearly symmetric about zero, 80 % of the DC peak-to-peak cannot be reached
+       without crossing zero.
+     - Not run.
+
+The reviewer found these sound: the six cout figures and the sense check (least margin 256.7 mV,
+all eight codes right) on both trees, and signoff's ss deck run directly by ngspice gave the same
+220.6 ps.
