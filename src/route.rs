@@ -56,7 +56,7 @@ impl NetVars {
     }
 }
 
-/// Two nets that swap tracks at the cell's axis column.
+/// Two nets that swap tracks at one column, the cell's axis or the centre of their span.
 struct Crossing {
     axis: Int,
     nets: [usize; 2],

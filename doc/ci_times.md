@@ -1,23 +1,24 @@
 # CI stage times
 
-All figures below come from one run of `.ci/run` on a clean clone of commit a7fd252 (the tapped
-template with four channel tracks and the router's new features), with an empty HOME and an empty
-cargo home, restricted to two cores by `taskset -c 0,1` on a machine of this project's kind
-(2026-12-22), while a review's probes ran on the other cores. The run ended with `SIGNOFF OPEN` and
-took 115 s in all.
+All figures below come from one run of `.ci/run` on a clean clone of commit 33e5d9f (CM42_COUT and
+the sense check), with an empty HOME and an empty cargo home, restricted to two cores by
+`taskset -c 0,1` on a machine of this project's kind (2026-12-23). The run ended with `SIGNOFF OPEN`
+and took 187 s in all.
 
 | Stage | Wall time | Budget in the plan |
 |---|---|---|
 | apt install | about 2 s (the rest of the total) | |
-| `make test`: crates fetched and built, `cargo test --release`, hand-check tests | 72 s | 8 min with install |
-| `make cells`: layout of every cell and slice | under 1 s | 4 min |
+| `make test`: crates fetched and built, `cargo test --release`, hand-check tests | 76 s | 8 min with install |
+| `make sense`: the schematics of DLY1 and CM42_COUT over their codes | under 1 s | |
+| `make cells`: layout of every cell and slice | 1 s | 4 min |
 | `make extract` | 2 s | 16 min with characterisation |
-| `make signoff`: `signoff run` whole, faults included | 36 s | 25 min |
-| `make hand`: bench figures against hand calculations | 3 s | |
+| `make signoff`: `signoff run` whole, faults included | 100 s | 25 min |
+| `make hand`: bench figures against hand calculations | 6 s | |
 
-Inside the sign-off run the checks ran in parallel: drc 11 s, abutment 17 s, lvs 2 s, pex 2 s,
-logic 21 s, spec 22 s, faults 14 s. The previous issue's run (tapless template, commit 93db307)
-took 162 s in all, with 54 s of sign-off.
+Inside the sign-off run the checks ran in parallel: drc 11 s, abutment 26 s, lvs 3 s, pex 3 s,
+logic 78 s, spec 83 s, faults 14 s. CM42_COUT's bench takes most of spec: eight operating points,
+six transient runs and an eight-step toggle search at each corner. The previous issue's run (commit
+a7fd252, without CM42_COUT) took 115 s in all, with 36 s of sign-off.
 
 ## DRC time per cell and per abutment junction
 
@@ -33,13 +34,17 @@ junctions in 8 rows in 22 s.
 ## z3 models
 
 From `build/report/NAME.txt` (z3 4.13.3 through the `z3` crate, seed 1, a limit of 50 million
-resource units a check). The solve time is the sum over all checks of the cell. The library's cells
-come from the CI run above, the router's cases from a build of the same commit on this machine.
+resource units a check). The solve time is the sum over all checks of the cell. BIASREF, DLY1 and
+CM42_COUT come from the CI run above, where each cell is solved on a thread of its own with a fresh
+z3 context. The router's cases come from a build of commit a7fd252 on this machine, before that
+change, and COUTSPAN from a build of commit 12904ec.
 
 | Cell | Variables | Assertions | Checks | Largest rlimit count | Solve time | Width | Tracks used of the channel |
 |---|---|---|---|---|---|---|---|
 | BIASREF | 9 | 29 | 4 | 1,651 | 0.000 s | 19 sites | 1 of 4 |
-| DLY1 | 19 | 111 | 13 | 12,717 | 0.003 s | 41 sites | 2 of 4 |
+| DLY1 | 19 | 106 | 8 | 10,095 | 0.006 s | 41 sites | 2 of 4 |
+| CM42_COUT | 66 | 749 | 68 | 1,122,090 | 0.401 s | 193 sites | 4 of 4 |
+| COUTSPAN (2I form, crossed at its span) | 66 | 730 | 98 | 1,614,235 | 0.769 s | 149 sites | 4 of 4 |
 | INGATE (internal gate) | 18 | 91 | 12 | 10,454 | 0.003 s | 40 sites | 2 of 4 |
 | XLEFT (two crossed pairs) | 32 | 212 | 16 | 84,651 | 0.041 s | 55 sites | 3 of 4 |
 | SUM3 (three crossed pairs) | 38 | 344 | 82 | 352,867 | 0.157 s | 109 sites | 3 of 4 |
