@@ -2,7 +2,7 @@
 
 All figures below come from one run of `.ci/run` on a clean clone of commit 33e5d9f (CM42_COUT and
 the sense check), with an empty HOME and an empty cargo home, restricted to two cores by
-`taskset -c 0,1` on a machine of this project's kind (2026-12-23). The run ended with `SIGNOFF OPEN`
+`taskset -c 0,1` on a machine of this project's kind (2026-12-22). The run ended with `SIGNOFF OPEN`
 and took 187 s in all.
 
 | Stage | Wall time | Budget in the plan |
