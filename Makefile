@@ -4,7 +4,7 @@ CONFIG  := signoff/odlay.toml
 PYTHON  ?= python3
 VALUES  := build/signoff/odlay/spec/values.csv
 
-.PHONY: all odlay cells lef extract lib block signoff test sense hand check study-rppd study-leakage clean
+.PHONY: all odlay cells lef extract lib block signoff test sense hand check study-rppd study-leakage study-mismatch clean
 
 all: cells extract
 
@@ -58,6 +58,9 @@ study-leakage:
 	mkdir -p build/study
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/study_well_leakage.sp build/study/
 	cd build/study && PDK=ihp-sg13g2 ngspice -b study_well_leakage.sp | grep _na
+
+study-mismatch:
+	$(PYTHON) benches/study_cout_mismatch.py 40
 
 clean:
 	rm -rf build

@@ -53,7 +53,7 @@ while code lt 8
   op
   let sense = 2 * (k ge 2) - 1
   let margin[code] = sense * (v(xdut.sp) - v(xdut.sn))
-  let tail_err_pct = (i(vground) / 240e-6 - 1) * 100
+  let tail_err_pct = (i(vground) / 290e-6 - 1) * 100
   print tail_err_pct
   * a decision of 1 puts CP high and CN low; unused entries stay at the far rail
   let high_cp[code] = (k ge 2) * v(cp) + (k lt 2) * 9
