@@ -6,8 +6,9 @@ ordinary operation, limits and mode changes, and budgets. The cases below were w
 schematic ngspice runs of the kit's models. A second review of the plan added cases S1 to S4,
 building the first cells found cases B1 to B5, and a review of those changes found A1 to A9. The
 plan then moved to tapped cells, reviewed as T1 to T4, and building them found C1 to C3. Building
-CM42_COUT found G1 to G6, and its review H1 to H9. Each row names the test or run that covers it; a
-row whose part is not built yet names its row in ``signoff/pending``.
+CM42_COUT found G1 to G6, its review H1 to H9, sizing it against mismatch G7, and the review of that
+J1 and on. Each row names the test or run that covers it; a row whose part is not built yet names its
+row in ``signoff/pending``.
 
 Figures quoted from a run name it. "Sign-off run" is ``signoff run signoff/odlay.toml`` on the
 extracted layouts, as CI runs it.
@@ -36,7 +37,7 @@ Review of the plan
      - high
      - Unit drops of 0.12 V (CM42_COUT) and 0.075 V (CM42_CARRY, CM42_SUM); the delay bench
        includes the 7I and 9I transient depths.
-     - Sign-off run: ``cout_margin`` (125.5 and 130.0 mV at tt and ss, see G1). Not built yet:
+     - Sign-off run: ``cout_margin`` (127.9 and 131.4 mV at tt and ss, see G7). Not built yet:
        ``odlay:spec:carry_swing``, ``odlay:spec:sum_swing``.
    * - R3
      - One restoring stage cannot turn one unit of difference into the standard swing.
@@ -303,7 +304,8 @@ the Magic extraction file and schematic ngspice runs.
      - high
      - CM42_COUT's switches carry 2I into 6 kOhm; the SP and SN spans are bounded to the input
        pairs.
-     - Sign-off run: ``cout_delay``, 199.9 and 218.3 ps at tt and ss, after G1 raised the currents.
+     - Sign-off run: ``cout_delay``, 207.1 and 227.5 ps at tt and ss, after G1 and G7 raised the
+       currents.
    * - T3
      - A third restoring stage for CM42_CARRY goes past its 300 ps row, because the stage count was
        judged on swing alone.
@@ -407,7 +409,7 @@ library's own cells.
      - medium
      - None in this issue: of the library's cells only BIASREF would change, by one site.
        CM42_COUT's summing capacitance (E3) decides the order in the next step.
-     - Sign-off run: ``cout_delay`` met with the order unchanged (G1).
+     - Sign-off run: ``cout_delay`` met with the order unchanged (G1, G7).
 
 Review of this issue's changes
 ------------------------------
@@ -457,8 +459,8 @@ this issue.
      - medium
      - None in this issue. CM42_COUT's delay row is judged on the extracted layout in the next step,
        where the summing span may join the solver's objective or the stage order may change.
-     - Sign-off run: ``cout_delay``. The summing nodes carry 18.3 and 20.2 fF and the row is met
-       after G1.
+     - Sign-off run: ``cout_delay``. The summing nodes carry 22.0 and 24.7 fF and the row is met
+       after G1 and G7.
    * - E4
      - OpenROAD's tapcell with a 30 um distance, as first tried on our site, put tap columns
        inside rows, and a 71.5 um probe cell then failed detailed placement (DPL-0036).
@@ -574,10 +576,9 @@ Found while building CM42_COUT
        to 18 fF of wiring, QN and QP 7 to 10 fF.
      - high
      - Fixed in the circuit: 4I pairs into 3.2 kOhm (u about 0.128 V), two 6I stages with 5.1 kOhm
-       loads, single-finger W 2 um input switches and 2 x 1.5 um stage switches. 240 uA against the
-       planned 140 uA; the power goal is judged with the compressor slice.
-     - Sign-off run: ``cout_delay`` 199.9 and 218.3 ps, ``cout_swing`` 256.5 and 256.0 mV,
-       ``cout_toggle`` 1.48 and 1.33 GHz; ``doc/cm42_cout.md``.
+       loads, single-finger W 2 um input switches and 2 x 1.5 um stage switches. That form met the
+       nominal rows (199.9 and 218.3 ps) and then failed mismatch (H1), so G7 sized it again.
+     - Sign-off run: ``cout_delay``, ``cout_swing``, ``cout_toggle``; ``doc/cm42_cout.md``.
    * - G2
      - A crossed pair swaps at the cell's axis, so a cell whose stages sit to one side of its
        summing section takes empty columns on the other side (F2).
@@ -616,6 +617,16 @@ Found while building CM42_COUT
      - Fixed: ``odlay sense`` simulates each CDL at tt over every input code and compares the sense
        of each output with the description's function, at 120 mV either way.
      - ``make sense`` in CI; tests in ``tests/sense.rs``, among them the leg-swap patch.
+   * - G7
+     - With mismatch at tt (200 samples, ``benches/cout_mc.sp``), the 4I form of G1 gave an offset of
+       60.1 mV at 3 sigma and a yield of 0.74 (H1). ``make study-mismatch`` put the offset's sigma
+       at 10.6 mV from the input switches, 11.2 mV from the first stage and 6.8 mV from the second.
+     - high
+     - Fixed in the circuit: 5I pairs with 2 x 2 um switches at L 0.16 um into 2.56 kOhm, an 8I first
+       stage with the same switches and 4.72 kOhm loads, so that it swings about 0.38 V, and the 6I
+       second stage. 290 uA and 231 of the 240 sites. The study's sigma fell to 11.1 mV in all.
+     - Sign-off run: ``cout_mc_offset`` 38.1 mV, ``cout_mc_yield`` 1.0, ``cout_mc_margin`` 116.6 mV,
+       ``cout_delay`` 207.1 and 227.5 ps; ``doc/cm42_cout.md``.
 
 Review of CM42_COUT's changes
 -----------------------------
@@ -623,7 +634,8 @@ Review of CM42_COUT's changes
 CM42_COUT's currents (G1), the crossing at the span (G2) and the sense check changed the plan, so
 they were given to one reviewer with no part in them, who read the changes from commit f9d1cb0 and
 probed them on scratch copies, with ``crossed_between`` still uncommitted. The mismatch figures
-below come from the reviewer's own 60-sample benches at tt, which are not in the repository.
+below come from the reviewer's own 60-sample benches at tt, which are not in the repository. All
+figures in H1 to H9 are of the 4I form of G1, which G7 then sized again.
 
 .. list-table::
    :header-rows: 1
@@ -641,9 +653,9 @@ below come from the reviewer's own 60-sample benches at tt, which are not in the
        under 240 mV. The first stage gives only 189 mV at QN and QP from one unit, so the second
        never switches fully and the least swing (256 mV) is near its 240 mV limit.
      - high
-     - None in this issue, whose rows are nominal. The mismatch step must choose larger input and
-       first-stage switches and more stage gain, and judge cout_delay at ss again.
-     - Open: ``odlay:spec:cout_mc_offset``, ``odlay:spec:cout_mc_yield``.
+     - Fixed by G7. The sign-off run of the 4I form with the mismatch benches added confirmed it:
+       60.1 mV at 3 sigma and a yield of 0.74 over 200 samples.
+     - Sign-off run: ``cout_mc_offset``, ``cout_mc_yield``; ``make study-mismatch``.
    * - H2
      - QN and QP run across both restoring stages on different tracks with different spans, and
        mirroring each pair about its own tail cannot balance them: 7.6 against 8.2 fF (7 %), and
@@ -651,7 +663,8 @@ below come from the reviewer's own 60-sample benches at tt, which are not in the
      - high
      - None in this issue. QN and QP could become a second crossed pair, or their spans could be
        bound equal; the leg-imbalance bench must be built before the layout is taken as final.
-     - Open: ``odlay:spec:legs_cout``; ``plan:fault:symmetry_dropped``.
+     - Open: ``odlay:spec:legs_cout``; ``plan:fault:symmetry_dropped``. After G7 the extracted QN and
+       QP are 8.8 and 8.3 fF, SP and SN 22.0 and 24.7 fF.
    * - H3
      - A crossing mirrors the trunks' extents, not their neighbours. SN ran beside QN for 41 columns
        (3.68 fF) where SP had no such neighbour. Moving that capacitance from QN to QP in the

@@ -20,7 +20,7 @@ The library so far:
 | FILL | VBN, VDD, VSS | one site of rails with their tap strips, bias line and well bands |
 | BIASREF | IREF, VBN, VDD, VSS | unit tail device, diode-connected through an rppd, dummies on each side; 10 uA into IREF sets VBN |
 | DLY1 | AP AN, YP YN, VBN, VDD, VSS | one CML buffer stage, YP follows AP, 40 uA tail, rppd loads |
-| CM42_COUT | X0P X0N, X1P X1N, X2P X2N, CP CN, VBN, VDD, VSS | majority of three: three 40 uA input pairs into summing loads, two 60 uA restoring stages (`doc/cm42_cout.md`) |
+| CM42_COUT | X0P X0N, X1P X1N, X2P X2N, CP CN, VBN, VDD, VSS | majority of three: three 50 uA input pairs into summing loads, restoring stages of 80 and 60 uA (`doc/cm42_cout.md`) |
 | FILL_PAIR | | DLY1, FILL, FILL, DLY1 abutted, to check the edges |
 | ROWS2 | | two mirrored rows whose cells are staggered, to check the edges |
 
@@ -39,9 +39,10 @@ extraction, LEF, logic and the specification rows at the tt and ss corners. Only
 `signoff/pending`, which is where every unbuilt cell, row and fault of the plan stands.
 
 After a change to a cell, `make lef` copies the rebuilt LEF views into `lef/`, which signoff compares
-with every new build. Two own studies run apart from the sign-off: `make study-rppd` (rppd mismatch of
-one load against its segments) and `make study-leakage` (the well junction that the TAP and FILL
-leakage rows cannot see, see `doc/well_leakage.md`).
+with every new build. Three own studies run apart from the sign-off: `make study-rppd` (rppd mismatch
+of one load against its segments), `make study-leakage` (the well junction that the TAP and FILL
+leakage rows cannot see, see `doc/well_leakage.md`) and `make study-mismatch` (CM42_COUT's offset with
+the mismatch of one group of devices at a time, see `doc/cm42_cout.md`).
 
 ## Using ODLAY
 

@@ -6,53 +6,63 @@ X0P pulls SN down), so SP minus SN is (2k - 3) units for k inputs high, and its 
 Two restoring stages bring that one-unit difference up to the standard swing at CP and CN. CP is high
 when at least two of X0P, X1P and X2P are high.
 
-| Part | Devices | Current | Load |
+| Part | Switches | Tail | Load |
 |---|---|---|---|
-| input pair 0, 1, 2 | switches of one finger, W 2 um, L 0.13 um, about four unit tail devices | 4I (40 uA) | |
-| summing nodes SP, SN | | | 4 rppd segments of 0.5 x 1.27 um, 3.2 kOhm |
-| first restoring stage (SP, SN to QN, QP) | switches of 2 fingers x 1.5 um, six unit tail devices | 6I (60 uA) | 4 segments of 0.5 x 2.2 um, 5.1 kOhm |
-| second restoring stage (QP, QN to CN, CP) | as the first | 6I (60 uA) | as the first |
+| input pair 0, 1, 2 | 2 fingers x 2 um, L 0.16 um | five unit devices, 5I (50 uA) | |
+| summing nodes SP, SN | | | 4 rppd segments of 0.5 x 0.96 um, 2.56 kOhm |
+| first restoring stage (SP, SN to QN, QP) | 2 fingers x 2 um, L 0.16 um | eight units, 8I (80 uA) | 4 segments of 0.5 x 2.0 um, 4.72 kOhm |
+| second restoring stage (QP, QN to CN, CP) | 2 fingers x 1.5 um, L 0.13 um | six units, 6I (60 uA) | 4 segments of 0.5 x 2.2 um, 5.1 kOhm |
 
-One unit of the summing node is u = 40 uA x 3.2 kOhm, about 0.128 V. The deepest node (all three
+One unit at the summing nodes is u = 50 uA x 2.56 kOhm, about 0.128 V. The deepest node (all three
 pairs on one side) drops 3u, about 0.38 V, which keeps the conducting switch out of its tail's
-headroom at ss. The cell draws 24 units (240 uA) from VDD.
+headroom at ss. The first stage swings about 0.38 V at QN and QP, more than the output, so that the
+second stage is nearly fully switched by a one-unit difference. The cell draws 29 units (290 uA) from
+VDD.
 
 ## Layout
 
 The three pairs sit side by side, each mirrored about its own tail, with the first and then the
 second restoring stage to their right. SP and SN are a crossed pair: they swap tracks through a
-Metal2 bridge at the centre of their own span (`crossed_at = "span"`), so each is the other's mirror
-image, and a `[[bound]]` keeps both trunks within the input pairs and the first stage. Each stage's
-loads sit above it in the rppd rows and are mirrored about its tail. The cell is 193 sites wide
-(92.64 x 7.56 um, 700 um2) and uses the four channel tracks.
+Metal2 bridge at the centre of their own span (`crossed_at = "span"`), so their trunks have mirrored
+extents, and a `[[bound]]` keeps both within the input pairs and the first stage. Only the tails may
+run on the track between them (`crossed_between`). Each stage's loads sit above it in the rppd rows
+and are mirrored about its tail. The cell is 231 sites wide (110.9 x 7.56 um, 838 um2) and uses the
+four channel tracks.
 
-In the extracted netlist of the sign-off run below, SP and SN carry 18.3 and 20.2 fF of wiring, QN and
-QP 7.6 and 8.2 fF, and CN and CP 1.4 fF each. Most of the summing nodes' wiring is coupling to the
-trunks beside them. The two summing nodes differ by 10 %, although their trunks mirror each other,
-because the trunks beside their halves differ. The leg-imbalance row will judge that.
+In the extracted netlist of the sign-off run below, SP and SN carry 22.0 and 24.7 fF of wiring, QN and
+QP 8.8 and 8.3 fF, and CN and CP 1.4 fF each. Most of the summing nodes' wiring is coupling to the
+trunks beside them, and the two summing nodes differ by 11 % because the trunks beside their halves
+differ. The leg-imbalance row will judge that.
 
 ## Figures
 
-From the sign-off run of commit 12904ec on the extracted layout, with DLY1 drivers and one DLY1 as
-the load (`benches/cout.sp`):
+From the sign-off run of commit 850ce25 on the extracted layout. `benches/cout.sp` drives the inputs
+through DLY1 cells and loads CP and CN with one DLY1; `benches/cout_mc.sp` drives them from ideal
+sources at DLY1's levels, 200 samples with mismatch at tt.
 
 | Row | tt | ss | Limit |
 |---|---|---|---|
-| cout_swing, least (a one-unit code) | 256.5 mV | 256.0 mV | 240 to 380 mV |
-| cout_swing, greatest | 302.2 mV | 318.3 mV | 240 to 380 mV |
-| cout_tail | +0.6 to +1.2 % | -3.1 to -2.4 % | within 10 % |
-| cout_delay, worst of six runs | 199.9 ps | 218.3 ps | at most 250 ps |
-| cout_toggle | 1.48 GHz | 1.33 GHz | at least 1 GHz |
-| cout_margin, least of eight codes | 125.5 mV | 130.0 mV | at least 80 mV |
+| cout_swing, least (a one-unit code) | 283.1 mV | 280.7 mV | 240 to 380 mV |
+| cout_swing, greatest | 304.9 mV | 322.6 mV | 240 to 380 mV |
+| cout_tail | +1.3 to +1.9 % | -2.3 to -1.6 % | within 10 % |
+| cout_delay, worst of six runs | 207.1 ps | 227.5 ps | at most 250 ps |
+| cout_toggle | 1.57 GHz | 1.35 GHz | at least 1 GHz |
+| cout_margin, least of eight codes | 127.9 mV | 131.4 mV | at least 80 mV |
+| cout_mc_margin, mean less 3 sigma | 116.6 mV | | at least 50 mV |
+| cout_mc_yield, every code right by 240 mV | 1.0 | | at least 0.99 |
+| cout_mc_offset, 3 sigma | 38.1 mV | | within 45 mV |
+| dly1_mc_offset, 3 sigma | 36.4 mV | | within 45 mV |
 
 The margin comes from a DC operating point at each of the eight codes. The delay is measured from the
 zero crossing of the deciding pair at the cell's pins to that of CP minus CN. Each input decides in
 turn, with the other two apart in both ways, and the slowest of the six runs and their two edges
-counts. The toggle rate is found by an eight-step bisection in that slowest case. `make hand`
-compares the margin with the switch current times the extracted summing load (0.99 and 0.98 of it)
-and the delay with 0.69 R C summed over the three stages (1.11 and 1.12 times it).
+counts. The toggle rate is found by an eight-step bisection in that slowest case. The offset is the
+differential of X0, with X1 high and X2 low, at which CP minus CN crosses zero, found by a 14-step
+bisection. `make hand` compares the margin with the switch current times the extracted summing load
+(1.00 of it at both corners) and the delay with 0.69 R C summed over the three stages (1.11 and 1.14
+times it).
 
-## Why the currents are higher than planned
+## How the sizes were chosen
 
 The plan gave the input pairs 2I into 6 kOhm and the restoring stages 4I with DLY1's loads. Built so,
 the cell missed the delay row on its extracted layout. A first layout with two-finger input switches
@@ -61,14 +71,32 @@ single-finger input switches and the crossing at its span (`tests/cases/cout_spa
 358 ps (both `signoff sim signoff/odlay.toml cout --corner ss` on the extracted netlist). Their
 summing nodes carried 14 to 18 fF of wiring, and QN and QP 7 to 10 fF.
 
-Doubling the summing current and halving its load keeps u but halves what each femtofarad on SP and
-SN costs, and 6I stages with 5.1 kOhm loads keep the output swing while cutting the two stages' time
-constants by a third. The price is 10 more units of current (240 against 140 uA) and wider tails. The
-power goal against the kit's full adders is judged with the compressor slice.
+Raising the summing current and lowering its load in proportion keeps u but cuts what each
+femtofarad on SP and SN costs. A form with 4I pairs into 3.2 kOhm and two 6I stages (commit 12904ec)
+met every nominal row (199.9 and 218.3 ps), but it failed mismatch in a sign-off run of that commit
+with `benches/cout_mc.sp` added: its offset was 60.1 mV at 3 sigma and its yield 0.74, because the first stage gave only about 190 mV at QN and QP from one unit, so the
+second stage stayed half switched and its offset counted almost in full.
 
-The order of the four tracks matters too. In the sign-off run of commit 68219da, whose layout had QN
-on the track between SP and SN over the first stage, the delay was 216 and 236 ps at tt and ss,
-against 202 and 221 ps in that of commit 602a6d0, with a tail trunk there. QN moves against SP, so its coupling to SP is
-multiplied by the first stage's gain (the Miller effect); this explanation was not measured apart.
-CM42_COUT now lists its four tails in `crossed_between`, so no signal trunk may run between SP
-and SN.
+`make study-mismatch` simulates the schematic's offset with the mismatch of one group of devices at a
+time (40 samples at tt, the kit models' `mm_ok` switch off for the others). On the schematic of commit
+850ce25:
+
+| Group with mismatch | Offset sigma |
+|---|---|
+| input switches | 6.1 mV |
+| input tails | 1.5 mV |
+| summing loads | 3.8 mV |
+| first stage | 7.5 mV |
+| second stage | 4.9 mV |
+| all devices | 11.1 mV |
+
+The 4I form had 10.6, 1.5, 4.0, 11.2 and 6.8 mV in the same order and 21.9 mV in all. Larger input
+and first-stage switches lowered their own share, and the first stage's larger swing lowered the
+second stage's share. The larger currents of the input pairs and of the first stage pay for the
+switches' capacitance, and the cell now takes 231 of the 240 sites that a row cell may have.
+
+The order of the channel's four tracks matters too. In the sign-off run of commit 68219da, whose layout
+had QN on the track between SP and SN over the first stage, the delay of the 4I form was 216 and 236 ps
+at tt and ss, against 202 and 221 ps in that of commit 602a6d0, with a tail trunk there. QN moves
+against SP, so its coupling to SP is multiplied by the first stage's gain (the Miller effect); this
+explanation was not measured apart. CM42_COUT therefore lists its tails in `crossed_between`.
