@@ -4,6 +4,7 @@ import csv
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -42,7 +43,8 @@ def _read_table(path):
         where = f"{path}:{number}"
         if len(line) != 5 or line[0] not in names or not line[1]:
             raise InputError(f"{where}: can't read {line}")
-        corner = line[1].split()[0]
+        # a statistic's row reads "tt, 3sigma of 200 samples"
+        corner = re.split(r"[\s,]", line[1])[0]
         figures.setdefault(corner, {}).setdefault(names[line[0]], []).append(_number(line[2], where))
     return figures, Path(path).resolve().parent
 
@@ -114,17 +116,64 @@ def simulate(run, body, name, *names):
     deck = work / "deck.sp"
     deck.write_text("\n".join([f"* {name} at {run.name}", *header, f'.include "{run / "cells.spice"}"', body, ".end", ""]))
 
-    # signoff's own start-up file loads the kit's OSDI models
-    setup = run.parents[2] / "spice"
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(setup), "PDK": "ihp-sg13g2"}
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, env=environment, capture_output=True, text=True)
-    (work / "deck.log").write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"(?mi)^\s*error|failed", done.stdout + done.stderr):
-        raise InputError(f"ngspice failed on {deck}; see {work / 'deck.log'}")
-    printed = {match[1]: _number(match[2], deck) for match in re.finditer(rf"(?m)^(\w+) = ({NUMBER})$", done.stdout)}
+    output = _ngspice(run, deck)
+    printed = {match[1]: _number(match[2], deck) for match in re.finditer(rf"(?m)^(\w+) = ({NUMBER})$", output)}
     if missing := [wanted for wanted in names if wanted not in printed]:
         raise InputError(f"{deck} printed no {', '.join(missing)}; see {work / 'deck.log'}")
     return [printed[name] for name in names]
+
+
+def _ngspice(run, deck):
+    """ngspice's output on a deck, run in the deck's folder with the start-up file of a signoff run."""
+    # signoff's own start-up file loads the kit's OSDI models
+    setup = run.parents[2] / "spice"
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(setup), "PDK": "ihp-sg13g2"}
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, env=environment, capture_output=True, text=True)
+    log = deck.with_suffix(".log")
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode or re.search(r"(?mi)^\s*error|failed", done.stdout + done.stderr):
+        raise InputError(f"ngspice failed on {deck}; see {log}")
+    return done.stdout
+
+
+def rerun(run, control, name):
+    """The folder of a copy of a run's deck and cells, run again with its .control section replaced.
+
+    Every other line stays, so a sample keeps its models and seed, and with
+    them its mismatch.
+    """
+    for file in ("run.sp", "cells.spice"):
+        if not (run / file).is_file():
+            raise InputError(f"{run / file}: no such file")
+    text = (run / "run.sp").read_text()
+    sections = re.findall(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*", text)
+    if len(sections) != 1:
+        raise InputError(f"{run / 'run.sp'} has {len(sections)} .control sections, not one")
+    work = ROOT / "build/hand" / f"{name}_{run.name}"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    shutil.copy(run / "cells.spice", work)
+    deck = work / "run.sp"
+    deck.write_text(text.replace(sections[0], control.strip()))
+    _ngspice(run, deck)
+    return work
+
+
+def log_values(path, *names):
+    """The values that a run log gives once each under names."""
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S*)\s*", line)
+        if not match or match[1] not in names:
+            continue
+        if match[1] in values:
+            raise InputError(f"{path}:{number}: a second {match[1]}")
+        values[match[1]] = _number(match[2], f"{path}:{number}")
+    if missing := [name for name in names if name not in values]:
+        raise InputError(f"{path} gives no {', '.join(missing)}")
+    return [values[name] for name in names]
 
 
 def load_segments(run):
