@@ -40,7 +40,7 @@ sense: odlay
 
 # bench figures of the last sign-off run against hand calculations and second simulations
 hand:
-	for check in swing delay toggle tail bias_line unit margin cout_delay; do $(PYTHON) tests/hand/$$check.py $(VALUES) || exit 1; done
+	for check in swing delay toggle tail bias_line unit margin cout_delay offset; do $(PYTHON) tests/hand/$$check.py $(VALUES) || exit 1; done
 
 check:
 	@for stage in test sense cells extract signoff hand; do \

@@ -91,6 +91,22 @@ def load(paths):
     return figures, folders
 
 
+def sample_counts(paths):
+    """{(corner, figure): samples} that the statistic rows of values.csv files state."""
+    counts, names = {}, _row_figures()
+    for path in paths:
+        if not str(path).endswith(".csv"):
+            continue
+        with open(path, newline="") as stream:
+            for line in list(csv.reader(stream))[1:]:
+                if match := re.fullmatch(r"(\S+), \S+ of (\d+) samples", line[1]):
+                    counts.setdefault((match[1], names[line[0]]), set()).add(int(match[2]))
+    for (corner, figure), found in counts.items():
+        if len(found) != 1:
+            raise InputError(f"at {corner}, {figure} has rows of {sorted(found)} samples")
+    return {key: found.pop() for key, found in counts.items()}
+
+
 def need(figures, corner, *names):
     missing = [name for name in names if not figures.get(corner, {}).get(name)]
     if missing:

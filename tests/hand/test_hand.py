@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -11,13 +12,15 @@ import bias_line  # noqa: E402
 import cout_delay  # noqa: E402
 import delay  # noqa: E402
 import margin  # noqa: E402
+import offset  # noqa: E402
 import swing  # noqa: E402
 import tail  # noqa: E402
 import toggle  # noqa: E402
 import unit  # noqa: E402
-from figures import InputError, cell_devices, load, load_chain, switch_stages  # noqa: E402
+from figures import InputError, cell_devices, load, load_chain, log_values, switch_stages  # noqa: E402
 
-SCRIPTS = ["swing.py", "delay.py", "toggle.py", "tail.py", "bias_line.py", "unit.py", "margin.py", "cout_delay.py"]
+SCRIPTS = ["swing.py", "delay.py", "toggle.py", "tail.py", "bias_line.py", "unit.py", "margin.py", "cout_delay.py",
+           "offset.py"]
 OUTPUT = """biasref tt: unit_min_ua=9.5488, unit_max_ua=10.652
 dly1 tt: swing_mv=300.43..300.48, tail_err_pct=1.0212, delay_ps=46.208, toggle_ghz=3.7592
 row dly1_swing, met on the schematic: 300.4289 mV (at least 240, at most 380) at tt
@@ -208,6 +211,108 @@ class Netlists(unittest.TestCase):
         (folder / "run.log").write_text(LOG.replace("3.5e+02", "abc"))
         self.assertIn("unequal tails", reason("margin.py"))
         self.assertIn("'abc' is no number", reason("cout_delay.py"))
+
+
+MC_TABLE = """row,where,value,unit,netlist
+cout_mc_margin,"tt, 3sigma of 4 samples",116.6,mV,layout
+cout_mc_yield,"tt, mean of 4 samples",1.0,,layout
+cout_mc_offset,"tt, 3sigma of 4 samples",-33.5,mV,layout
+dly1_mc_offset,"tt, 3sigma of 4 samples",36.4,mV,layout
+"""
+MC_LOG = "margin_mv = 1.2044500000e+02\npass = 1.0000000000e+00\noffset_mv = {offset}\n"
+
+
+class Samples(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def samples(self, name):
+        """A sign-off folder of four samples of each bench with their logs."""
+        spec = Path(self.folder.name) / name
+        spec.mkdir()
+        (spec / "values.csv").write_text(MC_TABLE)
+        for bench in offset.BENCHES:
+            for sample, offset_mv in enumerate(("3.54", "-2.1", "1.3", "-34.2"), 1):
+                run = spec / bench / f"tt_sample_{sample}"
+                run.mkdir(parents=True)
+                (run / "run.log").write_text(MC_LOG.format(offset=offset_mv))
+        return spec
+
+    def reason(self, spec):
+        done = subprocess.run([sys.executable, str(HERE / "offset.py"), str(spec / "values.csv")],
+                              capture_output=True, text=True)
+        self.assertTrue(done.returncode and done.stderr.startswith("FAIL ") and "Traceback" not in done.stderr)
+        return done.stderr
+
+    def test_judges(self):
+        for sign in (1, -1):
+            self.assertTrue(offset.judge_offset(3.5, 3.5 + sign * offset.OFFSET_TOLERANCE * 0.99)[0])
+            self.assertFalse(offset.judge_offset(3.5, 3.5 + sign * offset.OFFSET_TOLERANCE * 1.01)[0])
+            self.assertTrue(offset.judge_margin(120, 120 + sign * offset.MARGIN_TOLERANCE * 0.99)[0])
+            self.assertFalse(offset.judge_margin(120, 120 + sign * offset.MARGIN_TOLERANCE * 1.01)[0])
+        # a bisection sent to a rail, a lost 1e3, a wrong pass either way
+        self.assertFalse(offset.judge_offset(-149.99, 3.5)[0])
+        self.assertFalse(offset.judge_offset(3.5e-3, 3.5)[0])
+        self.assertTrue(offset.judge_pass(1.0, 1)[0] and offset.judge_pass(0.0, 0)[0])
+        self.assertFalse(offset.judge_pass(1.0, 0)[0] or offset.judge_pass(0.0, 1)[0])
+
+    def test_picks(self):
+        for offsets in ({1: 3.0, 2: -5.0, 3: 4.0}, {3: 4.0, 2: -5.0, 1: 3.0}):
+            self.assertEqual(offset.greatest_offset(offsets), 2)
+        for offsets in ({1: -5.0, 2: 4.9}, {2: 4.9, 1: -5.0}):
+            self.assertEqual(offset.greatest_offset(offsets), 1)
+        for margins in ({1: 120.0, 2: 116.8, 3: 130.0}, {3: 130.0, 2: 116.8, 1: 120.0}):
+            self.assertEqual(offset.least_margin(margins), 2)
+
+    def test_crossing(self):
+        rows = [(step * 1e-4 - 0.15, 2 * (step * 1e-4 - 0.15 - 3.55e-3)) for step in range(3001)]
+        place, rising = offset.crossing(rows)
+        self.assertAlmostEqual(place, 3.55e-3)
+        self.assertTrue(rising)
+        self.assertFalse(offset.crossing([(x, -y) for x, y in rows])[1])
+        for broken in ([(x, y + 1) for x, y in rows], [(x, abs(y) - 0.1) for x, y in rows]):
+            with self.assertRaises(InputError):
+                offset.crossing(broken)
+
+    def test_recompute(self):
+        values = {code: (sense * 0.12, sense * 0.27) for code, _, sense in offset.codes()}
+        self.assertEqual(offset.recompute(values), (120.0, 1))
+        values[6] = (0.1165, 0.239)
+        least, passed = offset.recompute(values)
+        self.assertAlmostEqual(least, 116.5)
+        self.assertEqual(passed, 0)
+        swapped = {code: (-summing, -output) for code, (summing, output) in values.items()}
+        self.assertEqual(offset.recompute(swapped)[1], 0)
+
+    def test_reads_samples(self):
+        spec = self.samples("whole")
+        self.assertEqual(load([spec / "values.csv"])[0]["tt"]["cout_mc.offset_mv"], [-33.5])
+        runs = offset.sample_runs([spec], "dly1_mc", "tt")
+        self.assertEqual(sorted(runs), [1, 2, 3, 4])
+        self.assertEqual(log_values(runs[4] / "run.log", "offset_mv", "pass"), [-34.2, 1.0])
+
+        # every log is read before a deck is looked at
+        self.assertIn("run.sp: no such file", self.reason(spec))
+
+    def test_broken_samples(self):
+        cases = [
+            ("missing sample", lambda run: shutil.rmtree(run), "but not [2]"),
+            ("missing last sample", lambda run: shutil.rmtree(run.parent / "tt_sample_4"), "the table states 4"),
+            ("no log", lambda run: (run / "run.log").unlink(), "run.log: no such file"),
+            ("no figure", lambda run: (run / "run.log").write_text("pass = 1\nmargin_mv = 120\n"), "gives no offset_mv"),
+            ("garbled", lambda run: (run / "run.log").write_text(MC_LOG.format(offset="-2.1.5")), "is no number"),
+            ("nan", lambda run: (run / "run.log").write_text(MC_LOG.format(offset="nan")), "not finite"),
+            ("twice", lambda run: (run / "run.log").write_text(MC_LOG.format(offset="1") * 2), "a second"),
+        ]
+        for bench in offset.BENCHES:
+            for name, breaking, reason in cases:
+                with self.subTest(bench=bench, case=name):
+                    spec = self.samples(f"{bench}_{name.replace(' ', '_')}")
+                    breaking(spec / bench / "tt_sample_2")
+                    self.assertIn(reason, self.reason(spec))
 
 
 class Inputs(unittest.TestCase):
