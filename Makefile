@@ -60,7 +60,7 @@ study-leakage:
 	cd build/study && PDK=ihp-sg13g2 ngspice -b study_well_leakage.sp | grep _na
 
 study-mismatch:
-	$(PYTHON) benches/study_cout_mismatch.py 40
+	$(PYTHON) benches/study_cout_mismatch.py 200
 
 clean:
 	rm -rf build

@@ -112,13 +112,13 @@ def offset(group, pattern, seed):
 
 
 def main():
-    samples = int(sys.argv[1]) if len(sys.argv) > 1 else 40
+    samples = int(sys.argv[1]) if len(sys.argv) > 1 else 200
     groups = dict(GROUPS, **{"all devices": "|".join(GROUPS.values())})
     with ThreadPoolExecutor(os.cpu_count()) as pool:
         for group, pattern in groups.items():
             values = list(pool.map(lambda seed: offset(group, pattern, seed), range(1, samples + 1)))
             sigma = statistics.pstdev(values)
-            print(f"{group:15} sigma {sigma:5.1f} mV, 3 sigma {3 * sigma:5.1f} mV, mean {statistics.mean(values):5.1f} mV")
+            print(f"{group:15} sigma {sigma:5.1f} mV, 3 sigma {3 * sigma:5.1f} mV, mean {statistics.mean(values):5.1f} mV, {samples} samples")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ schematic ngspice runs of the kit's models. A second review of the plan added ca
 building the first cells found cases B1 to B5, and a review of those changes found A1 to A9. The
 plan then moved to tapped cells, reviewed as T1 to T4, and building them found C1 to C3. Building
 CM42_COUT found G1 to G6, its review H1 to H9, sizing it against mismatch G7, and the review of that
-J1 and on. Each row names the test or run that covers it; a row whose part is not built yet names its
+J1 to J7. Each row names the test or run that covers it; a row whose part is not built yet names its
 row in ``signoff/pending``.
 
 Figures quoted from a run name it. "Sign-off run" is ``signoff run signoff/odlay.toml`` on the
@@ -620,11 +620,13 @@ Found while building CM42_COUT
    * - G7
      - With mismatch at tt (200 samples, ``benches/cout_mc.sp``), the 4I form of G1 gave an offset of
        60.1 mV at 3 sigma and a yield of 0.74 (H1). ``make study-mismatch`` put the offset's sigma
-       at 10.6 mV from the input switches, 11.2 mV from the first stage and 6.8 mV from the second.
+       at 11.1 mV from the input switches, 11.8 mV from the first stage and 7.2 mV from the second
+       (200 samples).
      - high
      - Fixed in the circuit: 5I pairs with 2 x 2 um switches at L 0.16 um into 2.56 kOhm, an 8I first
-       stage with the same switches and 4.72 kOhm loads, so that it swings about 0.38 V, and the 6I
-       second stage. 290 uA and 231 of the 240 sites. The study's sigma fell to 11.1 mV in all.
+       stage with the same switches and 4.72 kOhm loads (0.38 V of full swing, about 230 mV from one
+       unit), and the 6I second stage. 290 uA and 231 of the 240 sites. The study's sigma fell from
+       19.5 to 13.4 mV in all (200 samples each).
      - Sign-off run: ``cout_mc_offset`` 38.1 mV, ``cout_mc_yield`` 1.0, ``cout_mc_margin`` 116.6 mV,
        ``cout_delay`` 207.1 and 227.5 ps; ``doc/cm42_cout.md``.
 
@@ -722,3 +724,72 @@ figures in H1 to H9 are of the 4I form of G1, which G7 then sized again.
 The reviewer found these sound: the six cout figures and the sense check (least margin 256.7 mV,
 all eight codes right) on both trees, and signoff's ss deck run directly by ngspice gave the same
 220.6 ps.
+
+Review of the sizing against mismatch
+-------------------------------------
+
+G7 changed the cell's currents and switches again, so it went to one more reviewer with no part in
+it, who read commit 850ce25 and ran the sign-off benches on a copy, among them at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - J1
+     - Every leg pair is over the 2 % row: SP and SN 22.04 and 24.68 fF (11.3 %), QN and QP 8.82 and
+       8.30 fF (6.1 %), CP and CN 1.364 and 1.392 fF (2.05 %). SN couples 4.5 fF to QN, SP 0.4 fF to
+       QP. Making QN and QP a second crossed pair, as H2 proposed, is refused: a cell has one crossed
+       pair (D2).
+     - high
+     - None in this issue. The leg-imbalance bench comes with the mismatch step, which must let the
+       router take a second crossed pair or bind QN and QP to equal spans, within the 9 sites left.
+     - Open: ``odlay:spec:legs_cout``, ``plan:fault:symmetry_dropped``.
+   * - J2
+     - The mismatch rows run at tt only. At ss over 200 samples the offset was 41.8 mV at 3 sigma
+       (a 60-sample run read 36.0 mV), 3.2 mV from the limit; margin 120.1 mV, yield 1.0, DLY1 36.6 mV.
+     - medium
+     - None: the specification judges mismatch at the typical corner. The figure stands in
+       ``doc/cm42_cout.md`` so that the margin is known.
+     - The review's ``signoff sim ... cout_mc --corner ss --samples 200``.
+   * - J3
+     - ``benches/cout_mc.sp`` drives DLY1's 300 mV levels. With 240 mV inputs, the least that the
+       swing row allows a driver, the yield at ss was 0.995 over 200 samples and 0.983 over 60, and
+       the offset 42.5 mV; the failing sample's one-unit codes gave 239.1 and 238.6 mV.
+     - medium
+     - None in this issue: the cell's legal levels are DLY1's, as the logic check drives them, and
+       every cell of the library swings at least 280 mV. More first-stage gain would widen it.
+     - The review's ``cout_mc`` runs with 240 and 280 mV inputs.
+   * - J4
+     - 290 uA is about twice the plan's 140 uA, and the recipe would make CM42_CARRY and CM42_SUM
+       larger still (H5).
+     - medium
+     - None in this issue; the compressor step sizes CARRY and SUM against a power budget.
+     - Open: ``odlay:goals:cm42_power_vs_fa2``, ``plan:cell:CM42_CARRY``, ``plan:cell:CM42_SUM``.
+   * - J5
+     - The note and G7 said that the first stage swings about 0.38 V from one unit. That is its full
+       swing; QN minus QP is 233 mV at tt and 222 mV at ss at a one-unit code.
+     - low
+     - Fixed in ``doc/cm42_cout.md`` and G7.
+     - The review's operating points of the extracted netlist.
+   * - J6
+     - ``make study-mismatch`` ran 40 samples, about 11 % of error on each sigma, and G7 quoted 11.1
+       mV where 200 samples give 13.4 mV.
+     - low
+     - Fixed: 200 samples by default, and the count is printed with each figure.
+     - ``make study-mismatch``.
+   * - J7
+     - At ss and 125 C the stage tails sit at 0.345 V at one-unit codes, and at ss and -40 C TAIL3 falls
+       to 0.278 V, under the unit current row's 0.3 V; the output still swung 307 mV.
+     - low
+     - None: the specification's corners are tt at 25 C and ss at 125 C. The note states the range.
+     - Tail rows at ss; the review's operating points at ss and -40 C.
+
+The reviewer found these sound: ``mm_ok=0`` removes the MOS and rppd mismatch of a device and leaves
+the rppd mean where it was; mismatch survives ``alterparam`` and ``reset``; signoff fails a row on a
+broken sample rather than skipping it; the four mismatch benches measure what their rows say; and the
+offset with X1 low and X2 high correlated 0.974 per sample with the bench's arrangement.

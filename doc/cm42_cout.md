@@ -15,9 +15,10 @@ when at least two of X0P, X1P and X2P are high.
 
 One unit at the summing nodes is u = 50 uA x 2.56 kOhm, about 0.128 V. The deepest node (all three
 pairs on one side) drops 3u, about 0.38 V, which keeps the conducting switch out of its tail's
-headroom at ss. The first stage swings about 0.38 V at QN and QP, more than the output, so that the
-second stage is nearly fully switched by a one-unit difference. The cell draws 29 units (290 uA) from
-VDD.
+headroom at ss. The first stage's full swing is about 0.38 V at QN and QP, more than the output's, so
+that a one-unit difference drives the second stage harder: QN minus QP is then about 233 mV at tt and
+222 mV at ss (operating points of the extracted netlist in a review of commit 850ce25). The cell
+draws 29 units (290 uA, 348 uW at 1.2 V) from VDD, about twice the 140 uA of the plan.
 
 ## Layout
 
@@ -30,9 +31,12 @@ and are mirrored about its tail. The cell is 231 sites wide (110.9 x 7.56 um, 83
 four channel tracks.
 
 In the extracted netlist of the sign-off run below, SP and SN carry 22.0 and 24.7 fF of wiring, QN and
-QP 8.8 and 8.3 fF, and CN and CP 1.4 fF each. Most of the summing nodes' wiring is coupling to the
-trunks beside them, and the two summing nodes differ by 11 % because the trunks beside their halves
-differ. The leg-imbalance row will judge that.
+QP 8.8 and 8.3 fF, and CP and CN 1.36 and 1.39 fF. Most of the summing nodes' wiring is coupling to
+the trunks beside them, and the two summing nodes differ by 11 % because the trunks beside their
+halves differ (SN couples 4.5 fF to QN, SP only 0.4 fF to QP). All three pairs are over the 2 % of
+the leg-imbalance row, which is not built yet. A second crossed pair for QN and QP is refused
+today, since a cell has one crossed pair, and the cell has 9 sites left under the 240-site bound for
+whatever fix is chosen.
 
 ## Figures
 
@@ -52,6 +56,13 @@ sources at DLY1's levels, 200 samples with mismatch at tt.
 | cout_mc_yield, every code right by 240 mV | 1.0 | | at least 0.99 |
 | cout_mc_offset, 3 sigma | 38.1 mV | | within 45 mV |
 | dly1_mc_offset, 3 sigma | 36.4 mV | | within 45 mV |
+
+The mismatch rows are judged at tt only. A review of commit 850ce25 ran the same bench at ss with 200
+samples: the offset was 41.8 mV at 3 sigma, the margin 120.1 mV and the yield 1.0, and DLY1's offset
+36.6 mV. With inputs of 240 mV, the least swing that the specification allows a driver, instead of
+DLY1's 300 mV, the yield at ss fell to 0.995 and the offset rose to 42.5 mV. Both stand close to
+their limits. The corners are tt at 25 C and ss at 125 C; at ss and -40 C the same review found TAIL3
+at 0.278 V, under the 0.3 V at which the unit current row starts, with the output still at 307 mV.
 
 The margin comes from a DC operating point at each of the eight codes. The delay is measured from the
 zero crossing of the deciding pair at the cell's pins to that of CP minus CN. Each input decides in
@@ -78,19 +89,17 @@ with `benches/cout_mc.sp` added: its offset was 60.1 mV at 3 sigma and its yield
 second stage stayed half switched and its offset counted almost in full.
 
 `make study-mismatch` simulates the schematic's offset with the mismatch of one group of devices at a
-time (40 samples at tt, the kit models' `mm_ok` switch off for the others). On the schematic of commit
-850ce25:
+time (200 samples at tt, the kit models' `mm_ok` switch off for the others):
 
-| Group with mismatch | Offset sigma |
-|---|---|
-| input switches | 6.1 mV |
-| input tails | 1.5 mV |
-| summing loads | 3.8 mV |
-| first stage | 7.5 mV |
-| second stage | 4.9 mV |
-| all devices | 11.1 mV |
-
-The 4I form had 10.6, 1.5, 4.0, 11.2 and 6.8 mV in the same order and 21.9 mV in all. Larger input
+| Group with mismatch | Offset sigma, 4I form (12904ec) | Offset sigma, 850ce25 |
+|---|---|---|
+| input switches | 11.1 mV | 7.2 mV |
+| input tails | 1.7 mV | 1.3 mV |
+| summing loads | 4.0 mV | 3.9 mV |
+| first stage | 11.8 mV | 8.5 mV |
+| second stage | 7.2 mV | 5.2 mV |
+| all devices | 19.5 mV | 13.4 mV |
+ Larger input
 and first-stage switches lowered their own share, and the first stage's larger swing lowered the
 second stage's share. The larger currents of the input pairs and of the first stage pay for the
 switches' capacitance, and the cell now takes 231 of the 240 sites that a row cell may have.
