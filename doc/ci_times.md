@@ -1,24 +1,26 @@
 # CI stage times
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 33e5d9f (CM42_COUT and
-the sense check), with an empty HOME and an empty cargo home, restricted to two cores by
-`taskset -c 0,1` on a machine of this project's kind (2026-12-22). The run ended with `SIGNOFF OPEN`
-and took 187 s in all.
+All figures below come from one run of `.ci/run` on a clean clone of commit 5740544 (CM42_COUT sized
+against mismatch, its mismatch bench and the sense check), with an empty HOME and an empty cargo home,
+restricted to two cores by `taskset -c 0,1` on a machine of this project's kind (2026-12-23). The run
+ended with `SIGNOFF OPEN` and took 393 s in all.
 
 | Stage | Wall time | Budget in the plan |
 |---|---|---|
 | apt install | about 2 s (the rest of the total) | |
-| `make test`: crates fetched and built, `cargo test --release`, hand-check tests | 76 s | 8 min with install |
-| `make sense`: the schematics of DLY1 and CM42_COUT over their codes | under 1 s | |
+| `make test`: crates fetched and built, `cargo test --release`, hand-check tests | 74 s | 8 min with install |
+| `make sense`: the schematics of DLY1 and CM42_COUT over their codes | 1 s | |
 | `make cells`: layout of every cell and slice | 1 s | 4 min |
 | `make extract` | 2 s | 16 min with characterisation |
-| `make signoff`: `signoff run` whole, faults included | 100 s | 25 min |
-| `make hand`: bench figures against hand calculations | 6 s | |
+| `make signoff`: `signoff run` whole, faults included | 299 s | 25 min |
+| `make hand`: bench figures against hand calculations and second simulations | 14 s | |
 
-Inside the sign-off run the checks ran in parallel: drc 11 s, abutment 26 s, lvs 3 s, pex 3 s,
-logic 78 s, spec 83 s, faults 14 s. CM42_COUT's bench takes most of spec: eight operating points,
-six transient runs and an eight-step toggle search at each corner. The previous issue's run (commit
-a7fd252, without CM42_COUT) took 115 s in all, with 36 s of sign-off.
+Inside the sign-off run the checks ran in parallel: drc 12 s, abutment 31 s, lvs 3 s, pex 3 s,
+logic 80 s, spec 284 s, faults 14 s. The mismatch benches take most of spec: 200 samples each of
+CM42_COUT (eight operating points and a 14-step bisection a sample) and DLY1. CM42_COUT's nominal
+bench runs eight operating points, six transient runs and an eight-step toggle search at each corner.
+A run of commit 33e5d9f, before the mismatch benches, took 187 s with 100 s of sign-off, and the
+previous issue's run (commit a7fd252, without CM42_COUT) 115 s with 36 s.
 
 ## DRC time per cell and per abutment junction
 
@@ -42,8 +44,8 @@ change, and COUTSPAN from a build of commit 12904ec.
 | Cell | Variables | Assertions | Checks | Largest rlimit count | Solve time | Width | Tracks used of the channel |
 |---|---|---|---|---|---|---|---|
 | BIASREF | 9 | 29 | 4 | 1,651 | 0.000 s | 19 sites | 1 of 4 |
-| DLY1 | 19 | 106 | 8 | 10,095 | 0.006 s | 41 sites | 2 of 4 |
-| CM42_COUT | 66 | 749 | 68 | 1,122,090 | 0.401 s | 193 sites | 4 of 4 |
+| DLY1 | 19 | 106 | 8 | 10,095 | 0.004 s | 41 sites | 2 of 4 |
+| CM42_COUT | 66 | 801 | 30 | 911,912 | 0.322 s | 231 sites | 4 of 4 |
 | COUTSPAN (2I form, crossed at its span) | 66 | 730 | 98 | 1,614,235 | 0.769 s | 149 sites | 4 of 4 |
 | INGATE (internal gate) | 18 | 91 | 12 | 10,454 | 0.003 s | 40 sites | 2 of 4 |
 | XLEFT (two crossed pairs) | 32 | 212 | 16 | 84,651 | 0.041 s | 55 sites | 3 of 4 |
