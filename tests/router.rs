@@ -58,14 +58,26 @@ fn refused_on(folder: &str, name: &str, template: &str) -> String {
     stderr(&output)
 }
 
-/// A case's description with `edit` applied, built from a scratch folder.
-fn edited(folder: &str, name: &str, edit: impl Fn(String) -> String) -> Output {
+/// A case's description with `edit` applied, built from a scratch folder; the output and its folder.
+fn edited_into(folder: &str, name: &str, edit: impl Fn(String) -> String) -> (Output, PathBuf) {
     let cells = scratch(&format!("{name}-cells"));
     let text = std::fs::read_to_string(Path::new("tests/cases").join(folder).join(format!("{name}.toml"))).unwrap();
     let changed = edit(text.clone());
     assert_ne!(changed, text, "the edit changed nothing");
     std::fs::write(cells.join(format!("{name}.toml")), changed).unwrap();
-    build_with(&scratch(&format!("{name}-out")), &cells, name, None)
+    let out = scratch(&format!("{name}-out"));
+    (build_with(&out, &cells, name, None), out)
+}
+
+fn edited(folder: &str, name: &str, edit: impl Fn(String) -> String) -> Output {
+    edited_into(folder, name, edit).0
+}
+
+/// The report of an edited case that must build.
+fn built_after(folder: &str, name: &str, edit: impl Fn(String) -> String) -> Report {
+    let (output, out) = edited_into(folder, name, edit);
+    assert!(output.status.success(), "{}", stderr(&output));
+    Report::read(&out, name)
 }
 
 /// The stderr of an edited case that must not build.
@@ -366,13 +378,7 @@ fn crossed_pair_swaps_at_the_centre_of_its_span() {
 #[test]
 fn crossed_pair_at_the_axis_takes_empty_columns() {
     let span = Report::read(&built("cout_span", "COUTSPAN"), "COUTSPAN");
-    let cells = scratch("COUTSPAN-axis-cells");
-    let text = std::fs::read_to_string("tests/cases/cout_span/COUTSPAN.toml").unwrap();
-    std::fs::write(cells.join("COUTSPAN.toml"), text.replace("crossed_at = \"span\"\n", "")).unwrap();
-    let out = scratch("COUTSPAN-axis");
-    let output = build_with(&out, &cells, "COUTSPAN", None);
-    assert!(output.status.success(), "{}", stderr(&output));
-    let axis = Report::read(&out, "COUTSPAN");
+    let axis = built_after("cout_span", "COUTSPAN", |t| t.replace("crossed_at = \"span\"\n", ""));
     check_crossing(&axis, "SP", "SN");
     assert!(axis.width >= span.width + 30, "{} sites at the axis against {} at the span", axis.width, span.width);
 }
@@ -399,14 +405,9 @@ fn only_the_listed_nets_run_between_the_crossed_pair() {
     let free = Report::read(&built("cout_span", "COUTSPAN"), "COUTSPAN");
     assert_eq!(nets_between(&free, "SP", "SN"), ["TAIL0", "TAIL3"]);
 
-    let cells = scratch("COUTSPAN-between-cells");
-    let text = std::fs::read_to_string("tests/cases/cout_span/COUTSPAN.toml").unwrap();
-    let listed = text.replace("crossed_at = \"span\"", "crossed_at = \"span\"\ncrossed_between = [\"TAIL0\", \"TAIL1\", \"TAIL2\", \"TAIL3\"]");
-    std::fs::write(cells.join("COUTSPAN.toml"), listed).unwrap();
-    let out = scratch("COUTSPAN-between");
-    let output = build_with(&out, &cells, "COUTSPAN", None);
-    assert!(output.status.success(), "{}", stderr(&output));
-    let between = nets_between(&Report::read(&out, "COUTSPAN"), "SP", "SN");
+    let tails = "crossed_at = \"span\"\ncrossed_between = [\"TAIL0\", \"TAIL1\", \"TAIL2\", \"TAIL3\"]";
+    let listed = built_after("cout_span", "COUTSPAN", |t| t.replace("crossed_at = \"span\"", tails));
+    let between = nets_between(&listed, "SP", "SN");
     assert!(between.iter().all(|n| n.starts_with("TAIL") && n != "TAIL4"), "{between:?}");
 
     // the two tails between can go nowhere else in four tracks
