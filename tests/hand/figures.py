@@ -192,33 +192,13 @@ def log_values(path, *names):
     return [values[name] for name in names]
 
 
-def load_segments(run):
-    """(count, length, width) of the rppd segments in the DLY1 that a run simulated."""
-    text = (run / "cells.spice").read_text()
-    cell = re.search(r"(?ims)^\.subckt DLY1 .*?^\.ends", text)
-    if not cell:
-        raise InputError(f"{run / 'cells.spice'} has no DLY1")
-    sizes = [(re.search(r"\bl=(\S+)", line)[1], re.search(r"\bw=(\S+)", line)[1])
-             for line in cell[0].splitlines() if re.search(r"\brppd\b", line)]
-    if not sizes or len(sizes) % 2 or len(set(sizes)) != 1:
-        raise InputError(f"DLY1 in {run / 'cells.spice'} has no two equal legs of equal rppd segments: {sizes}")
-    return len(sizes), *sizes[0]
-
-
 def load_resistance(run):
-    """One output load, in Ohm, from a simulation of one segment at the operating current."""
-    count, length, width = load_segments(run)
-    segment, = simulate(run, f"""
-vsupply TOP 0 {{vdd}}
-xsegment TOP END TOP rppd l={length} w={width} ps=180n trise=0.0 b=0 m=1
-isink END 0 40u
-.control
-op
-let segment_ohm = (v(top) - v(end)) / 40e-6
-print segment_ohm
-.endc
-""", "segment", "segment_ohm")
-    return count // 2 * segment
+    """One output load of the DLY1 that a run simulated, in Ohm, from its segments at the operating current."""
+    devices = cell_devices(run, "DLY1")
+    if load_chain(devices, "YP") != load_chain(devices, "YN"):
+        raise InputError(f"DLY1 in {run / 'cells.spice'} has no two equal legs of rppd segments")
+    drop, = load_drops(run, "DLY1", "YP", [40e-6])
+    return drop / 40e-6
 
 
 def node_capacitance(run):
