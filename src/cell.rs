@@ -274,7 +274,7 @@ fn text(value: &Option<String>, what: &str, cell: &str) -> Result<String> {
 
 fn draw_device(d: &DeviceDesc, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<Device> {
     match d.kind.as_str() {
-        "nmos" => devices::mos(
+        "nmos" | "pmos" => (if d.kind == "nmos" { devices::mos } else { devices::pmos })(
             &MosSpec {
                 name: d.name.clone(),
                 w: to_nm(d.w),
@@ -437,6 +437,13 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
         power: template.power.clone(),
         bias: template.bias_net.clone(),
         ports: desc.ports.clone(),
+        channel_gates: desc
+            .device
+            .iter()
+            .filter(|d| d.kind == "pmos")
+            .filter_map(|d| d.g.clone())
+            .filter(|g| desc.ports.contains(g))
+            .collect(),
     };
     check_names(desc)?;
     let partner = partners(&desc.symmetry);
@@ -462,7 +469,7 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
     let n_top = devices.iter().filter(|d| d.band == Band::N).map(|d| d.reach_y).max().unwrap_or(dims.active_bottom);
     let r_bottom = devices
         .iter()
-        .filter(|d| d.band == Band::R)
+        .filter(|d| d.band == Band::R && !d.obstacle)
         .map(|d| d.reach_y)
         .min()
         .unwrap_or(template.height - dims.rail_half - rules.get("M1_e"));

@@ -32,6 +32,10 @@ pub struct Dims {
     pub head_pad_half: (Nm, Nm),
     pub track_pitch: Nm,
     pub metal1_space: Nm,
+    /// top of a PMOS active and its gates: under the n-tap strip and inside the pSD band
+    pub pmos_top: Nm,
+    /// lowest bottom of a PMOS active, inside the NWell and the pSD band
+    pub pmos_bottom: Nm,
     contact: Nm,
     contact_space: Nm,
     contact_enclosure: Nm,
@@ -90,6 +94,16 @@ impl Dims {
         .into_iter()
         .max()
         .unwrap();
+        let ntap_bottom = template.height - template.tap_strip / 2;
+        let pmos_top = [
+            template.psd_top() - r("pSD_c"),
+            template.psd_top() - r("pSD_i"),
+            ntap_bottom - r("Act_b"),
+            ntap_bottom - r("Gat_d") - r("Gat_c"),
+        ]
+        .into_iter()
+        .min()
+        .unwrap();
         Dims {
             grid,
             site: template.site,
@@ -115,6 +129,8 @@ impl Dims {
             head_pad_half,
             track_pitch: template.pitch,
             metal1_space: r("M1_b"),
+            pmos_top: crate::geom::round_down(pmos_top, grid),
+            pmos_bottom: template.nwell_y + r("NW_c").max(r("pSD_c")).max(r("pSD_i")),
             contact: r("Cnt_a"),
             contact_space: r("Cnt_b"),
             contact_enclosure: r("Cnt_c"),
@@ -215,6 +231,8 @@ pub struct Device {
     pub terminals: Vec<Terminal>,
     /// top of the highest Metal1 that reaches up (n band) or bottom of the lowest pad (r band)
     pub reach_y: Nm,
+    /// an NWell-band device that the channel's upper tracks must pass by, as a PMOS
+    pub obstacle: bool,
 }
 
 impl Device {
@@ -242,6 +260,7 @@ impl Device {
                 .map(|t| Terminal { net: rename(&t.net), column: self.sites - 1 - t.column, y: t.y, reach: t.reach })
                 .collect(),
             reach_y: self.reach_y,
+            obstacle: self.obstacle,
         }
     }
 }
@@ -266,6 +285,8 @@ pub struct Fixed {
     pub power: String,
     pub bias: String,
     pub ports: Vec<String>,
+    /// port nets that also drive a PMOS gate, so NMOS gates on them are reached from the channel too
+    pub channel_gates: Vec<String>,
 }
 
 struct Shapes {
@@ -321,7 +342,7 @@ pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<
         pitch = pitch.max(dims.wire + 2 * gate_pad.0 + 2 * r("M1_b"));
     }
     // a gate that carries a pin or a spur sits on a Metal2 track, half a pitch from its columns
-    let pin_gate = fixed.ports.contains(&spec.gate) && spec.gate != fixed.bias;
+    let pin_gate = fixed.ports.contains(&spec.gate) && spec.gate != fixed.bias && !fixed.channel_gates.contains(&spec.gate);
     let pitch = round_up(pitch, if pin_gate || internal(&spec.gate, fixed) { 2 * dims.site } else { dims.site });
     let span = pitch * gates;
     let reach = r("Cnt_a") / 2 + r("Cnt_c");
@@ -432,12 +453,123 @@ pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<
         pins,
         terminals,
         reach_y,
+        obstacle: false,
     })
 }
 
-/// A gate net driven inside the cell: neither a port, the bias net nor ground.
+/// A PMOS in the NWell band, drawn finger by finger up against the n-tap strip,
+/// with its gate contacts on a row of their own below the active. Power
+/// columns run up to the rail; every other column and the gate bar reach down
+/// to the channel through a Via1 and a Metal2 spur.
+pub fn pmos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<Device> {
+    let r = |name: &str| rules.get(name);
+    let fail = |what: String| cell_error(&spec.name, what);
+    if spec.w < r("Act_a") || spec.l < r("Gat_a") || spec.fingers < 1 {
+        return Err(fail(format!("w {} nm, l {} nm or {} fingers below the rules", spec.w, spec.l, spec.fingers)));
+    }
+    if spec.dummies != 0 {
+        return Err(fail("a PMOS is drawn without dummies".into()));
+    }
+    for net in [&spec.drain, &spec.source, &spec.gate] {
+        if net == &fixed.ground || net == &fixed.bias {
+            return Err(fail(format!("a PMOS terminal on {net}")));
+        }
+    }
+    if spec.gate == fixed.power {
+        return Err(fail("a PMOS gate on the power net is not drawn".into()));
+    }
+    let yb = dims.pmos_top;
+    let ya = yb - spec.w;
+    if ya < dims.pmos_bottom {
+        return Err(fail(format!("w {} nm does not fit in the NWell band", spec.w)));
+    }
+
+    let columns: Vec<&String> = (0..=spec.fingers)
+        .map(|f| if (f % 2 == 0) == spec.source_first { &spec.source } else { &spec.drain })
+        .collect();
+    let up = |net: &str| net == fixed.power;
+
+    // every gate carries a spur, so the gates sit on Metal2 tracks between the columns
+    let pitch = round_up(spec.l + r("Cnt_a") + 2 * r("Cnt_f"), 2 * dims.site);
+    let reach = r("Cnt_a") / 2 + r("Cnt_c");
+    let first = round_up(dims.keep_r + reach - dims.site / 2, dims.site) + dims.site / 2;
+    let last = first + pitch * spec.fingers;
+    let sites = round_up(last + reach + dims.keep_r, dims.site) / dims.site;
+    let column_x = |i: i64| first + i * pitch;
+    if pitch / 2 - spec.l / 2 + reach < r("Act_c") {
+        return Err(fail("source and drain shorter than Act_c".into()));
+    }
+
+    let mut out = Shapes { shapes: Vec::new() };
+    let mut terminals = Vec::new();
+    out.add(Layer::Activ, Rect::new(first - reach, ya, last + reach, yb), &spec.source);
+
+    // contacts centred in the active, the via on the lowest
+    let step = r("Cnt_a") + r("Cnt_b");
+    let count = ((spec.w - 2 * r("Cnt_c") + r("Cnt_b")) / step).max(1);
+    let stack = count * r("Cnt_a") + (count - 1) * r("Cnt_b");
+    let c0 = ya + (spec.w - stack) / 2;
+    let c0 = c0 - c0.rem_euclid(dims.grid);
+    let low_contact = c0 + r("Cnt_a") / 2;
+    let strip_top = c0 + stack + r("M1_c1");
+    let strip_bottom = (c0 - r("M1_c1")).min(low_contact - dims.via / 2 - dims.via_end);
+    if strip_top + r("M1_b") > dims.height - dims.rail_half {
+        return Err(fail(format!("w {} nm: the drain strips come within M1_b of the power rail", spec.w)));
+    }
+    for (i, net) in columns.iter().enumerate() {
+        let x = column_x(i as i64);
+        for k in 0..count {
+            let y = c0 + k * step;
+            out.add(Layer::Cont, Rect::new(x - r("Cnt_a") / 2, y, x + r("Cnt_a") / 2, y + r("Cnt_a")), net);
+        }
+        if up(net) {
+            out.add(Layer::Metal1, Rect::new(x - dims.wire / 2, c0 - r("M1_c1"), x + dims.wire / 2, dims.height), net);
+            continue;
+        }
+        out.add(Layer::Metal1, Rect::new(x - dims.wire / 2, strip_bottom, x + dims.wire / 2, strip_top), net);
+        out.add(Layer::Via1, Rect::centred(x, low_contact, dims.via, dims.via), net);
+        terminals.push(Terminal { net: (*net).clone(), column: (x - dims.site / 2) / dims.site, y: low_contact, reach: Reach::Down });
+    }
+
+    // gate row below the active, clear of the strips' via pads
+    let gate_pad = fit_area(dims.via_pad_half(), r("M1_d"), dims.grid);
+    let gate_y = (ya - r("Cnt_e") - r("Cnt_a") / 2).min(strip_bottom - r("M1_b") - gate_pad.1);
+    let gate_y = crate::geom::round_down(gate_y, dims.grid);
+    let poly_half = (spec.l / 2).max(r("Cnt_a") / 2 + r("Cnt_d"));
+    let contact_half = r("Cnt_a") / 2 + r("Cnt_d");
+    let gates: Vec<Nm> = (0..spec.fingers).map(|g| column_x(g) + pitch / 2).collect();
+    for &gx in &gates {
+        out.add(Layer::GatPoly, Rect::new(gx - spec.l / 2, ya - r("Gat_c"), gx + spec.l / 2, yb + r("Gat_c")), &spec.gate);
+        out.add(
+            Layer::GatPoly,
+            Rect::new(gx - poly_half, gate_y - contact_half, gx + poly_half, (ya - r("Gat_c")).max(gate_y + contact_half)),
+            &spec.gate,
+        );
+        out.add(Layer::Cont, Rect::centred(gx, gate_y, r("Cnt_a"), r("Cnt_a")), &spec.gate);
+    }
+    let (g0, g1) = (gates[0], gates[gates.len() - 1]);
+    out.add(Layer::Metal1, Rect::new(g0 - gate_pad.0, gate_y - gate_pad.1, g1 + gate_pad.0, gate_y + gate_pad.1), &spec.gate);
+    let middle = (first + last) / 2;
+    let gx = *gates.iter().min_by_key(|x| ((*x - middle).abs(), **x)).unwrap();
+    out.add(Layer::Via1, Rect::centred(gx, gate_y, dims.via, dims.via), &spec.gate);
+    terminals.push(Terminal { net: spec.gate.clone(), column: (gx - dims.site / 2) / dims.site, y: gate_y, reach: Reach::Down });
+
+    Ok(Device {
+        name: spec.name.clone(),
+        band: Band::R,
+        sites,
+        shapes: out.shapes,
+        pins: Vec::new(),
+        terminals,
+        reach_y: gate_y - gate_pad.1,
+        obstacle: true,
+    })
+}
+
+/// A gate net reached from the channel: neither a pinned port, the bias net nor ground.
 fn internal(net: &str, fixed: &Fixed) -> bool {
-    !fixed.ports.iter().any(|p| p == net) && net != fixed.bias && net != fixed.ground
+    let port = fixed.ports.iter().any(|p| p == net) && !fixed.channel_gates.iter().any(|g| g == net);
+    !port && net != fixed.bias && net != fixed.ground
 }
 
 struct Lead {
@@ -627,7 +759,7 @@ pub fn rppd(spec: &ResistorSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> R
         terminals.push(Terminal { net: net.clone(), column: (column_x - dims.site / 2) / dims.site, y: *cy, reach: reach_kind });
     }
 
-    Ok(Device { name: spec.name.clone(), band: Band::R, sites, shapes: out.shapes, pins: Vec::new(), terminals, reach_y })
+    Ok(Device { name: spec.name.clone(), band: Band::R, sites, shapes: out.shapes, pins: Vec::new(), terminals, reach_y, obstacle: false })
 }
 
 /// A column of tap Activ from a rail's strip to end_y, contacted along its

@@ -206,6 +206,21 @@ pub fn build(
         }
     }
 
+    model.group("obstacles");
+    for d in devices.iter().filter(|d| d.obstacle) {
+        // the highest track whose Metal1 clears the device's lowest metal
+        let top = (d.reach_y - rules.get("M1_b") - half).div_euclid(channel.pitch) - channel.first_track;
+        if top < 0 {
+            return Err(model.error(format!("no channel track passes under {}", d.name)));
+        }
+        let x = &placement.x[&d.name];
+        for n in &nets {
+            for s in &n.segments {
+                model.assert(&any(&[s.track.le(top), (&s.hi + 1).le(x), s.lo.ge(x + d.sites)]));
+            }
+        }
+    }
+
     model.group("trunk spacing");
     for i in 0..nets.len() {
         for j in i + 1..nets.len() {

@@ -10,7 +10,7 @@ use std::path::{Path, PathBuf};
 /// non-numeric entries such as LBE_h are left alone.
 pub const USED: &[&str] = &[
     "grid", "NW_a", "NW_b", "NW_c", "NW_d", "NW_e", "NW_f", "Act_a", "Act_b", "Act_c", "Act_d", "Gat_a",
-    "Gat_b", "Gat_c", "Gat_d", "Gat_e", "pSD_a", "pSD_b", "pSD_c1", "pSD_d", "pSD_d1", "pSD_j",
+    "Gat_b", "Gat_c", "Gat_d", "Gat_e", "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_i", "pSD_d", "pSD_d1", "pSD_j",
     "pSD_k", "pSD_l", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
     "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "V1_a", "V1_b", "V1_c", "V1_c1", "Mn_a", "Mn_b",
     "Mn_c", "Mn_d", "Vn_c1", "Sal_a", "Sal_b", "Sal_c", "Sal_d", "Sal_e", "EXTB_a", "EXTB_b",

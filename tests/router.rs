@@ -583,3 +583,104 @@ fn report_lists_every_trunk() {
     }
     assert_eq!(std::fs::read_to_string(out.join("lef/DLY1.lef")).unwrap(), std::fs::read_to_string("lef/DLY1.lef").unwrap());
 }
+
+// PMOS in the NWell band
+
+const ACTIV: i16 = 1;
+
+/// The PMOS active of a written cell: the Activ that is neither tap strip nor below the NWell.
+fn pmos_actives(gds: &Path) -> Vec<(i32, i32, i32, i32)> {
+    rects(gds, ACTIV).into_iter().filter(|r| r.1 > 4620 && r.3 < 7400).collect()
+}
+
+/// Horizontal Metal1 trunks whose columns overlap those of a device.
+fn trunks_over(gds: &Path, report: &Report, device: &str) -> Vec<(i32, i32, i32, i32)> {
+    let (x, sites) = report.devices[device];
+    let (left, right) = (x as i32 * SITE, (x + sites) as i32 * SITE);
+    rects(gds, METAL1).into_iter().filter(|r| r.3 - r.1 == 210 && r.2 - r.0 > 210 && r.0 < right && r.2 > left && r.1 > 2000).collect()
+}
+
+#[test]
+fn lone_pmos_sits_under_the_ntap_strip_with_its_gate_row_below() {
+    let out = built("pmos", "PLONE");
+    let gds = out.join("gds/PLONE.gds");
+    // pSD band top 7.38 um less pSD_i, the gate's own pSD enclosure
+    assert_eq!(pmos_actives(&gds), vec![(pmos_actives(&gds)[0].0, 6080, pmos_actives(&gds)[0].2, 7080)]);
+    let vias: Vec<_> = rects(&gds, VIA1).into_iter().filter(|v| v.1 > 4620).collect();
+    let below: Vec<_> = vias.iter().filter(|v| v.3 < 6080).collect();
+    assert_eq!(below.len(), 1, "one gate via below the active expected, found {vias:?}");
+    assert_eq!(vias.len(), 2, "a gate via and a drain via expected, found {vias:?}");
+    for v in &vias {
+        let x = (v.0 + v.2) / 2;
+        assert_eq!((x - SITE / 2) % SITE, 0, "via at {x} nm is off the Metal2 tracks");
+    }
+    // the two source columns run up to the VDD rail
+    let sources = rects(&gds, METAL1).into_iter().filter(|r| r.3 == 7560 && r.1 > 6000).count();
+    assert_eq!(sources, 2);
+    let report = Report::read(&out, "PLONE");
+    assert!(report.trunks.contains_key("A") && report.trunks.contains_key("Y"), "{:?}", report.trunks.keys());
+}
+
+#[test]
+fn pmos_stands_in_the_resistor_band_between_its_loads() {
+    let out = built("pmos", "PBESIDE");
+    let report = Report::read(&out, "PBESIDE");
+    let (rx, p, ry) = (report.devices["RX"], report.devices["P"], report.devices["RY"]);
+    assert!(rx.0 + rx.1 <= p.0 && p.0 + p.1 <= ry.0, "RX {rx:?}, P {p:?}, RY {ry:?}");
+    assert_eq!(pmos_actives(&out.join("gds/PBESIDE.gds")).len(), 1);
+}
+
+#[test]
+fn trunks_under_a_pmos_clear_its_gate_row() {
+    let out = built("pmos", "PCROSS");
+    let gds = out.join("gds/PCROSS.gds");
+    let report = Report::read(&out, "PCROSS");
+    let gate_via = rects(&gds, VIA1).into_iter().filter(|v| v.3 < 6080).max_by_key(|v| v.1).unwrap();
+    // the gate bar's pad reaches 0.105 um below its via's centre
+    let bar_bottom = (gate_via.1 + gate_via.3) / 2 - 105;
+    let under: Vec<_> = trunks_over(&gds, &report, "P").into_iter().filter(|t| t.1 < bar_bottom).collect();
+    assert!(under.len() >= 2, "X and Z both reach P: {under:?}");
+    for t in &under {
+        assert!(t.3 + 180 <= bar_bottom, "trunk {t:?} within M1_b of the gate bar at {bar_bottom}");
+    }
+}
+
+#[test]
+fn pmos_that_leaves_one_track_under_it_is_unsat() {
+    let message = refused_after("pmos", "PCROSS", |t| t.replace("type = \"pmos\"\nw = 1.0", "type = \"pmos\"\nw = 2.0"));
+    assert!(message.contains("unsat"), "{message}");
+}
+
+#[test]
+fn pmos_wider_than_the_nwell_band_is_refused() {
+    let message = refused_after("pmos", "PLONE", |t| t.replace("w = 1.0", "w = 2.2"));
+    assert!(message.contains("does not fit in the NWell band"), "{message}");
+}
+
+#[test]
+fn pmos_gate_on_a_rail_is_refused() {
+    let message = refused_after("pmos", "PLONE", |t| t.replace("g = \"A\"", "g = \"VSS\""));
+    assert!(message.contains("a PMOS terminal on VSS"), "{message}");
+}
+
+#[test]
+fn port_on_a_pmos_gate_reaches_the_nmos_gate_from_inside() {
+    let out = built("pmos", "INV2");
+    let report = Report::read(&out, "INV2");
+    for net in ["A", "MID", "Y"] {
+        assert!(report.trunks.contains_key(net), "{net} has no trunk: {:?}", report.trunks.keys());
+    }
+    // no pin strip down from N1's gate: A's only pin hangs from its trunk
+    let gds = out.join("gds/INV2.gds");
+    let library = gds21::GdsLibrary::load(&gds).unwrap();
+    let labels: Vec<String> = library.structs[0]
+        .elems
+        .iter()
+        .filter_map(|e| if let gds21::GdsElement::GdsTextElem(t) = e { Some(t.string.clone()) } else { None })
+        .collect();
+    assert_eq!(labels.iter().filter(|l| *l == "A").count(), 1, "{labels:?}");
+    // the gate leads of N1 and N2 and the gate vias of P1 and P2
+    let (n1, _) = report.devices["N1"];
+    let a = &report.trunks["A"][0];
+    assert!(a.1 <= n1 + 2 && n1 + 2 <= a.2 || a.1 <= n1 + 3 && n1 + 3 <= a.2, "A {a:?} misses N1's gate at {n1}");
+}

@@ -128,6 +128,16 @@ A gate net that is no port, nor the bias net nor ground, is reached inside the c
 runs up over the middle finger from its gate pad to a Via1, high enough that the Metal2 spur from
 there to the net's trunk clears the bias line by Mn_b.
 
+A device of `type = "pmos"` (sg13_lv_pmos) stands in the NWell band among the rppd loads and keeps
+the band's order. Its active reaches up to pSD_i below the pSD band's top, under the n-tap strip that
+ties its body to VDD, and its gate contacts sit on a row of their own below the fingers, joined by a
+Metal1 bar. Source or drain columns on VDD run up to the rail. Every other column, and the gate bar,
+reaches down to its net's trunk through a Via1 and a Metal2 spur. The gate row is an obstacle for the
+channel: a trunk that runs under a PMOS must take a track whose Metal1 clears the gate bar by M1_b.
+A PMOS of 1.0 um fingers leaves every track of a four-track channel free, and one of 2.0 um only the
+lowest (`tests/cases/pmos`). A port that drives a PMOS gate is reached from the channel on its NMOS
+gates too, and its pin is placed by the router.
+
 ## Crates
 
 gds21 0.2.0 writes GDS and lef21 3.0.0-pre.2 writes LEF. lef21 ends the top-level SITE, MACRO and END
