@@ -36,6 +36,8 @@ pub struct Dims {
     pub pmos_top: Nm,
     /// lowest bottom of a PMOS active, inside the NWell and the pSD band
     pub pmos_bottom: Nm,
+    /// least length of a Metal1 strip of width `wire`, by M1_d
+    pub strip_length: Nm,
     contact: Nm,
     contact_space: Nm,
     contact_enclosure: Nm,
@@ -130,6 +132,7 @@ impl Dims {
             track_pitch: template.pitch,
             metal1_space: r("M1_b"),
             pmos_top: crate::geom::round_down(pmos_top, grid),
+            strip_length: round_up(r("M1_d") * 1000 / wire + 1, grid),
             pmos_bottom: template.nwell_y + r("NW_c").max(r("pSD_c")).max(r("pSD_i")),
             contact: r("Cnt_a"),
             contact_space: r("Cnt_b"),
@@ -150,10 +153,24 @@ impl Dims {
         (count, c0, c0 + (count - 1) * step + self.contact / 2)
     }
 
-    /// Top of the source and drain strips of an NMOS of width w, its Via1 pad included.
+    /// Top of the source and drain strips of an NMOS of width w, its Via1 pad included,
+    /// and long enough for M1_d.
     pub fn strip_top(&self, w: Nm) -> Nm {
         let (_, _, top_contact) = self.contact_rows(w);
-        (top_contact + self.contact / 2 + self.contact_endcap).max(top_contact + self.via / 2 + self.via_end)
+        let top = (top_contact + self.contact / 2 + self.contact_endcap).max(self.strip_via(w) + self.via / 2 + self.via_end);
+        top.max(self.strip_bottom(w) + self.strip_length)
+    }
+
+    pub fn strip_bottom(&self, w: Nm) -> Nm {
+        let (_, c0, _) = self.contact_rows(w);
+        c0 - self.contact_endcap
+    }
+
+    /// Centre of the Via1 on an NMOS strip: on the top contact, or just above
+    /// it where a single contact row leaves no via endcap below.
+    pub fn strip_via(&self, w: Nm) -> Nm {
+        let (_, _, top_contact) = self.contact_rows(w);
+        top_contact.max(self.strip_bottom(w) + self.via_end + self.via / 2)
     }
 
     /// Bottom of the lowest head pad of the rppd rows.
@@ -365,8 +382,9 @@ pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<
 
     // contacts and strips
     let step = r("Cnt_a") + r("Cnt_b");
-    let (count, c0, top_contact) = dims.contact_rows(spec.w);
+    let (count, c0, _) = dims.contact_rows(spec.w);
     let strip_top = dims.strip_top(spec.w);
+    let via_y = dims.strip_via(spec.w);
     let mut reach_y = 0;
     for (i, net) in columns.iter().enumerate() {
         let x = column_x(i as i64);
@@ -374,15 +392,15 @@ pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<
             let y = c0 + k * step;
             out.add(Layer::Cont, Rect::new(x - r("Cnt_a") / 2, y, x + r("Cnt_a") / 2, y + r("Cnt_a")), net);
         }
-        let bottom = c0 - r("M1_c1");
+        let bottom = dims.strip_bottom(spec.w);
         if down(net) {
             out.add(Layer::Metal1, Rect::new(x - dims.wire / 2, 0, x + dims.wire / 2, strip_top), net);
         } else if net == &fixed.power {
             return Err(fail("an NMOS terminal on the power net".into()));
         } else {
             out.add(Layer::Metal1, Rect::new(x - dims.wire / 2, bottom, x + dims.wire / 2, strip_top), net);
-            out.add(Layer::Via1, Rect::centred(x, top_contact, dims.via, dims.via), net);
-            terminals.push(Terminal { net: net.clone(), column: (x - dims.site / 2) / dims.site, y: top_contact, reach: Reach::Up });
+            out.add(Layer::Via1, Rect::centred(x, via_y, dims.via, dims.via), net);
+            terminals.push(Terminal { net: net.clone(), column: (x - dims.site / 2) / dims.site, y: via_y, reach: Reach::Up });
         }
         reach_y = reach_y.max(strip_top);
     }
@@ -511,8 +529,8 @@ pub fn pmos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result
     let c0 = ya + (spec.w - stack) / 2;
     let c0 = c0 - c0.rem_euclid(dims.grid);
     let low_contact = c0 + r("Cnt_a") / 2;
-    let strip_top = c0 + stack + r("M1_c1");
     let strip_bottom = (c0 - r("M1_c1")).min(low_contact - dims.via / 2 - dims.via_end);
+    let strip_top = (c0 + stack + r("M1_c1")).max(strip_bottom + dims.strip_length);
     if strip_top + r("M1_b") > dims.height - dims.rail_half {
         return Err(fail(format!("w {} nm: the drain strips come within M1_b of the power rail", spec.w)));
     }

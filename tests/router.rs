@@ -684,3 +684,21 @@ fn port_on_a_pmos_gate_reaches_the_nmos_gate_from_inside() {
     let a = &report.trunks["A"][0];
     assert!(a.1 <= n1 + 2 && n1 + 2 <= a.2 || a.1 <= n1 + 3 && n1 + 3 <= a.2, "A {a:?} misses N1's gate at {n1}");
 }
+
+#[test]
+fn narrow_devices_keep_a_via_endcap_on_their_strips() {
+    let (output, out) = edited_into("pmos", "INV2", |t| t.replace("w = 0.74", "w = 0.5").replace("w = 1.0", "w = 0.5"));
+    assert!(output.status.success(), "{}", stderr(&output));
+    let gds = out.join("gds/INV2.gds");
+    let metal = rects(&gds, METAL1);
+    for v in rects(&gds, VIA1) {
+        // V1_c1 on two opposite sides
+        let held = metal.iter().any(|m| {
+            let (left, right, below, above) = (v.0 - m.0, m.2 - v.2, v.1 - m.1, m.3 - v.3);
+            let inside = left >= 0 && right >= 0 && below >= 0 && above >= 0;
+            let endcap = (left >= 50 && right >= 50) || (below >= 50 && above >= 50);
+            inside && endcap
+        });
+        assert!(held, "via {v:?} has no Metal1 with its endcap");
+    }
+}
