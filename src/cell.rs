@@ -596,7 +596,7 @@ fn slice(desc: &Desc, built: &BTreeMap<String, Layout>, template: &Template) -> 
     let mut width = None;
     let mut instances = Vec::new();
     let mut count: BTreeMap<String, usize> = BTreeMap::new();
-    let mut owners: BTreeMap<String, (String, usize)> = BTreeMap::new();
+    let mut numbers: BTreeMap<String, usize> = BTreeMap::new();
     let mut pins = Vec::new();
     let mut flat = Vec::new();
     let shared = [&template.power, &template.ground, &template.bias_net];
@@ -610,25 +610,28 @@ fn slice(desc: &Desc, built: &BTreeMap<String, Layout>, template: &Template) -> 
             if !layout.row {
                 return Err(cell_error(name, format!("{cell} is no row cell")));
             }
-            let index = count.entry(cell.clone()).or_insert(0);
-            for p in &layout.pins {
-                if shared.contains(&&p.net) {
-                    continue;
-                }
-                let has_signals = layout.pins.iter().any(|q| !shared.contains(&&q.net));
-                if has_signals {
-                    let net = format!("{}{}", p.net, index);
-                    // the numbering is a cell's own, so two cells with a port of one name would share a pin
-                    if let Some(other) = owners.insert(net.clone(), (cell.clone(), *index)) {
-                        if other != (cell.clone(), *index) {
-                            return Err(cell_error(name, format!("{} of {cell} and of {} would both be pin {net}", p.net, other.0)));
-                        }
-                    }
-                    pins.push(Pin { net, layer: p.layer, rect: place(&p.rect, x) });
+            // each port name is numbered in the order its cells come, so DLY1's AP and CM2CMOS's AP are AP0 and AP1
+            let mut own: BTreeMap<String, String> = BTreeMap::new();
+            for port in layout.pins.iter().map(|p| &p.net).filter(|n| !shared.contains(n)) {
+                if !own.contains_key(port) {
+                    let number = numbers.entry(port.clone()).or_insert(0);
+                    own.insert(port.clone(), format!("{port}{number}"));
+                    *number += 1;
                 }
             }
-            // nets as the slice's ports name them, so a pin's own metal joins its pin in the LEF
-            let renamed = |n: &String| if shared.contains(&n) { n.clone() } else { format!("{n}{index}") };
+            for p in layout.pins.iter().filter(|p| !shared.contains(&&p.net)) {
+                pins.push(Pin { net: own[&p.net].clone(), layer: p.layer, rect: place(&p.rect, x) });
+            }
+            // nets as the slice's ports name them, so a pin's own metal joins its pin in the LEF;
+            // inner nets get the instance's name, which no port has
+            let index = count.entry(cell.clone()).or_insert(0);
+            let renamed = |n: &String| {
+                if shared.contains(&n) {
+                    n.clone()
+                } else {
+                    own.get(n).cloned().unwrap_or_else(|| format!("{cell}{index}/{n}"))
+                }
+            };
             for s in layout.shapes.iter().filter(|s| matches!(s.layer, Layer::Metal1 | Layer::Metal2)) {
                 flat.push(Shape { layer: s.layer, rect: place(&s.rect, x), net: s.net.as_ref().map(renamed) });
             }

@@ -370,7 +370,7 @@ fn rppd_of_another_width_is_refused() {
 }
 
 #[test]
-fn slice_of_two_cells_with_one_port_name_is_refused() {
+fn slice_numbers_a_port_name_shared_by_two_cells_in_their_order() {
     let cells = scratch("slice-names");
     std::fs::copy("tests/cases/slice_names/PAIRNAMES.toml", cells.join("PAIRNAMES.toml")).unwrap();
     std::fs::copy("cells/FILL.toml", cells.join("FILL.toml")).unwrap();
@@ -379,6 +379,13 @@ fn slice_of_two_cells_with_one_port_name_is_refused() {
     std::fs::write(cells.join("DLYB.toml"), dly1.replace("name = \"DLY1\"", "name = \"DLYB\"")).unwrap();
     let out = scratch("slice-names-out");
     let output = build(&out, cells.to_str().unwrap(), &["PAIRNAMES"], None);
-    assert!(!output.status.success());
-    assert!(stderr(&output).contains("AN of DLYB and of DLY1 would both be pin AN0"), "{}", stderr(&output));
+    assert!(output.status.success(), "{}", stderr(&output));
+    let lef = std::fs::read_to_string(out.join("lef/PAIRNAMES.lef")).unwrap();
+    let left = |pin: &str| {
+        let at = lef.find(&format!("PIN {pin}\n")).unwrap_or_else(|| panic!("no pin {pin}"));
+        let rect = lef[at..].lines().find(|l| l.trim_start().starts_with("RECT")).unwrap();
+        rect.split_whitespace().nth(1).unwrap().parse::<f64>().unwrap()
+    };
+    // DLY1 is placed first, DLYB past the FILL
+    assert!(left("AP0") < left("AP1") && left("YN0") < left("YN1"), "{lef}");
 }
