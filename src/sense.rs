@@ -9,6 +9,10 @@ use std::path::Path;
 /// differential of a right output.
 pub const THRESHOLD_MV: f64 = 120.0;
 
+/// A single-ended CMOS output must settle within this share of the supply of a rail, as signoff's
+/// logic check asks; it is judged from vdd/2 against the rest of the half supply.
+pub const RAIL_SHARE: f64 = 0.1;
+
 /// A cell of more input pairs is refused; 2^10 operating points still fit one ngspice run.
 pub const MAX_PAIRS: usize = 10;
 
@@ -188,10 +192,17 @@ pub fn parse_function(text: &str, inputs: &[Pair], outputs: &[Pair]) -> std::res
 
 // input and output pairs
 
+/// A P and N pair of ports, or a single CMOS output, whose `n` is empty.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Pair {
     pub p: String,
     pub n: String,
+}
+
+impl Pair {
+    pub fn single(&self) -> bool {
+        self.n.is_empty()
+    }
 }
 
 /// Ports paired by the suffixes P and N, in the order of the P names.
@@ -206,6 +217,30 @@ pub fn pairs(names: &[String], what: &str) -> std::result::Result<Vec<Pair>, Str
         }
     }
     Ok(found)
+}
+
+/// Output pairs, and single CMOS outputs whose names end in neither P nor N, in the order given.
+pub fn output_ports(names: &[String]) -> std::result::Result<Vec<Pair>, String> {
+    let lettered = |n: &String| n.ends_with('P') || n.ends_with('N');
+    let paired = pairs(&names.iter().filter(|n| lettered(n)).cloned().collect::<Vec<_>>(), "output")?;
+    let mut found = Vec::new();
+    for name in names {
+        if let Some(pair) = paired.iter().find(|p| &p.p == name) {
+            found.push(pair.clone());
+        } else if !lettered(name) {
+            found.push(Pair { p: name.clone(), n: String::new() });
+        }
+    }
+    Ok(found)
+}
+
+/// The least distance from vdd/2, in mV, at which an output of this kind reads as a level.
+pub fn threshold_mv(output: &Pair, vdd: f64) -> f64 {
+    if output.single() {
+        (0.5 - RAIL_SHARE) * vdd * 1e3
+    } else {
+        THRESHOLD_MV
+    }
 }
 
 /// Every combination of `count` pairs; the first pair is the most significant bit.
@@ -281,9 +316,9 @@ struct Plan {
 fn plan(desc: &Desc) -> std::result::Result<Plan, String> {
     let function = desc.function.as_ref().ok_or("has no function to check")?;
     let inputs = pairs(&desc.inputs, "input")?;
-    let outputs = pairs(&desc.outputs, "output")?;
+    let outputs = output_ports(&desc.outputs)?;
     if outputs.is_empty() {
-        return Err("has no output pair".to_string());
+        return Err("has no output".to_string());
     }
     if inputs.len() > MAX_PAIRS {
         return Err(format!("has {} input pairs, more than the {MAX_PAIRS} the sense check runs", inputs.len()));
@@ -365,7 +400,8 @@ fn deck(desc: &Desc, plan: &Plan, subckts: &[Subckt], corner: &Corner) -> Result
         text += "op\n";
         for output in &plan.outputs {
             let name = figure(index, output);
-            text += &format!("let {name} = v({}) - v({})\nprint {name}\n", output.p, output.n);
+            let against = if output.single() { format!("{}", corner.vdd / 2.0) } else { format!("v({})", output.n) };
+            text += &format!("let {name} = v({}) - {against}\nprint {name}\n", output.p);
         }
     }
     text += ".endc\n.end\n";
@@ -379,7 +415,11 @@ fn code_text(plan: &Plan, code: &[bool]) -> String {
 
 /// The report of one cell and whether it passes.
 fn judge(desc: &Desc, plan: &Plan, figures: &spice::Figures, corner: &Corner) -> std::result::Result<(String, bool), String> {
-    let mut text = format!("{} at {} ({} V, {} C), threshold {THRESHOLD_MV} mV\n", desc.name, corner.name, corner.vdd, corner.temp);
+    let mut text = format!("{} at {} ({} V, {} C), threshold {THRESHOLD_MV} mV", desc.name, corner.name, corner.vdd, corner.temp);
+    if plan.outputs.iter().any(Pair::single) {
+        text += &format!(", CMOS outputs within {:.0} % of a rail", RAIL_SHARE * 100.0);
+    }
+    text += "\n";
     let mut margins = Vec::new();
     let mut places = Vec::new();
     let (mut wrong, mut undecided) = (0, 0);
@@ -388,13 +428,14 @@ fn judge(desc: &Desc, plan: &Plan, figures: &spice::Figures, corner: &Corner) ->
         for (output, function) in plan.outputs.iter().zip(&plan.functions) {
             let differential = figures.get(&figure(index, output))? * 1e3;
             let expected = function.eval(code);
-            let verdict = decide(differential, expected, THRESHOLD_MV);
+            let verdict = decide(differential, expected, threshold_mv(output, corner.vdd));
             match verdict {
                 Verdict::Wrong => wrong += 1,
                 Verdict::Undecided => undecided += 1,
                 Verdict::Right => {}
             }
-            parts.push(format!("{} {differential:+.1} mV, expected {}, {}", output.p, u8::from(expected), verdict.word()));
+            let from = if output.single() { " from vdd/2" } else { "" };
+            parts.push(format!("{} {differential:+.1} mV{from}, expected {}, {}", output.p, u8::from(expected), verdict.word()));
             margins.push(margin(differential, expected));
             places.push(format!("{} at {}", output.p, code_text(plan, code)));
         }
@@ -537,6 +578,30 @@ mod tests {
         assert!(pairs(&names(&["IREF"]), "input").unwrap_err().contains("input IREF"));
         assert!(pairs(&names(&["AP", "BN"]), "input").unwrap_err().contains("input AP"));
         assert!(pairs(&names(&["AN"]), "input").unwrap_err().contains("input AN"));
+    }
+
+    #[test]
+    fn single_outputs_are_cmos_and_stray_p_or_n_outputs_refused() {
+        let found = output_ports(&names(&["Y", "CP", "CN"])).unwrap();
+        assert_eq!(found, [Pair { p: "Y".into(), n: String::new() }, Pair { p: "CP".into(), n: "CN".into() }]);
+        assert!(found[0].single() && !found[1].single());
+        assert!(output_ports(&names(&["YP"])).unwrap_err().contains("output YP"));
+        assert!(output_ports(&names(&["Y", "ZN"])).unwrap_err().contains("output ZN"));
+        let functions = parse_function("Y = AP", &pairs(&names(&["AP", "AN"]), "input").unwrap(), &found[..1]).unwrap();
+        assert_eq!(functions, [Expr::Input(0)]);
+    }
+
+    #[test]
+    fn cmos_threshold_decides_just_past_each_way() {
+        let y = Pair { p: "Y".into(), n: String::new() };
+        // at 1.2 V a 1 is at least 1.08 V and a 0 at most 0.12 V: 480 mV either side of 0.6 V
+        let t = threshold_mv(&y, 1.2);
+        assert!((t - 480.0).abs() < 1e-9, "{t}");
+        assert_eq!(decide(t + 1.0, true, t), Verdict::Right);
+        assert_eq!(decide(t - 1.0, true, t), Verdict::Undecided);
+        assert_eq!(decide(-t - 1.0, false, t), Verdict::Right);
+        assert_eq!(decide(-t + 1.0, false, t), Verdict::Undecided);
+        assert_eq!(threshold_mv(&Pair { p: "YP".into(), n: "YN".into() }, 1.2), THRESHOLD_MV);
     }
 
     #[test]
