@@ -3,6 +3,8 @@ ODLAY   := target/release/odlay
 CONFIG  := signoff/odlay.toml
 PYTHON  ?= python3
 VALUES  := build/signoff/odlay/spec/values.csv
+BLOCK   := build/block
+OPENROAD := openroad -no_init -no_splash -threads 2 -exit
 
 .PHONY: all odlay cells lef extract lib block signoff test sense hand check study-rppd study-leakage study-mismatch clean
 
@@ -24,10 +26,27 @@ extract: cells
 lib: extract
 	@echo "make lib: odlay characterise is not built yet, see signoff/pending"; exit 1
 
-block:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# the routed block of the row cells, one OpenROAD stage a database, then its GDS
+block: cells
+	@$(MAKE) --no-print-directory $(BLOCK)/central.gds
+	@grep "Number of violations" $(BLOCK)/3_route.log | tail -1
 
-signoff: cells
+$(BLOCK)/1_floorplan.odb: block/floorplan.tcl block/central.v $(wildcard lef/*.lef)
+$(BLOCK)/2_place.odb: block/place.tcl $(BLOCK)/1_floorplan.odb
+$(BLOCK)/3_route.odb: block/route.tcl $(BLOCK)/2_place.odb
+
+$(BLOCK)/%.odb:
+	@mkdir -p $(BLOCK)
+	@start=$$(date +%s.%N); \
+	$(OPENROAD) $< > $(BLOCK)/$*.log 2>&1 || { tail -20 $(BLOCK)/$*.log; exit 1; }; \
+	echo "$*: $$(awk "BEGIN { printf \"%.1f\", $$(date +%s.%N) - $$start }") s"
+
+$(BLOCK)/central.gds: block/gds.py $(BLOCK)/3_route.odb $(wildcard build/gds/*.gds)
+	@start=$$(date +%s.%N); \
+	klayout -b -r block/gds.py > $(BLOCK)/gds.log 2>&1 || { tail -20 $(BLOCK)/gds.log; exit 1; }; \
+	echo "gds: $$(awk "BEGIN { printf \"%.1f\", $$(date +%s.%N) - $$start }") s"
+
+signoff: block
 	signoff run $(CONFIG)
 
 test:
@@ -43,7 +62,7 @@ hand:
 	for check in swing delay toggle tail bias_line unit margin cout_delay offset; do $(PYTHON) tests/hand/$$check.py $(VALUES) || exit 1; done
 
 check:
-	@for stage in test sense cells extract signoff hand; do \
+	@for stage in test sense cells extract block signoff hand; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
