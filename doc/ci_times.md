@@ -58,3 +58,21 @@ change, and COUTSPAN from a build of commit 12904ec.
 The solver takes the fewest tracks first and the least width second, so SUM3 keeps to three tracks
 at 109 sites although the channel has four; whether four would make it narrower was not tried. TAP, FILL and the two slices are drawn without a
 solver.
+
+## Routed block
+
+The stages of `make block` took these wall times in one run of commit dc8f26a on this machine, from an
+empty `build/block/`, with two threads for OpenROAD while other work loaded the machine (load average
+about 5 on 8 cores). The cells were already built, and the figures are the ones `make block` prints.
+
+| Stage | Wall time |
+|---|---|
+| `1_floorplan`: rows, tracks, end TAPs, supplies, VBN strap, supply pins | 0.1 s |
+| `2_place`: global placement, signal pins, legalisation, FILL | 0.3 s |
+| `3_route`: global and detailed routing | 4.3 s |
+| `gds`: the block's GDS in KLayout | 1.7 s |
+| `signoff run signoff/odlay.toml --only routed` | 6 s |
+
+Pin access takes about 2 s of the route stage. The detailed router's log (`build/block/3_route.log`)
+reports 8 violations after the 0th iteration and `Number of violations = 0` after the 1st. The router
+stops there, so the routed block ends with no violation.

@@ -1,0 +1,102 @@
+# The routed block `central`
+
+`central` is the first block placed and routed from the library's row cells. Three DLY1 chains of two,
+two and three stages drive the three input pairs of one CM42_COUT, whose output pair CP and CN is a
+port of the block and will drive a CM2CMOS. One BIASREF makes VBN for every cell from the current into
+IREF. TAP and FILL come in through endcap and filler placement, so every row cell of the library is in
+the block. Its netlist is `block/central.v`, and signoff's `routed` check judges its GDS with the kit's
+DRC and LVS decks against the cells as they are drawn now.
+
+| Port | Direction | Use |
+|---|---|---|
+| A0P, A0N | input | pair into chain 0 (two DLY1), then X0P and X0N of CM42_COUT |
+| A1P, A1N | input | pair into chain 1 (two DLY1), then X1 |
+| A2P, A2N | input | pair into chain 2 (three DLY1), then X2 |
+| IREF | input | 10 uA into BIASREF |
+| CP, CN | output | CM42_COUT's output pair, kept as ports to probe the CML side |
+| Y | output | CM2CMOS's CMOS output, not driven until CM2CMOS is in |
+| VBN | inout | the bias line, made by BIASREF |
+| VDD, VSS | inout | supplies |
+
+## CM2CMOS
+
+The CM2CMOS instance is already written in `block/central.v`, commented out, with Y and CP and CN
+among the ports. Once `lef/CM2CMOS.lef` is committed and ODLAY builds `build/gds/CM2CMOS.gds`, the
+line is uncommented and nothing else changes. The floorplan reads every LEF in `lef/`, the GDS script
+takes each master's GDS by name, and the rows have 439 free sites. The same commit must list
+CM2CMOS in signoff's library cells, because `routed` fails on a row cell that the block does not use.
+
+## Floorplan
+
+The die is 129.6 by 45.36 um. Its core holds four rows of 250 `odlay_site` sites (120 um) from
+(4.8, 7.56), so the core's y origin is one row height. The rows alternate R0 and MX, so neighbouring
+rows share a rail. CM42_COUT (231 sites) fits in one row between the two TAPs. The nine cells of the
+netlist fill 54 % of the core. `tapcell -endcap_master TAP` puts a TAP at both ends of every row and
+nowhere else, because every cell ties its own wells. FILL takes every gap that placement leaves.
+
+Tracks are made on Metal1 to Metal5 with an x offset of 0.24 um, an x pitch of 0.48 um, a y offset of
+0 and a y pitch of 0.42 um. This is the cells' own grid, so each pin's Via1 access point lies on a
+Metal2 track and the horizontal tracks follow the cells' 18 tracks.
+
+## Supplies and VBN
+
+The cells' Metal1 rails run along every row once the rows are filled, and pdngen draws them again as
+followpins. A VDD strap and a VSS strap on Metal4 run down the TAP column at each end of the rows, with
+a Via1 to Via3 stack on each rail of their own net. Two strap columns are enough for rows of 120 um
+in a block that draws well under 1 mA, so the rest of the block is free of supply straps.
+
+VBN is connected globally like a supply (`add_global_connection -net VBN -pin_pattern {^VBN$} -power`),
+so it is a special net that the router leaves alone. `global_connect` runs again after FILL is placed,
+so the fillers' bias lines join the net. Along a row the bias lines of abutted cells form one Metal2 line
+1.26 um from the row's VSS edge. Across rows the floorplan script draws a Metal4 strap down the middle
+track of each end TAP, with Via2, a 0.6 by 0.3 um Metal3 pad (the Metal3 minimum area) and Via3 at
+every row's bias line. `check_power_grid` finds VDD, VSS and VBN each in one piece after placement.
+
+| Strap over each end TAP | Metal4 track in the TAP | Net |
+|---|---|---|
+| first | x = 0.24 um | VDD |
+| middle | x = 0.72 um | VBN |
+| last | x = 1.20 um | VSS |
+
+The pins of VDD, VBN and VSS sit on the left straps at the top edge. The signal pins are placed on
+Metal3 at the left and right edges, next to their cells.
+
+## Routing layers
+
+Signals are routed on Metal3 to Metal5. Metal1 and Metal2 are the cells' own wiring and are mostly
+under OBS in their LEF. A wire passing over a cell's Metal2 trunks would load one leg of a symmetric
+pair more than the other. No Metal2 wire can cross a row anyway, because the bias line spans every
+cell. Metal2 therefore only carries the stack from each pin's Via1 up to Metal3, with the min-area
+patch that the router adds, and in the run below it holds no Metal2 wire at all. TopMetal1 and
+TopMetal2 are left for supplies above the block. Global and detailed routing have no random element
+apart from `detailed_route -or_seed 42`, and two runs from scratch gave the same DEF.
+
+## Commands
+
+    make block                                          # cells, then floorplan, place, route and GDS
+    signoff run signoff/odlay.toml --only routed -v     # DRC and LVS of the block
+
+`make block` runs `block/floorplan.tcl`, `block/place.tcl` and `block/route.tcl` in OpenROAD with two
+threads, each reading the last stage's database from `build/block/` and writing its own
+(`1_floorplan.odb`, `2_place.odb`, `3_route.odb`, with a log of each). The route stage also writes
+`central.def` and the detailed router's report `3_route_drc.rpt`. `block/gds.py` then writes
+`build/block/central.gds` in KLayout from the DEF, with the kit's layer map
+(`libs.tech/klayout/tech/sg13g2.map`) for wires, vias and pins, and each master's own GDS from
+`build/gds/` as a cell of the same name.
+
+## Figures
+
+All figures come from one run of `make block` and then `signoff run signoff/odlay.toml --only routed -v`
+on commit dc8f26a, from an empty `build/block/`, on this project's machine.
+
+| Figure | Value |
+|---|---|
+| Instances | 456: 9 of the netlist, 8 TAP, 439 FILL |
+| Global route | 23 nets, 1000 um estimated, no overflow |
+| Detailed route | 678 um (498 um Metal3, 179 um Metal4), 95 vias |
+| Detailed-routing violations | 8 after the 0th iteration, 0 after the 1st and at the end |
+| `routed` | PASS, 7 of 7 items: uses of BIASREF, CM42_COUT, DLY1, FILL and TAP as now drawn, `lvs: 189 devices match`, `drc/KLayout: no violation` |
+
+The stage times are in `doc/ci_times.md`. We checked that `routed` is not blind with two edited copies
+of the GDS of the same run, each judged by a copy of the configuration. A Metal3 wire copied 0.1 um above itself failed `drc/KLayout` with M3.b, and a Via2 removed from
+the access stack of A2N failed `lvs` (a DLY1 gate left on a net of its own) and `drc/KLayout` with M2.d.
