@@ -38,6 +38,8 @@ pub struct Dims {
     pub pmos_bottom: Nm,
     /// least length of a Metal1 strip of width `wire`, by M1_d
     pub strip_length: Nm,
+    /// lowest centre of a Via1 whose Metal2 clears the bias line
+    pub spur_via: Nm,
     contact: Nm,
     contact_space: Nm,
     contact_enclosure: Nm,
@@ -133,6 +135,7 @@ impl Dims {
             metal1_space: r("M1_b"),
             pmos_top: crate::geom::round_down(pmos_top, grid),
             strip_length: round_up(r("M1_d") * 1000 / wire + 1, grid),
+            spur_via: round_up(template.bias_y + template.bias_width / 2 + r("Mn_b") + via / 2 + r("Vn_c1"), grid),
             pmos_bottom: template.nwell_y + r("NW_c").max(r("pSD_c")).max(r("pSD_i")),
             contact: r("Cnt_a"),
             contact_space: r("Cnt_b"),
@@ -166,11 +169,13 @@ impl Dims {
         c0 - self.contact_endcap
     }
 
-    /// Centre of the Via1 on an NMOS strip: on the top contact, or just above
-    /// it where a single contact row leaves no via endcap below.
+    /// Centre of the Via1 on an NMOS strip: on the top contact, or above it
+    /// where a single contact row leaves no via endcap below or a narrow
+    /// device would bring the spur's Metal2 within Mn_b of the bias line.
     pub fn strip_via(&self, w: Nm) -> Nm {
         let (_, _, top_contact) = self.contact_rows(w);
-        top_contact.max(self.strip_bottom(w) + self.via_end + self.via / 2)
+        let endcap = self.strip_bottom(w) + self.via_end + self.via / 2;
+        top_contact.max(endcap).max(self.spur_via)
     }
 
     /// Bottom of the lowest head pad of the rppd rows.
@@ -529,8 +534,9 @@ pub fn pmos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result
     let c0 = ya + (spec.w - stack) / 2;
     let c0 = c0 - c0.rem_euclid(dims.grid);
     let low_contact = c0 + r("Cnt_a") / 2;
-    let strip_bottom = (c0 - r("M1_c1")).min(low_contact - dims.via / 2 - dims.via_end);
-    let strip_top = (c0 + stack + r("M1_c1")).max(strip_bottom + dims.strip_length);
+    // a short strip grows down, away from the rail, to meet M1_d
+    let strip_top = (c0 + stack + r("M1_c1")).max(low_contact + dims.via / 2 + dims.via_end);
+    let strip_bottom = (c0 - r("M1_c1")).min(low_contact - dims.via / 2 - dims.via_end).min(strip_top - dims.strip_length);
     if strip_top + r("M1_b") > dims.height - dims.rail_half {
         return Err(fail(format!("w {} nm: the drain strips come within M1_b of the power rail", spec.w)));
     }
@@ -616,7 +622,7 @@ fn gate_lead(device: &str, net: &str, gx: Nm, pitch: Nm, dims: &Dims, rules: &Ru
         return Err(cell_error(device, format!("the gate spur of {net} comes {m2_gap} nm from the strips' spurs, under Mn_b")));
     }
 
-    let via_y = round_up(dims.bias_top + r("Mn_b") + dims.via / 2 + dims.m2_end, dims.grid);
+    let via_y = dims.spur_via;
     let lead = Rect::new(gx - half, dims.gate_y, gx + half, via_y);
     let via_pad = Rect::centred(gx, via_y, 2 * pad.0, 2 * pad.1);
     Ok(Lead {

@@ -687,11 +687,26 @@ fn port_on_a_pmos_gate_reaches_the_nmos_gate_from_inside() {
 
 #[test]
 fn narrow_devices_keep_a_via_endcap_on_their_strips() {
-    let (output, out) = edited_into("pmos", "INV2", |t| t.replace("w = 0.74", "w = 0.5").replace("w = 1.0", "w = 0.5"));
+    for w in ["0.5", "0.4", "0.3"] {
+        let (output, out) = edited_into("pmos", "INV2", |t| t.replace("w = 0.74", &format!("w = {w}")).replace("w = 1.0", &format!("w = {w}")));
+        assert!(output.status.success(), "{}", stderr(&output));
+        endcaps_held(&out.join("gds/INV2.gds"));
+    }
+}
+
+#[test]
+fn spurs_of_narrow_nmos_clear_the_bias_line() {
+    let (output, out) = edited_into("pmos", "INV2", |t| t.replace("w = 0.74", "w = 0.3"));
     assert!(output.status.success(), "{}", stderr(&output));
-    let gds = out.join("gds/INV2.gds");
-    let metal = rects(&gds, METAL1);
-    for v in rects(&gds, VIA1) {
+    // bias line top 1.41 um and Mn_b 0.21 um
+    for m in rects(&out.join("gds/INV2.gds"), METAL2).into_iter().filter(|m| m.1 > 1410) {
+        assert!(m.1 >= 1620, "Metal2 {m:?} within Mn_b of the bias line");
+    }
+}
+
+fn endcaps_held(gds: &Path) {
+    let metal = rects(gds, METAL1);
+    for v in rects(gds, VIA1) {
         // V1_c1 on two opposite sides
         let held = metal.iter().any(|m| {
             let (left, right, below, above) = (v.0 - m.0, m.2 - v.2, v.1 - m.1, m.3 - v.3);
