@@ -29,7 +29,9 @@ lib: extract
 # the routed block of the row cells, one OpenROAD stage a database, then its GDS
 block: cells
 	@$(MAKE) --no-print-directory $(BLOCK)/central.gds
-	@grep "Number of violations" $(BLOCK)/3_route.log | tail -1
+	@count=$$(grep "Number of violations" $(BLOCK)/3_route.log | tail -1 | sed 's/.*= *\([0-9]*\).*/\1/'); \
+	echo "detailed-routing violations: $${count:-none reported}"; \
+	test "$$count" = 0
 
 $(BLOCK)/1_floorplan.odb: block/floorplan.tcl block/central.v $(wildcard lef/*.lef)
 $(BLOCK)/2_place.odb: block/place.tcl $(BLOCK)/1_floorplan.odb

@@ -192,6 +192,9 @@ pub fn build(desc: &Desc, built: &BTreeMap<String, Layout>, rules: &Rules, templ
             return Err(cell_error(&desc.name, format!("port {} has no pin", port.name)));
         }
     }
+    if let Some(pin) = layout.pins.iter().find(|p| !desc.ports.contains(&p.net)) {
+        return Err(cell_error(&desc.name, format!("pin {} is no port of the cell", pin.net)));
+    }
     layout.normalise();
     let report = Report { width_sites: layout.width / template.site, ..report };
     Ok((layout, report))
@@ -427,6 +430,21 @@ fn check_names(desc: &Desc) -> Result<()> {
     Ok(())
 }
 
+/// Ports with more than one terminal among the devices. A pin drawn on one NMOS gate would
+/// leave the others apart, so such a port is reached from the channel and the router places its pin.
+fn channel_ports(desc: &Desc, template: &Template) -> Vec<String> {
+    let fixed = [&template.power, &template.ground, &template.bias_net];
+    desc.ports
+        .iter()
+        .filter(|p| !fixed.contains(p))
+        .filter(|p| {
+            let uses = desc.device.iter().flat_map(|d| [&d.d, &d.g, &d.s, &d.a, &d.b]).flatten().filter(|n| n == p).count();
+            uses > 1
+        })
+        .cloned()
+        .collect()
+}
+
 fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> Result<(Layout, Report)> {
     let name = &desc.name;
     if !desc.outputs.is_empty() && desc.function.is_none() {
@@ -437,13 +455,7 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
         power: template.power.clone(),
         bias: template.bias_net.clone(),
         ports: desc.ports.clone(),
-        channel_gates: desc
-            .device
-            .iter()
-            .filter(|d| d.kind == "pmos")
-            .filter_map(|d| d.g.clone())
-            .filter(|g| desc.ports.contains(g))
-            .collect(),
+        channel_ports: channel_ports(desc, template),
     };
     check_names(desc)?;
     let partner = partners(&desc.symmetry);
@@ -456,6 +468,16 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
                 let nets = net_map(&desc.symmetry, &d.name);
                 if !mirror_of(first_desc, d, &nets) {
                     return Err(cell_error(name, format!("{} is not the mirror of {first}", d.name)));
+                }
+                // the copy keeps the first device's pins, so both gates must be reached alike
+                if let (Some(a), Some(b)) = (&first_desc.g, &d.g) {
+                    if fixed.channel_ports.contains(a) != fixed.channel_ports.contains(b) {
+                        let (reached, pinned) = if fixed.channel_ports.contains(a) { (a, b) } else { (b, a) };
+                        return Err(cell_error(
+                            name,
+                            format!("{} cannot be drawn as the mirror of {first}: port {reached} is reached from the channel and {pinned} has a pin", d.name),
+                        ));
+                    }
                 }
                 let drawn = devices.iter().find(|x| x.name == *first).ok_or_else(|| cell_error(name, format!("{first} must come before {}", d.name)))?;
                 drawn.mirrored(&d.name, &nets, template.site)
@@ -597,6 +619,7 @@ fn slice(desc: &Desc, built: &BTreeMap<String, Layout>, template: &Template) -> 
     let mut instances = Vec::new();
     let mut count: BTreeMap<String, usize> = BTreeMap::new();
     let mut numbers: BTreeMap<String, usize> = BTreeMap::new();
+    let mut owners: BTreeMap<String, (String, String)> = BTreeMap::new();
     let mut pins = Vec::new();
     let mut flat = Vec::new();
     let shared = [&template.power, &template.ground, &template.bias_net];
@@ -615,7 +638,12 @@ fn slice(desc: &Desc, built: &BTreeMap<String, Layout>, template: &Template) -> 
             for port in layout.pins.iter().map(|p| &p.net).filter(|n| !shared.contains(n)) {
                 if !own.contains_key(port) {
                     let number = numbers.entry(port.clone()).or_insert(0);
-                    own.insert(port.clone(), format!("{port}{number}"));
+                    let pin = format!("{port}{number}");
+                    // eleven A and one A1 would both give A10
+                    if let Some((other, _)) = owners.insert(pin.clone(), (cell.clone(), port.clone())) {
+                        return Err(cell_error(name, format!("{port} of {cell} and a port of {other} would both be pin {pin}")));
+                    }
+                    own.insert(port.clone(), pin);
                     *number += 1;
                 }
             }

@@ -307,8 +307,8 @@ pub struct Fixed {
     pub power: String,
     pub bias: String,
     pub ports: Vec<String>,
-    /// port nets that also drive a PMOS gate, so NMOS gates on them are reached from the channel too
-    pub channel_gates: Vec<String>,
+    /// ports with more than one terminal in the cell, so NMOS gates on them are reached from the channel
+    pub channel_ports: Vec<String>,
 }
 
 struct Shapes {
@@ -326,7 +326,7 @@ impl Shapes {
 pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<Device> {
     let r = |name: &str| rules.get(name);
     let fail = |what: String| cell_error(&spec.name, what);
-    if spec.w < r("Act_a") || spec.l < r("Gat_a") || spec.fingers < 1 {
+    if spec.w < r("Act_a").max(r("Cnt_a") + 2 * r("Cnt_c")) || spec.l < r("Gat_a") || spec.fingers < 1 {
         return Err(fail(format!("w {} nm, l {} nm or {} fingers below the rules", spec.w, spec.l, spec.fingers)));
     }
     let ya = dims.active_bottom;
@@ -364,7 +364,7 @@ pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<
         pitch = pitch.max(dims.wire + 2 * gate_pad.0 + 2 * r("M1_b"));
     }
     // a gate that carries a pin or a spur sits on a Metal2 track, half a pitch from its columns
-    let pin_gate = fixed.ports.contains(&spec.gate) && spec.gate != fixed.bias && !fixed.channel_gates.contains(&spec.gate);
+    let pin_gate = fixed.ports.contains(&spec.gate) && spec.gate != fixed.bias && !fixed.channel_ports.contains(&spec.gate);
     let pitch = round_up(pitch, if pin_gate || internal(&spec.gate, fixed) { 2 * dims.site } else { dims.site });
     let span = pitch * gates;
     let reach = r("Cnt_a") / 2 + r("Cnt_c");
@@ -487,7 +487,7 @@ pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<
 pub fn pmos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<Device> {
     let r = |name: &str| rules.get(name);
     let fail = |what: String| cell_error(&spec.name, what);
-    if spec.w < r("Act_a") || spec.l < r("Gat_a") || spec.fingers < 1 {
+    if spec.w < r("Act_a").max(r("Cnt_a") + 2 * r("Cnt_c")) || spec.l < r("Gat_a") || spec.fingers < 1 {
         return Err(fail(format!("w {} nm, l {} nm or {} fingers below the rules", spec.w, spec.l, spec.fingers)));
     }
     if spec.dummies != 0 {
@@ -592,7 +592,7 @@ pub fn pmos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result
 
 /// A gate net reached from the channel: neither a pinned port, the bias net nor ground.
 fn internal(net: &str, fixed: &Fixed) -> bool {
-    let port = fixed.ports.iter().any(|p| p == net) && !fixed.channel_gates.iter().any(|g| g == net);
+    let port = fixed.ports.iter().any(|p| p == net) && !fixed.channel_ports.iter().any(|g| g == net);
     !port && net != fixed.bias && net != fixed.ground
 }
 

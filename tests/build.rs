@@ -389,3 +389,33 @@ fn slice_numbers_a_port_name_shared_by_two_cells_in_their_order() {
     // DLY1 is placed first, DLYB past the FILL
     assert!(left("AP0") < left("AP1") && left("YN0") < left("YN1"), "{lef}");
 }
+
+#[test]
+fn slice_pin_that_is_no_port_is_refused() {
+    let cells = scratch("slice-undeclared");
+    let slice = std::fs::read_to_string("tests/cases/slice_names/PAIRNAMES.toml").unwrap();
+    std::fs::write(cells.join("PAIRNAMES.toml"), slice.replace("\"AP1\", ", "")).unwrap();
+    std::fs::copy("cells/FILL.toml", cells.join("FILL.toml")).unwrap();
+    let dly1 = std::fs::read_to_string("cells/DLY1.toml").unwrap();
+    std::fs::write(cells.join("DLY1.toml"), &dly1).unwrap();
+    std::fs::write(cells.join("DLYB.toml"), dly1.replace("name = \"DLY1\"", "name = \"DLYB\"")).unwrap();
+    let out = scratch("slice-undeclared-out");
+    let output = build(&out, cells.to_str().unwrap(), &["PAIRNAMES"], None);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("pin AP1 is no port of the cell"), "{}", stderr(&output));
+}
+
+#[test]
+fn slice_numbering_that_repeats_a_pin_name_is_refused() {
+    let cells = scratch("slice-repeat");
+    let inv = std::fs::read_to_string("tests/cases/pmos/INV2.toml").unwrap();
+    std::fs::write(cells.join("INV2.toml"), &inv).unwrap();
+    std::fs::write(cells.join("INVB.toml"), inv.replace("name = \"INV2\"", "name = \"INVB\"").replace("\"A\"", "\"A1\"")).unwrap();
+    let row: Vec<String> = std::iter::repeat("\"INV2\"".to_string()).take(11).chain(["\"INVB\"".to_string()]).collect();
+    let slice = format!("name = \"REPEAT\"\nkind = \"slice\"\nports = [\"VBN\", \"VDD\", \"VSS\"]\nrows = [[{}]]\n", row.join(", "));
+    std::fs::write(cells.join("REPEAT.toml"), slice).unwrap();
+    let out = scratch("slice-repeat-out");
+    let output = build(&out, cells.to_str().unwrap(), &["REPEAT"], None);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("A1 of INVB and a port of INV2 would both be pin A10"), "{}", stderr(&output));
+}

@@ -717,3 +717,67 @@ fn endcaps_held(gds: &Path) {
         assert!(held, "via {v:?} has no Metal1 with its endcap");
     }
 }
+
+// ports with more than one terminal
+
+fn labels(gds: &Path) -> Vec<String> {
+    let library = gds21::GdsLibrary::load(gds).unwrap();
+    library.structs[0]
+        .elems
+        .iter()
+        .filter_map(|e| if let gds21::GdsElement::GdsTextElem(t) = e { Some(t.string.clone()) } else { None })
+        .collect()
+}
+
+#[test]
+fn port_on_two_nmos_gates_is_one_trunk() {
+    let out = built("ports", "TWO");
+    let report = Report::read(&out, "TWO");
+    let a = &report.trunks["A"];
+    assert_eq!(a.len(), 1);
+    // both gates, each the middle of its single finger
+    for device in ["N1", "N2"] {
+        let (x, sites) = report.devices[device];
+        assert!(a[0].1 < x + sites && a[0].2 >= x, "A {a:?} misses {device} at {x}");
+    }
+    assert_eq!(labels(&out.join("gds/TWO.gds")).iter().filter(|l| *l == "A").count(), 1);
+}
+
+#[test]
+fn output_port_on_an_nmos_gate_joins_its_drains() {
+    let out = built("ports", "KEEP2");
+    let report = Report::read(&out, "KEEP2");
+    let y = &report.trunks["Y"][0];
+    for device in ["N1", "N2", "P1"] {
+        let (x, sites) = report.devices[device];
+        assert!(y.1 < x + sites && y.2 >= x, "Y {y:?} misses {device} at {x}");
+    }
+    assert_eq!(labels(&out.join("gds/KEEP2.gds")).iter().filter(|l| *l == "Y").count(), 1);
+}
+
+#[test]
+fn mirror_pair_whose_gate_ports_are_reached_unlike_is_refused() {
+    let message = refused("ports", "ASYM");
+    assert!(message.contains("SN cannot be drawn as the mirror of SP: port AN is reached from the channel and AP has a pin"), "{message}");
+}
+
+#[test]
+fn fingers_narrower_than_a_contact_and_its_enclosure_are_refused() {
+    // Cnt_a 0.16 um and Cnt_c 0.07 um each side: 0.30 um
+    let message = refused_after("pmos", "PLONE", |t| t.replace("w = 1.0", "w = 0.29"));
+    assert!(message.contains("w 290 nm"), "{message}");
+    let message = refused_after("pmos", "INV2", |t| t.replace("w = 0.74", "w = 0.29"));
+    assert!(message.contains("w 290 nm"), "{message}");
+    built_after("pmos", "INV2", |t| t.replace("w = 0.74", "w = 0.3").replace("w = 1.0", "w = 0.3"));
+}
+
+#[test]
+fn four_tracks_pass_under_a_pmos_of_074_um_and_three_under_one_of_1_um() {
+    let out = built("pmos", "UNDER4");
+    let report = Report::read(&out, "UNDER4");
+    let (x, sites) = report.devices["P"];
+    let under: Vec<i64> = report.trunks.values().flatten().filter(|s| s.1 < x + sites && s.2 >= x).map(|s| s.0).collect();
+    assert!(under.contains(&3), "no trunk on the fourth track under P: {under:?}");
+    let message = refused_after("pmos", "UNDER4", |t| t.replace("w = 0.74", "w = 1.0"));
+    assert!(message.contains("unsat"), "{message}");
+}

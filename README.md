@@ -137,9 +137,13 @@ ties its body to VDD, and its gate contacts sit on a row of their own below the 
 Metal1 bar. Source or drain columns on VDD run up to the rail. Every other column, and the gate bar,
 reaches down to its net's trunk through a Via1 and a Metal2 spur. The gate row is an obstacle for the
 channel: a trunk that runs under a PMOS must take a track whose Metal1 clears the gate bar by M1_b.
-A PMOS of 1.0 um fingers leaves every track of a four-track channel free, and one of 2.0 um only the
-lowest (`tests/cases/pmos`). A port that drives a PMOS gate is reached from the channel on its NMOS
-gates too, and its pin is placed by the router.
+Fingers of 0.74 um leave every track of a four-track channel free, 1.0 um three of them and 2.0 um
+only the lowest (`tests/cases/pmos`).
+
+A port with more than one terminal in the cell (the gates of two devices, or a gate and a drain) is
+reached from the channel on its NMOS gates too, and its pin is placed by the router; a pin drawn on
+one gate would leave the others apart. A port on a single NMOS gate keeps its pin on the gate. The
+second device of a mirror pair is a copy of the first, so the two gates' ports must be reached alike.
 
 ## Crates
 
