@@ -9,6 +9,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import bias_line  # noqa: E402
+import cm2cmos  # noqa: E402
 import cout_delay  # noqa: E402
 import delay  # noqa: E402
 import margin  # noqa: E402
@@ -20,7 +21,7 @@ import unit  # noqa: E402
 from figures import InputError, cell_devices, load, load_chain, log_values, switch_stages  # noqa: E402
 
 SCRIPTS = ["swing.py", "delay.py", "toggle.py", "tail.py", "bias_line.py", "unit.py", "margin.py", "cout_delay.py",
-           "offset.py"]
+           "offset.py", "cm2cmos.py"]
 OUTPUT = """biasref tt: unit_min_ua=9.5488, unit_max_ua=10.652
 dly1 tt: swing_mv=300.43..300.48, tail_err_pct=1.0212, delay_ps=46.208, toggle_ghz=3.7592
 row dly1_swing, met on the schematic: 300.4289 mV (at least 240, at most 380) at tt
@@ -98,6 +99,38 @@ class Judges(unittest.TestCase):
         self.assertFalse(tail.judge(high + 0.01, 9.5, 10.5)[0])
         self.assertTrue(tail.judge(low + 0.01, 9.5, 10.5)[0])
         self.assertFalse(tail.judge(low - 0.01, 9.5, 10.5)[0])
+
+    def test_cm2cmos_tail(self):
+        high = (2 * 10.5 * (1 + cm2cmos.SLACK) / 20 - 1) * 100
+        low = (2 * 9.5 * (1 - cm2cmos.SLACK) / 20 - 1) * 100
+        self.assertTrue(cm2cmos.judge_tail(high - 0.01, 9.5, 10.5)[0])
+        self.assertFalse(cm2cmos.judge_tail(high + 0.01, 9.5, 10.5)[0])
+        self.assertTrue(cm2cmos.judge_tail(low + 0.01, 9.5, 10.5)[0])
+        self.assertFalse(cm2cmos.judge_tail(low - 0.01, 9.5, 10.5)[0])
+        # a tail of four units, or one, read against two
+        self.assertFalse(cm2cmos.judge_tail(100, 9.5, 10.5)[0])
+        self.assertFalse(cm2cmos.judge_tail(-50, 9.5, 10.5)[0])
+
+    def test_cm2cmos_delay(self):
+        for printed in ((245.0, 340.0), (340.0, 245.0)):
+            worst = max(printed)
+            self.assertEqual(cm2cmos.judge_delay(printed, printed, worst), [])
+            for edge in (0, 1):
+                for sign in (1, -1):
+                    near, past = list(printed), list(printed)
+                    near[edge] += sign * cm2cmos.EDGE_PS * 0.99
+                    past[edge] += sign * cm2cmos.EDGE_PS * 1.01
+                    self.assertEqual(cm2cmos.judge_delay(printed, tuple(near), worst), [])
+                    self.assertTrue(cm2cmos.judge_delay(printed, tuple(past), worst))
+            # swapped edges, the faster edge as the worst, a doubled delay
+            self.assertTrue(cm2cmos.judge_delay(printed[::-1], printed, worst))
+            self.assertTrue(cm2cmos.judge_delay(printed, printed, min(printed)))
+            self.assertTrue(cm2cmos.judge_delay(tuple(2 * value for value in printed), printed, 2 * worst))
+
+    def test_cm2cmos_toggle(self):
+        self.assertTrue(cm2cmos.judge_toggle(True, False)[0])
+        for below, above in ((True, True), (False, False), (False, True)):
+            self.assertFalse(cm2cmos.judge_toggle(below, above)[0])
 
     def test_unit(self):
         for sign in (1, -1):
@@ -211,6 +244,64 @@ class Netlists(unittest.TestCase):
         (folder / "run.log").write_text(LOG.replace("3.5e+02", "abc"))
         self.assertIn("unequal tails", reason("margin.py"))
         self.assertIn("'abc' is no number", reason("cout_delay.py"))
+
+
+def square(rise_ps, fall_ps, inverted=False):
+    """Columns of a wrdata file: AP rises at 0.5 ns and falls at 1.5 ns, Y follows after the given delays."""
+    rows = []
+    for step in range(2001):
+        time = step * 1e-12
+        high = 0.5e-9 <= time < 1.5e-9
+        follows = 0.5e-9 + rise_ps * 1e-12 <= time < 1.5e-9 + fall_ps * 1e-12
+        ramp = 1.2 if follows != inverted else 0.0
+        rows.append((time, 1.2 if high else 0.9, 0.9 if high else 1.2, ramp, 1.2))
+    return rows
+
+
+class Waveforms(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "edges.txt"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, rows, header=" time v(ap) v(an) v(y) v(vdd)"):
+        self.path.write_text("\n".join([header, *(" ".join(f"{value:.10e}" for value in row) for row in rows)]) + "\n")
+        return self.path
+
+    def test_edges(self):
+        for rise, fall in ((120.0, 180.0), (180.0, 120.0)):
+            measured = cm2cmos.edge_delays(cm2cmos.read_waveform(self.write(square(rise, fall))))
+            self.assertAlmostEqual(measured[0], rise, delta=1.0)
+            self.assertAlmostEqual(measured[1], fall, delta=1.0)
+        with self.assertRaises(InputError):
+            cm2cmos.edge_delays(cm2cmos.read_waveform(self.write(square(120.0, 180.0, inverted=True))))
+
+    def test_full_swing(self):
+        columns = cm2cmos.read_waveform(self.write(square(120.0, 180.0)))
+        self.assertTrue(cm2cmos.full_swing(columns, 0.4e-9, 2e-9))
+        self.assertFalse(cm2cmos.full_swing(columns, 0.7e-9, 1.6e-9))
+        with self.assertRaises(InputError):
+            cm2cmos.full_swing(columns, 3e-9, 4e-9)
+
+    def test_broken_waveform(self):
+        rows = square(120.0, 180.0)
+        broken = [
+            lambda: self.write(rows, header=" v(ap) v(an) v(y) v(vdd)"),
+            lambda: self.path.write_text(self.write(rows).read_text().replace("1.2000000000e+00", "abc", 1)),
+            lambda: self.path.write_text(self.write(rows).read_text().replace("1.2000000000e+00", "nan", 1)),
+            lambda: self.path.write_text(self.write(rows).read_text() + " 1.0 2.0\n"),
+            lambda: self.write(rows[:1]),
+            lambda: self.write([row[:4] for row in rows], header=" time v(ap) v(an) v(y)"),
+        ]
+        for breaking in broken:
+            breaking()
+            with self.assertRaises(InputError):
+                cm2cmos.edge_delays(cm2cmos.read_waveform(self.path))
+        self.path.unlink()
+        with self.assertRaises(InputError):
+            cm2cmos.read_waveform(self.path)
 
 
 MC_TABLE = """row,where,value,unit,netlist
@@ -352,6 +443,26 @@ class Inputs(unittest.TestCase):
                 load([path])
             for script in SCRIPTS:
                 self.assertTrue(refused(script, path), f"{script} {path.name}")
+
+    def test_cm2cmos_run(self):
+        table = self.path / "values.csv"
+        table.write_text("row,where,value,unit,netlist\nbiasref_unit_min,tt,9.5,uA,schematic\n"
+                         "biasref_unit_max,tt,10.6,uA,schematic\ncm2cmos_tail,tt,-1.0,%,schematic\n"
+                         "cm2cmos_delay,tt,340.0,ps,schematic\ncm2cmos_toggle,tt,1.8,GHz,schematic\n")
+        done = subprocess.run([sys.executable, str(HERE / "cm2cmos.py"), str(table)], capture_output=True, text=True)
+        self.assertTrue(refused("cm2cmos.py", table))
+        self.assertIn("no run of cm2cmos at tt", done.stderr)
+
+        # the log is read before any simulation
+        run = self.path / "cm2cmos/tt"
+        run.mkdir(parents=True)
+        (run / "run.sp").write_text(DECK)
+        (run / "run.log").write_text("delay_rise_ps = 2.45e+02\ndelay_ps = 3.4e+02\n")
+        done = subprocess.run([sys.executable, str(HERE / "cm2cmos.py"), str(table)], capture_output=True, text=True)
+        self.assertIn("gives no delay_fall_ps", done.stderr)
+        (run / "run.log").write_text("delay_rise_ps = 2.45e+02\ndelay_fall_ps = 3.4e+0x2\n")
+        done = subprocess.run([sys.executable, str(HERE / "cm2cmos.py"), str(table)], capture_output=True, text=True)
+        self.assertIn("is no number", done.stderr)
 
     def test_figure_absent(self):
         only_bias = self.write("bias.csv", "row,where,value,unit,netlist\nbiasref_unit_min,tt,9.5,uA,schematic\n")
