@@ -28,6 +28,5 @@ module central (A0P, A0N, A1P, A1N, A2P, A2N, IREF, CP, CN, Y, VBN, VDD, VSS);
   CM42_COUT majority (.X0P(X0P), .X0N(X0N), .X1P(X1P), .X1N(X1N), .X2P(X2P), .X2N(X2N),
     .CP(CP), .CN(CN), .VBN(VBN), .VDD(VDD), .VSS(VSS));
 
-  // CM2CMOS goes in by uncommenting the next line, once lef/CM2CMOS.lef is committed
-  // CM2CMOS convert (.AP(CP), .AN(CN), .Y(Y), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  CM2CMOS convert (.AP(CP), .AN(CN), .Y(Y), .VBN(VBN), .VDD(VDD), .VSS(VSS));
 endmodule

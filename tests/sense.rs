@@ -122,3 +122,36 @@ fn garbled_function_fails_before_ngspice() {
     assert!(printed.contains("YN at column 1 is not a P output"), "{printed}");
     assert!(!root.join("build/sense/DLY1/sense.sp").exists());
 }
+
+#[test]
+fn cm2cmos_output_follows_ap_from_rail_to_rail() {
+    let root = project_copy("cm2cmos", false);
+    let printed = passes(&root, &["CM2CMOS"]);
+    assert!(printed.contains("CMOS outputs within 10 % of a rail"), "{printed}");
+    assert!(printed.contains("AP=0: Y -") && printed.contains("AP=1: Y +"), "{printed}");
+}
+
+#[test]
+fn cm2cmos_with_its_input_legs_swapped_fails() {
+    let root = project_copy("cm2cmos-swapped", false);
+    let file = root.join("cells/CM2CMOS.cdl");
+    let text = std::fs::read_to_string(&file).unwrap();
+    let swapped = text.replace("XSP LN AP TAIL", "XSP LN AN TAIL").replace("XSN LP AN TAIL", "XSN LP AP TAIL");
+    assert_ne!(swapped, text, "the switches were not found");
+    std::fs::write(&file, swapped).unwrap();
+    let printed = fails(&root, &["CM2CMOS"]);
+    assert!(printed.contains("CM2CMOS: FAIL, 2 wrong and 0 undecided of 2"), "{printed}");
+}
+
+#[test]
+fn cmos_output_at_mid_rail_is_undecided() {
+    let root = project_copy("cm2cmos-mid", false);
+    let file = root.join("cells/CM2CMOS.cdl");
+    // two short rppd to the rails, far stronger than the last inverter, hold Y near vdd/2
+    let text = std::fs::read_to_string(&file).unwrap();
+    let rppd = "$SUB=VSS $[rppd] m=1 l=1u w=500n ps=180n trise=0.0 b=0";
+    let held = text.replace(".ENDS", &format!("RH1 Y VDD 660 {rppd}\nRH2 Y VSS 660 {rppd}\n.ENDS"));
+    std::fs::write(&file, held).unwrap();
+    let printed = fails(&root, &["CM2CMOS"]);
+    assert!(printed.contains("undecided"), "{printed}");
+}
