@@ -7,7 +7,8 @@ schematic ngspice runs of the kit's models. A second review of the plan added ca
 building the first cells found cases B1 to B5, and a review of those changes found A1 to A9. The
 plan then moved to tapped cells, reviewed as T1 to T4, and building them found C1 to C3. Building
 CM42_COUT found G1 to G6, its review H1 to H9, sizing it against mismatch G7, and the review of that
-J1 to J7. Each row names the test or run that covers it; a row whose part is not built yet names its
+J1 to J7. PMOS devices, CM2CMOS, the slice CENTRAL4 and the routed block found K1 to K7, and their
+review L1 to L11. Each row names the test or run that covers it; a row whose part is not built yet names its
 row in ``signoff/pending``.
 
 Figures quoted from a run name it. "Sign-off run" is ``signoff run signoff/odlay.toml`` on the
@@ -546,8 +547,10 @@ commit built beside them for comparison. F1, F4 and F5 were fixed in this issue.
        (DLY1 and a copy under another name) gave one pin AP0 holding both cells' metal, and ODLAY
        raised no error. This predates the issue.
      - low
-     - Fixed: such a slice is refused, naming the port and both cells.
-     - Test ``slice_of_two_cells_with_one_port_name_is_refused`` (``tests/cases/slice_names``).
+     - Fixed: such a slice was refused, naming the port and both cells. K5 replaced the refusal
+       by numbering each port name on its own.
+     - Test ``slice_numbers_a_port_name_shared_by_two_cells_in_their_order``
+       (``tests/cases/slice_names``).
 
 The reviewer found these sound: with one EXTBlock, drc, lvs and pex passed for one row of one
 segment, two rows of one, three and four segments and odd counts in one row, and every extracted
@@ -793,3 +796,157 @@ The reviewer found these sound: ``mm_ok=0`` removes the MOS and rppd mismatch of
 the rppd mean where it was; mismatch survives ``alterparam`` and ``reset``; signoff fails a row on a
 broken sample rather than skipping it; the four mismatch benches measure what their rows say; and the
 offset with X1 low and X2 high correlated 0.974 per sample with the bench's arrangement.
+
+Found while building CM2CMOS, the central slice and the routed block
+--------------------------------------------------------------------
+
+Every PMOS case below was run through the kit's KLayout decks (the front deck and the maximal deck,
+with the command lines that signoff uses) on a scratch build. That run is not part of CI, which judges
+the library's cells in signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - A PMOS gate needs 0.30 um of pSD around it (pSD.i), more than the 0.18 um that pSD.c asks of its
+       active, so the first PMOS drawn up to pSD.c failed the maximal deck twice on a lone PMOS.
+     - high
+     - Fixed: the PMOS active ends pSD_i below the pSD band's top (7.08 um).
+     - Test ``lone_pmos_sits_under_the_ntap_strip_with_its_gate_row_below``; drc of CM2CMOS in the
+       sign-off run.
+   * - K2
+     - An NMOS of one contact row (a 0.5 um finger in a CM2CMOS draft) put its Via1 0.035 um from the
+       strip's end (V1.c1) and left the strip under M1_d. No cell before had fingers under 0.8 um.
+     - high
+     - Fixed: the via rises until its endcap fits, and the strip grows to M1_d.
+     - Test ``narrow_devices_keep_a_via_endcap_on_their_strips``.
+   * - K3
+     - On a 0.3 um NMOS the strip's via sat so low that its Metal2 came 0.135 um from the bias line
+       (M2.b), in the second CM2CMOS draft.
+     - high
+     - Fixed: the via rises to the height of the internal gate leads, whose Metal2 clears the line by
+       Mn_b.
+     - Test ``spurs_of_narrow_nmos_clear_the_bias_line``.
+   * - K4
+     - A 0.4 um PMOS strip grown up to M1_d came within M1_b of the VDD rail, and then, grown down,
+       lost its via endcap.
+     - medium
+     - Fixed: a PMOS strip grows down, away from the rail, and keeps V1_c1 above its via.
+     - Test ``narrow_devices_keep_a_via_endcap_on_their_strips`` at 0.3, 0.4 and 0.5 um.
+   * - K5
+     - CENTRAL4 abuts DLY1 and CM2CMOS, which both have AP and AN, and F5 refused such a slice.
+     - high
+     - Fixed: a slice numbers each port name on its own (AP0 of DLY1, AP1 of CM2CMOS).
+     - Test ``slice_numbers_a_port_name_shared_by_two_cells_in_their_order``; CENTRAL4 in the
+       sign-off run.
+   * - K6
+     - The sense check refused every output that is not a P and N pair (H8), so ``make sense`` would
+       fail on CM2CMOS.
+     - high
+     - Fixed: a single output whose name ends in neither P nor N is judged within 10 % of a rail, as
+       signoff's logic check judges it.
+     - Tests ``cm2cmos_output_follows_ap_from_rail_to_rail``,
+       ``cm2cmos_with_its_input_legs_swapped_fails``, ``cmos_output_at_mid_rail_is_undecided`` and
+       the unit tests of ``output_ports`` and ``threshold_mv``.
+
+
+Review of the PMOS, slice and block changes
+-------------------------------------------
+
+The PMOS devices, the narrow strips, the slice numbering, the sense check's CMOS outputs and the routed
+block changed the plan's synthesiser and flow, so they went to one reviewer with no part in them, who
+read the commits from c35fe19 to 1544421, rebuilt 0e48067 when it landed, and ran every case through
+the kit's decks and signoff's drc, lvs and pex on scratch copies. Among them were 53 random cells of
+one to three PMOS, rppd loads and NMOS in mixed orders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - A mirror pair whose first device's gate port has a pin and whose second's drives a PMOS gate
+       too: the copy kept a pin for the second and left the PMOS gate open (lvs: port AN lacks 1
+       sg13_lv_pmos gate).
+     - medium
+     - Fixed: such a pair is refused, naming both ports.
+     - Test ``mirror_pair_whose_gate_ports_are_reached_unlike_is_refused`` (``tests/cases/ports``).
+   * - L2
+     - An output port that also drives an NMOS gate, with no PMOS on it, got a pin on the gate and a
+       trunk on its drains, apart (lvs: port Y lacks its drains).
+     - medium
+     - Fixed: a port with more than one terminal in the cell is reached from the channel on its
+       NMOS gates, and the router places its pin.
+     - Test ``output_port_on_an_nmos_gate_joins_its_drains``; lvs of the reviewer's cells, passing
+       on 793e843.
+   * - L3
+     - A port on the gates of two NMOS drew two pins that nothing joined (lvs: the port A is open).
+       It predates this issue, and 12 of the 53 random cells failed lvs so.
+     - medium
+     - Fixed as L2.
+     - Test ``port_on_two_nmos_gates_is_one_trunk``; the 54 cells of the reviewer's set that build on
+       793e843 passed drc and lvs in a scratch signoff run.
+   * - L4
+     - Fingers narrower than Cnt_a and its enclosure (0.30 um) were built with illegal contacts
+       (Cnt.c, Cnt.g).
+     - low
+     - Fixed: both kinds refuse such a width.
+     - Test ``fingers_narrower_than_a_contact_and_its_enclosure_are_refused``.
+   * - L5
+     - The M2.b of K3, found on the reviewer's 0.3 to 0.44 um NMOS before K3 landed.
+     - medium
+     - Fixed by K3.
+     - Test ``spurs_of_narrow_nmos_clear_the_bias_line``.
+   * - L6
+     - The README said that 1.0 um PMOS fingers leave every track of a four-track channel. They leave
+       three: the gate bar sits 0.14 um above the fourth.
+     - low
+     - Fixed in the README: 0.74 um leaves four.
+     - Test ``four_tracks_pass_under_a_pmos_of_074_um_and_three_under_one_of_1_um``.
+   * - L7
+     - Numbering by port name gave eleven A and one A1 the same pin A10, with no error.
+     - low
+     - Fixed: a repeated pin name is refused.
+     - Test ``slice_numbering_that_repeats_a_pin_name_is_refused``.
+   * - L8
+     - A slice dropped pins that its ``ports`` left out, with no error.
+     - low
+     - Fixed: a pin that is no port of the cell is refused.
+     - Test ``slice_pin_that_is_no_port_is_refused``.
+   * - L9
+     - The sense check refuses a CMOS output whose name ends in P or N (such as QN).
+     - low
+     - None: CMOS outputs are named to end in neither letter, as the README says.
+     - Unit test ``single_outputs_are_cmos_and_stray_p_or_n_outputs_refused``.
+   * - L10
+     - A cross-coupled PMOS latch mirrored about the cell's axis is unsat with mirrored nets and
+       costs 77 sites crossed at its span, against 41 unmirrored.
+     - low
+     - None: CM2CMOS mirrors its pair about the tail and keeps its loads in order; it has no leg
+       row.
+     - CM2CMOS built at 40 sites.
+   * - L11
+     - ``make block`` printed the last violation count and passed whatever it was.
+     - low
+     - Fixed: it fails unless detailed routing ends with 0 violations.
+     - ``make block`` in CI.
+
+The reviewer found these sound: 20 PMOS variants (w 0.4 to 2.15 um, l 0.13 to 2 um, one to four
+fingers, either order, diode-connected, in series) are clean in the kit's decks and 2.2 um is
+refused; a three-row slice with mirrored, staggered rows and PMOS at the cells' edges beside TAP,
+another PMOS, rppd, BIASREF and FILL is clean; the obstacle's track arithmetic is exact at its
+boundary; PMOS bodies and well ties pass lvs and pex; two block runs from an empty folder and runs
+with one or three threads or other seeds give the same DEF; and with a CMOS cell standing in for
+CM2CMOS the block routed with no violation and passed routed. Not checked: abutment and pex of PMOS
+cells in signoff (the sign-off run did them later), sense at ss, CMOS inputs, pin access under other
+nets' Metal2 spurs, and the block's antenna and density.

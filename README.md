@@ -21,8 +21,14 @@ The library so far:
 | BIASREF | IREF, VBN, VDD, VSS | unit tail device, diode-connected through an rppd, dummies on each side; 10 uA into IREF sets VBN |
 | DLY1 | AP AN, YP YN, VBN, VDD, VSS | one CML buffer stage, YP follows AP, 40 uA tail, rppd loads |
 | CM42_COUT | X0P X0N, X1P X1N, X2P X2N, CP CN, VBN, VDD, VSS | majority of three: three 50 uA input pairs into summing loads, restoring stages of 80 and 60 uA (`doc/cm42_cout.md`) |
+| CM2CMOS | AP AN, Y, VBN, VDD, VSS | CML to CMOS: a pair into a PMOS latch, then two inverters; Y is rail to rail and follows AP (`doc/cm2cmos.md`) |
 | FILL_PAIR | | DLY1, FILL, FILL, DLY1 abutted, to check the edges |
 | ROWS2 | | two mirrored rows whose cells are staggered, to check the edges |
+| CENTRAL4 | | BIASREF, DLY1, CM42_COUT and CM2CMOS abutted in one row; VBN reaches the three from BIASREF along the bias line |
+
+A slice numbers each port name in the order of its cells, so CENTRAL4's pins are IREF0, AP0 to YN0
+of DLY1, X0P0 to CN0 of CM42_COUT, and AP1, AN1 and Y0 of CM2CMOS. A numbered name that another port
+would also take, and a pin that the slice's `ports` leave out, are refused.
 
 ## Build and test
 
@@ -68,7 +74,9 @@ every combination of the input pairs it takes a DC operating point of `cells/NAM
 tt, with VBN from a BIASREF fed with 10 uA as in signoff's fixture. A 1 on a pair (AP and AN) is P at
 vdd and N at vdd - 0.3 V, and a 0 is the reverse. An output pair reads 1 when v(YP) - v(YN) is at
 least 120 mV and 0 when it is at most -120 mV, which is half the least single-ended swing of the
-specification. Anything between fails as undecided. The function names the P side of inputs and
+specification. A single output whose name ends in neither P nor N (CM2CMOS's Y) is a CMOS output,
+which reads 1 within 10 % of vdd of the supply and 0 within 10 % of vdd of ground, as signoff's
+logic check judges it. Anything between fails as undecided. The function names the P side of inputs and
 outputs only, with `!`, `&`, `^` and `|` in that order of precedence and parentheses, and several
 outputs are separated by semicolons:
 
