@@ -61,7 +61,7 @@ sense: odlay
 
 # bench figures of the last sign-off run against hand calculations and second simulations
 hand:
-	for check in swing delay toggle tail bias_line unit margin cout_delay offset; do $(PYTHON) tests/hand/$$check.py $(VALUES) || exit 1; done
+	for check in swing delay toggle tail bias_line unit margin cout_delay offset cm2cmos; do $(PYTHON) tests/hand/$$check.py $(VALUES) || exit 1; done
 
 check:
 	@for stage in test sense cells extract block signoff hand; do \

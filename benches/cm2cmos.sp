@@ -1,6 +1,6 @@
 CM2CMOS tail current, delay and toggle rate at fanout of one kit inverter
 
-.param rate=0.5e9
+.param rate=0.25e9
 .param start=0.2n
 .param edge=10p
 
@@ -20,13 +20,14 @@ xdut AP AN Y VBN VDD GROUND CM2CMOS
 xload Z Y VDD 0 sg13g2_inv_1
 
 .control
-* levels, tail current and delay from one slow period
-tran 1p 2.2n 0 1p
+* Levels, tail current and delay from one slow period. The levels and currents
+* are read 1.95 ns after each edge, well after the slowest corner settles.
+tran 1p 4.2n 0 1p
 let rail = vecmax(v(vdd))
-meas tran high_y find v(y) at=1.15n
-meas tran low_y find v(y) at=2.15n
-meas tran high_ground find i(vground) at=1.15n
-meas tran low_ground find i(vground) at=2.15n
+meas tran high_y find v(y) at=2.15n
+meas tran low_y find v(y) at=4.15n
+meas tran high_ground find i(vground) at=2.15n
+meas tran low_ground find i(vground) at=4.15n
 let input = v(ap) - v(an)
 let output = v(y) - rail / 2
 meas tran in_rise when input=0 rise=1

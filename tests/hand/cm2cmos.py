@@ -125,7 +125,7 @@ def full_swing(columns, start, stop):
 
 
 def rerun_edges(run):
-    analysis = "tran 0.5p 2.2n 0 0.5p"
+    analysis = "tran 0.5p 4.2n 0 0.5p"
     work = rerun(run, WAVEFORM.format(analysis=analysis, file="edges.txt"), "cm2cmos_edges")
     return edge_delays(read_waveform(work / "edges.txt"))
 
