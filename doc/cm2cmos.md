@@ -126,3 +126,38 @@ gains only about 50 ps at ss.
 We take this to mean that the loads' speed at a given swing is set by their overdrive rather than by
 their current. Sizing alone will not bring a 2I tail with these loads to the 200 ps row, so the row
 needs a change of circuit or of its limit, which is left open here.
+
+## On the extracted layout
+
+ODLAY draws the cell in 40 sites (`cells/CM2CMOS.toml`): the pair is mirrored about its tail, and the
+latch loads and the inverters' PMOS stand in the NWell band in the order diode, cross-coupled,
+cross-coupled, diode. It passes drc, lvs, pex, lef, abutment and logic at tt and ss in the sign-off run,
+and sits in CENTRAL4 and in the routed block. Its extracted netlist carries about 5 fF of wiring on LP
+and 1.2 fF between LN and LP, against a few femtofarads of gates, and 20 uA moves that charge slowly.
+These figures are from `signoff sim signoff/odlay.toml cm2cmos biasref` on the extracted netlist at
+commit c9d1738.
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| delay, Y rising / falling | 540.0 / 719.1 ps | 777.2 / 754.2 ps | |
+| cm2cmos_delay | 719.1 ps | 777.2 ps | at most 200 ps |
+| cm2cmos_tail | -0.6 % | -5.2 % | within 10 % |
+| cm2cmos_toggle | 0.95 GHz | 0.78 GHz | at least 1 GHz |
+| duty cycle of Y at the toggle limit | 69 % | 31 % | |
+| static current, AP low | 2.0 uA | 0.11 uA | |
+
+The bench first read its levels and currents 0.95 ns after each edge, in a 0.5 GHz period. The
+extracted cell had not settled there at ss, and the tail read +28.6 % (sign-off run of adc887a). The
+first period is now 4 ns long and the reads come 1.95 ns after each edge; the delays are taken from
+the same edges as before. The schematic figures above are from the older bench. `tests/hand/cm2cmos.py`
+passes on this run.
+
+The delay and toggle rows stay open in `signoff/pending`. A second search, with the same bench on the
+schematic outside the repository, tried other forms at 4I and 8I: a PMOS current mirror with one or two
+inverters, and a push-pull output from three mirrors, with and without weak cross-coupling. The best
+was the push-pull form at 8I (27 fingers), at 142 and 147 ps on the schematic at tt and ss, but with the
+tail node at 0.22 V at ss, below the unit current's range, and 36 to 60 uA of static current with AP
+low. Given that the extracted layout about doubles the delay of this cell, none of them would meet
+200 ps either. Its input capacitance matters too: with three 2 um switches the DLY1 that drives the
+bench took 92 ps at ss to move its differential 0.15 V past the crossing, against about 30 ps with one
+1.6 um finger.
