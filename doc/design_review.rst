@@ -7,7 +7,7 @@ schematic ngspice runs of the kit's models. A second review of the plan added ca
 building the first cells found cases B1 to B5, and a review of those changes found A1 to A9. The
 plan then moved to tapped cells, reviewed as T1 to T4, and building them found C1 to C3. Building
 CM42_COUT found G1 to G6, its review H1 to H9, sizing it against mismatch G7, and the review of that
-J1 to J7. PMOS devices, CM2CMOS, the slice CENTRAL4 and the routed block found K1 to K7, and their
+J1 to J7. PMOS devices, CM2CMOS, the slice CENTRAL4 and the routed block found K1 to K8, and their
 review L1 to L11. Each row names the test or run that covers it; a row whose part is not built yet names its
 row in ``signoff/pending``.
 
@@ -854,6 +854,23 @@ the library's cells in signoff.
      - Tests ``cm2cmos_output_follows_ap_from_rail_to_rail``,
        ``cm2cmos_with_its_input_legs_swapped_fails``, ``cmos_output_at_mid_rail_is_undecided`` and
        the unit tests of ``output_ports`` and ``threshold_mv``.
+   * - K7
+     - CM2CMOS as planned (a 2I pair into diode and cross-coupled PMOS loads, two inverters) misses
+       the delay row by far: 367 and 396 ps at tt and ss on the schematic, 719 and 777 ps on the
+       extracted layout, where LP carries about 5 fF of wiring at 20 uA. The toggle row then fails
+       too (0.95 and 0.78 GHz extracted).
+     - high
+     - None in this issue. Sizing searches on the schematic, and other forms at 4I and 8I (current
+       mirror loads, a push-pull output from three mirrors), reached at best 147 ps at ss, with the
+       tail node under the unit current's range; none leaves room for the extraction's factor of
+       about two. The converter's form is to be chosen again (``doc/cm2cmos.md``).
+     - Open: ``odlay:spec:cm2cmos_delay``, ``odlay:spec:cm2cmos_toggle``.
+   * - K8
+     - ``benches/cm2cmos.sp`` read the tail current 0.95 ns after the input edge, before the
+       extracted cell settled at ss, and gave +28.6 % (sign-off run of adc887a).
+     - medium
+     - Fixed: the first period is 4 ns and the reads come 1.95 ns after each edge (-5.2 % at ss).
+     - Sign-off run: ``cm2cmos_tail``; ``tests/hand/cm2cmos.py`` against two biasref units.
 
 
 Review of the PMOS, slice and block changes
