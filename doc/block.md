@@ -2,7 +2,7 @@
 
 `central` is the first block placed and routed from the library's row cells. Three DLY1 chains of two,
 two and three stages drive the three input pairs of one CM42_COUT, whose output pair CP and CN is a
-port of the block and will drive a CM2CMOS. One BIASREF makes VBN for every cell from the current into
+port of the block and drives a CM2CMOS. One BIASREF makes VBN for every cell from the current into
 IREF. TAP and FILL come in through endcap and filler placement, so every row cell of the library is in
 the block. Its netlist is `block/central.v`, and signoff's `routed` check judges its GDS with the kit's
 DRC and LVS decks against the cells as they are drawn now.
@@ -14,17 +14,16 @@ DRC and LVS decks against the cells as they are drawn now.
 | A2P, A2N | input | pair into chain 2 (three DLY1), then X2 |
 | IREF | input | 10 uA into BIASREF |
 | CP, CN | output | CM42_COUT's output pair, kept as ports to probe the CML side |
-| Y | output | CM2CMOS's CMOS output, not driven until CM2CMOS is in |
+| Y | output | CM2CMOS's CMOS output |
 | VBN | inout | the bias line, made by BIASREF |
 | VDD, VSS | inout | supplies |
 
 ## CM2CMOS
 
-The CM2CMOS instance is already written in `block/central.v`, commented out, with Y and CP and CN
-among the ports. Once `lef/CM2CMOS.lef` is committed and ODLAY builds `build/gds/CM2CMOS.gds`, the
-line is uncommented and nothing else changes. The floorplan reads every LEF in `lef/`, the GDS script
-takes each master's GDS by name, and the rows have 439 free sites. The same commit must list
-CM2CMOS in signoff's library cells, because `routed` fails on a row cell that the block does not use.
+CM2CMOS went into `block/central.v` as one line once its LEF and GDS existed, in the same commit that
+listed it among signoff's library cells, since `routed` fails on a row cell that the block does not
+use. Nothing else in the flow changed: the floorplan reads every LEF in `lef/` and the GDS script takes
+each master's GDS by name.
 
 ## Floorplan
 
@@ -86,16 +85,17 @@ threads, each reading the last stage's database from `build/block/` and writing 
 
 ## Figures
 
-All figures come from one run of `make block` and then `signoff run signoff/odlay.toml --only routed -v`
-on commit dc8f26a, from an empty `build/block/`, on this project's machine.
+These figures come from one run of `make block` and then `signoff run signoff/odlay.toml --only routed -v`
+on commit efeda0e, from an empty `build/block/`, on this project's machine. The first run, on commit
+dc8f26a before CM2CMOS was in, gave 456 instances, 678 um of wire and 95 vias, also with no violation.
 
 | Figure | Value |
 |---|---|
-| Instances | 456: 9 of the netlist, 8 TAP, 439 FILL |
-| Global route | 23 nets, 1000 um estimated, no overflow |
-| Detailed route | 678 um (498 um Metal3, 179 um Metal4), 95 vias |
-| Detailed-routing violations | 8 after the 0th iteration, 0 after the 1st and at the end |
-| `routed` | PASS, 7 of 7 items: uses of BIASREF, CM42_COUT, DLY1, FILL and TAP as now drawn, `lvs: 189 devices match`, `drc/KLayout: no violation` |
+| Instances | 417: 10 of the netlist, 8 TAP, 399 FILL |
+| Global route | 24 nets, 1094 um estimated, no overflow |
+| Detailed route | 752 um (560 um Metal3, 192 um Metal4), 103 vias |
+| Detailed-routing violations | 9 after the 0th iteration, 0 after the 1st and at the end |
+| `routed` | PASS, 8 of 8 items: uses of BIASREF, CM2CMOS, CM42_COUT, DLY1, FILL and TAP as now drawn, `lvs: 206 devices match`, `drc/KLayout: no violation` |
 
 The stage times are in `doc/ci_times.md`. We checked that `routed` is not blind with two edited copies
 of the GDS of the same run, each judged by a copy of the configuration. A Metal3 wire copied 0.1 um above itself failed `drc/KLayout` with M3.b, and a Via2 removed from
