@@ -29,8 +29,8 @@ each master's GDS by name.
 
 The die is 129.6 by 45.36 um. Its core holds four rows of 250 `odlay_site` sites (120 um) from
 (4.8, 7.56), so the core's y origin is one row height. The rows alternate R0 and MX, so neighbouring
-rows share a rail. CM42_COUT (231 sites) fits in one row between the two TAPs. The nine cells of the
-netlist fill 54 % of the core. `tapcell -endcap_master TAP` puts a TAP at both ends of every row and
+rows share a rail. CM42_COUT (231 sites) fits in one row between the two TAPs. The ten cells of the
+netlist fill 58 % of the core. `tapcell -endcap_master TAP` puts a TAP at both ends of every row and
 nowhere else, because every cell ties its own wells. FILL takes every gap that placement leaves.
 
 Tracks are made on Metal1 to Metal5 with an x offset of 0.24 um, an x pitch of 0.48 um, a y offset of
