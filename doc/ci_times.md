@@ -1,26 +1,25 @@
 # CI stage times
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 5740544 (CM42_COUT sized
-against mismatch, its mismatch bench and the sense check), with an empty HOME and an empty cargo home,
-restricted to two cores by `taskset -c 0,1` on a machine of this project's kind (2026-12-23). The run
-ended with `SIGNOFF OPEN` and took 393 s in all.
+All figures below come from one run of `.ci/run` on a clean clone of commit dd514ee (PMOS, CM2CMOS,
+CENTRAL4 and the routed block), with an empty HOME and an empty cargo home, restricted to two cores by
+`taskset -c 0,1` on a machine of this project's kind (2026-12-23). The run ended with `SIGNOFF OPEN`
+and took 459 s in all.
 
 | Stage | Wall time | Budget in the plan |
 |---|---|---|
 | apt install | about 2 s (the rest of the total) | |
-| `make test`: crates fetched and built, `cargo test --release`, hand-check tests | 74 s | 8 min with install |
-| `make sense`: the schematics of DLY1 and CM42_COUT over their codes | 1 s | |
-| `make cells`: layout of every cell and slice | 1 s | 4 min |
-| `make extract` | 2 s | 16 min with characterisation |
-| `make signoff`: `signoff run` whole, faults included | 299 s | 25 min |
-| `make hand`: bench figures against hand calculations and second simulations | 14 s | |
+| `make test`: crates fetched and built, `cargo test --release`, hand-check tests | 81 s | 8 min with install |
+| `make sense`: the schematics of DLY1, CM42_COUT and CM2CMOS over their codes | 1 s | |
+| `make cells`: layout of every cell and slice | 0 s | 4 min |
+| `make extract` | 3 s | 16 min with characterisation |
+| `make block`: floorplan 0.2 s, place 0.1 s, route 4.2 s, GDS 1.9 s | 7 s | 4 min |
+| `make signoff`: `signoff run` whole, faults included | 341 s | 25 min |
+| `make hand`: bench figures against hand calculations and second simulations | 24 s | |
 
-Inside the sign-off run the checks ran in parallel: drc 12 s, abutment 31 s, lvs 3 s, pex 3 s,
-logic 80 s, spec 284 s, faults 14 s. The mismatch benches take most of spec: 200 samples each of
-CM42_COUT (eight operating points and a 14-step bisection a sample) and DLY1. CM42_COUT's nominal
-bench runs eight operating points, six transient runs and an eight-step toggle search at each corner.
-A run of commit 33e5d9f, before the mismatch benches, took 187 s with 100 s of sign-off, and the
-previous issue's run (commit a7fd252, without CM42_COUT) 115 s with 36 s.
+Inside the sign-off run the checks ran in parallel: drc 18 s, abutment 28 s, lvs 22 s, pex 22 s,
+routed 27 s, logic 119 s, spec 323 s, faults 14 s. The mismatch benches still take most of spec. The
+previous issue's run (commit 5740544, without CM2CMOS, CENTRAL4 and the block) took 393 s with 299 s
+of sign-off, and the run before the mismatch benches (commit 33e5d9f) 187 s with 100 s.
 
 ## DRC time per cell and per abutment junction
 
@@ -46,6 +45,7 @@ change, and COUTSPAN from a build of commit 12904ec.
 | BIASREF | 9 | 29 | 4 | 1,651 | 0.000 s | 19 sites | 1 of 4 |
 | DLY1 | 19 | 106 | 8 | 10,095 | 0.004 s | 41 sites | 2 of 4 |
 | CM42_COUT | 66 | 801 | 30 | 911,912 | 0.322 s | 231 sites | 4 of 4 |
+| CM2CMOS (run of dd514ee) | 30 | 298 | 34 | 109,089 | 0.026 s | 40 sites | 3 of 7 |
 | COUTSPAN (2I form, crossed at its span) | 66 | 730 | 98 | 1,614,235 | 0.769 s | 149 sites | 4 of 4 |
 | INGATE (internal gate) | 18 | 91 | 12 | 10,454 | 0.003 s | 40 sites | 2 of 4 |
 | XLEFT (two crossed pairs) | 32 | 212 | 16 | 84,651 | 0.041 s | 55 sites | 3 of 4 |
@@ -76,3 +76,7 @@ about 5 on 8 cores). The cells were already built, and the figures are the ones 
 Pin access takes about 2 s of the route stage. The detailed router's log (`build/block/3_route.log`)
 reports 8 violations after the 0th iteration and `Number of violations = 0` after the 1st. The router
 stops there, so the routed block ends with no violation.
+
+With CM2CMOS in the block, the CI run of commit dd514ee above took 0.2, 0.1, 4.2 and 1.9 s for the
+four stages on two cores, and the detailed router reported 9 violations after the 0th iteration and
+0 after the 1st (`doc/block.md`). `make block` fails unless the last count is 0.
