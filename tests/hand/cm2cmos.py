@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-import math
 
-from figures import InputError, command, corners_of, finish, load, log_values, need, rerun, run_folder
+from figures import InputError, _number as number_of, command, corners_of, finish, load, log_values, need, rerun, run_folder
 
 # The tail's drain sits inside the biasref bench's sweep, so two units bound it.
 UNITS = 2
@@ -67,13 +66,7 @@ def read_waveform(path):
         if len(words) != len(names):
             raise InputError(f"{path}:{number}: {len(words)} values, not {len(names)}")
         for name, word in zip(names, words):
-            try:
-                value = float(word)
-            except ValueError:
-                raise InputError(f"{path}:{number}: {word!r} is no number") from None
-            if not math.isfinite(value):
-                raise InputError(f"{path}:{number}: {word!r} is not finite")
-            columns[name].append(value)
+            columns[name].append(number_of(word, f"{path}:{number}"))
     if len(columns["time"]) < 2:
         raise InputError(f"{path}: no waveform")
     return columns
