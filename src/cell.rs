@@ -619,7 +619,7 @@ fn slice(desc: &Desc, built: &BTreeMap<String, Layout>, template: &Template) -> 
     let mut instances = Vec::new();
     let mut count: BTreeMap<String, usize> = BTreeMap::new();
     let mut numbers: BTreeMap<String, usize> = BTreeMap::new();
-    let mut owners: BTreeMap<String, (String, String)> = BTreeMap::new();
+    let mut owners: BTreeMap<String, String> = BTreeMap::new();
     let mut pins = Vec::new();
     let mut flat = Vec::new();
     let shared = [&template.power, &template.ground, &template.bias_net];
@@ -640,7 +640,7 @@ fn slice(desc: &Desc, built: &BTreeMap<String, Layout>, template: &Template) -> 
                     let number = numbers.entry(port.clone()).or_insert(0);
                     let pin = format!("{port}{number}");
                     // eleven A and one A1 would both give A10
-                    if let Some((other, _)) = owners.insert(pin.clone(), (cell.clone(), port.clone())) {
+                    if let Some(other) = owners.insert(pin.clone(), cell.clone()) {
                         return Err(cell_error(name, format!("{port} of {cell} and a port of {other} would both be pin {pin}")));
                     }
                     own.insert(port.clone(), pin);
