@@ -148,10 +148,15 @@ impl Dims {
     /// Contact rows on an NMOS of width w: count, bottom of the lowest
     /// contact and centre of the highest.
     pub fn contact_rows(&self, w: Nm) -> (i64, Nm, Nm) {
+        self.contact_stack(self.active_bottom, w)
+    }
+
+    /// The same for an active of width w from `bottom` up.
+    pub fn contact_stack(&self, bottom: Nm, w: Nm) -> (i64, Nm, Nm) {
         let step = self.contact + self.contact_space;
         let count = ((w - 2 * self.contact_enclosure + self.contact_space) / step).max(1);
         let stack = count * self.contact + (count - 1) * self.contact_space;
-        let c0 = self.active_bottom + (w - stack) / 2;
+        let c0 = bottom + (w - stack) / 2;
         let c0 = c0 - c0.rem_euclid(self.grid);
         (count, c0, c0 + (count - 1) * step + self.contact / 2)
     }
@@ -529,13 +534,10 @@ pub fn pmos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result
 
     // contacts centred in the active, the via on the lowest
     let step = r("Cnt_a") + r("Cnt_b");
-    let count = ((spec.w - 2 * r("Cnt_c") + r("Cnt_b")) / step).max(1);
-    let stack = count * r("Cnt_a") + (count - 1) * r("Cnt_b");
-    let c0 = ya + (spec.w - stack) / 2;
-    let c0 = c0 - c0.rem_euclid(dims.grid);
+    let (count, c0, top_contact) = dims.contact_stack(ya, spec.w);
     let low_contact = c0 + r("Cnt_a") / 2;
     // a short strip grows down, away from the rail, to meet M1_d
-    let strip_top = (c0 + stack + r("M1_c1")).max(low_contact + dims.via / 2 + dims.via_end);
+    let strip_top = (top_contact + r("Cnt_a") / 2 + r("M1_c1")).max(low_contact + dims.via / 2 + dims.via_end);
     let strip_bottom = (c0 - r("M1_c1")).min(low_contact - dims.via / 2 - dims.via_end).min(strip_top - dims.strip_length);
     if strip_top + r("M1_b") > dims.height - dims.rail_half {
         return Err(fail(format!("w {} nm: the drain strips come within M1_b of the power rail", spec.w)));
