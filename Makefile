@@ -6,9 +6,11 @@ VALUES  := build/signoff/odlay/spec/values.csv
 BLOCK   := build/block
 OPENROAD := openroad -no_init -no_splash -threads 2 -exit
 
-.PHONY: all odlay cells lef extract lib block signoff test sense hand check study-rppd study-leakage study-mismatch clean
+JOBS    ?= $(shell nproc)
 
-all: cells extract
+.PHONY: all odlay cells lef extract lib lib-copy spot datasheet block signoff test sense hand check study-rppd study-leakage study-mismatch clean
+
+all: cells extract lib
 
 odlay:
 	cargo build --release --locked
@@ -23,8 +25,22 @@ lef: cells
 extract: cells
 	signoff extract $(CONFIG)
 
+# Liberty at tt and ss and the Verilog models, one ngspice run a worker
 lib: extract
-	@echo "make lib: odlay characterise is not built yet, see signoff/pending"; exit 1
+	$(ODLAY) characterise --jobs $(JOBS)
+
+# after a change to a cell: commit the Liberty and the Verilog models that signoff reads
+lib-copy: lib
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v cells/
+
+# one grid point a table of the committed Liberty, measured again by a deck of its own
+spot: extract
+	$(PYTHON) tests/spot/liberty_spot.py --jobs $(JOBS)
+
+# the datasheet from the last sign-off run and the committed Liberty
+datasheet:
+	$(PYTHON) benches/datasheet.py $(VALUES)
 
 # the routed block of the row cells, one OpenROAD stage a database, then its GDS
 block: cells
@@ -54,6 +70,8 @@ signoff: block
 test:
 	cargo test --release --locked
 	$(PYTHON) tests/hand/run_tests.py
+	$(PYTHON) -m unittest discover -s tests/spot -p "test_*.py"
+	$(PYTHON) -m unittest discover -s tests/datasheet -p "test_*.py"
 
 # each cell's CDL at tt over every input code against its function
 sense: odlay
@@ -61,10 +79,10 @@ sense: odlay
 
 # bench figures of the last sign-off run against hand calculations and second simulations
 hand:
-	for check in swing delay toggle tail bias_line unit margin cout_delay offset cm2cmos; do $(PYTHON) tests/hand/$$check.py $(VALUES) || exit 1; done
+	for check in swing delay toggle tail bias_line unit margin cout_delay offset cm2cmos bias_pin; do $(PYTHON) tests/hand/$$check.py $(VALUES) || exit 1; done
 
 check:
-	@for stage in test sense cells extract block signoff hand; do \
+	@for stage in test sense cells extract lib spot block signoff hand; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

@@ -8,7 +8,7 @@ building the first cells found cases B1 to B5, and a review of those changes fou
 plan then moved to tapped cells, reviewed as T1 to T4, and building them found C1 to C3. Building
 CM42_COUT found G1 to G6, its review H1 to H9, sizing it against mismatch G7, and the review of that
 J1 to J7. PMOS devices, CM2CMOS, the slice CENTRAL4 and the routed block found K1 to K8, and their
-review L1 to L11. Each row names the test or run that covers it; a row whose part is not built yet names its
+review L1 to L11. Characterising the central cells found M1 to M9. Each row names the test or run that covers it; a row whose part is not built yet names its
 row in ``signoff/pending``.
 
 Figures quoted from a run name it. "Sign-off run" is ``signoff run signoff/odlay.toml`` on the
@@ -967,3 +967,89 @@ with one or three threads or other seeds give the same DEF; and with a CMOS cell
 CM2CMOS the block routed with no violation and passed routed. Not checked: abutment and pex of PMOS
 cells in signoff (the sign-off run did them later), sense at ss, CMOS inputs, pin access under other
 nets' Metal2 spurs, and the block's antenna and density.
+
+
+Found while characterising the central cells
+--------------------------------------------
+
+``odlay characterise`` was built on the sense check's ngspice driver and run on the extracted row
+cells at tt and ss. Each case below was found by a run of it, of signoff's ``liberty`` and ``arcs``
+checks, or of the spot check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - signoff's leakage item sums every source of its deck, the BIASREF fixture and its 10 uA
+       reference included (about 12 uW at tt), so CM2CMOS's own 24 to 26 uW read as 36 to 38 uW,
+       outside the factor of 1.35. DLY1 (48 against 60 uW) and CM42_COUT stay inside it.
+     - medium
+     - None in the Liberty, which keeps the cell's own power. The four items stand in
+       ``signoff/pending`` with a reason that starts with 'tool:'.
+     - The spot check's leakage of every state (within 5 %); ``odlay:arcs:CM2CMOS/*/leakage/*``.
+   * - M2
+     - signoff's energy item gives each leg of a differential output the whole energy of an edge in
+       which both legs switch, and passed DLY1's tables at half its own figure (-2.89 against
+       -5.79 fJ at tt, slew 20 ps, load 2 fF). Written unshared, the tables would make a power
+       analysis count the edge twice.
+     - medium
+     - The Liberty shares an edge's energy equally between the output pins that switch in it
+       (``doc/characterisation.md``).
+     - The spot check's energy (within 5 % or 0.2 fJ); CM2CMOS, with one output, agreed with signoff
+       within 0.2 %.
+   * - M3
+     - The first tables took the load's charge at the output's own swing (C x 0.3 V x vdd), while a
+       power analysis adds half of C vdd^2 for each toggle; the sum then overstated a CML edge by
+       about 0.75 C vdd^2 at 1.2 V.
+     - low
+     - The load's CV2 is taken at the rail, so the internal energy of a CML pin is about
+       -C vdd^2 / 2 and the sum comes to what the supply gives.
+     - Unit test ``an_edge_is_measured_at_half_swing_and_twenty_to_eighty``; signoff's energy items.
+   * - M4
+     - CM2CMOS's rising delay runs from 499 to 738 ps at tt and from 771 ps up at ss, so no single
+       specify delay lies inside both tables' ranges.
+     - low
+     - The specify delay is the tt value at the reference point moved into the range that signoff's
+       liberty check accepts, 0.95 of the least to 1.05 of the greatest table value at each corner
+       (733 ps); ranges that do not meet even so stop the build of the model.
+     - Unit test ``specify_delays_lie_within_every_corner``; the liberty check's specify items.
+   * - M5
+     - BIASREF's IREF is fed by an ideal current source, so an AC probe in series with it carries no
+       current and the admittance came out as 0 / 0.
+     - low
+     - BIASREF's pins take an AC current and read the pin's impedance.
+     - ``make lib``; ``tests/hand/bias_pin.py`` for the VBN of DLY1 and CM42_COUT.
+   * - M6
+     - The Liberty gave TAP, FILL and BIASREF an input VBN, which their LEF declares inout.
+     - low
+     - VBN is inout in those three cells and an input of the logic cells, as the issue's form asks.
+     - The liberty check's pins items.
+   * - M7
+     - ngspice's fallback to a transient operating point prints a note, not an error, so a run that
+       converged only that way passed the error patterns of the sense check.
+     - medium
+     - Fallback lines (transient op, optran, timestep too small, stepping failed) fail every run of
+       the sense check and of the characteriser.
+     - Unit test ``fallbacks_are_found``.
+   * - M8
+     - A test fixture of BIASREF without its dummies left the first Newton steps of every run with
+       rppd terminals far from their bodies, and the kit's resistor model printed a warning there.
+       The extracted BIASREF, whose dummies tie IREF to VSS, gives none.
+     - low
+     - None in the product: a warning fails the run, as it should. The test fixture keeps the
+       dummies.
+     - Integration test ``a_buffer_gets_both_corners_twice_alike``.
+   * - M9
+     - CM2CMOS's energy at ss still creeps by about 0.05 fJ for each further nanosecond after the
+       characteriser's 3 ns window, so the spot check's longer window reads 2.4 % more.
+     - low
+     - None: it is half the spot check's allowance; a longer window costs every run of every cell.
+       Listed as a weakness in ``doc/characterisation.md``.
+     - The spot check's energy of CM2CMOS at ss.
+

@@ -1,11 +1,13 @@
 mod cdl;
 mod cell;
+mod characterise;
 mod devices;
 mod error;
 mod gds;
 mod geom;
 mod layout;
 mod lef;
+mod liberty;
 mod place;
 mod route;
 mod rules;
@@ -13,6 +15,7 @@ mod sense;
 mod solver;
 mod spice;
 mod template;
+mod wave;
 
 use cell::{Desc, Kind};
 use error::{io_error, Result};
@@ -33,6 +36,7 @@ struct Options {
     template: PathBuf,
     names: Vec<String>,
     file: Option<PathBuf>,
+    jobs: usize,
 }
 
 fn parse(args: &[String]) -> std::result::Result<Options, String> {
@@ -42,6 +46,7 @@ fn parse(args: &[String]) -> std::result::Result<Options, String> {
         template: PathBuf::from("tech/template.toml"),
         names: Vec::new(),
         file: None,
+        jobs: 1,
     };
     let mut it = args.iter();
     while let Some(arg) = it.next() {
@@ -51,6 +56,10 @@ fn parse(args: &[String]) -> std::result::Result<Options, String> {
             "--cells" => options.cells = PathBuf::from(value("--cells")?),
             "--template" => options.template = PathBuf::from(value("--template")?),
             "--file" => options.file = Some(PathBuf::from(value("--file")?)),
+            "--jobs" => {
+                let text = value("--jobs")?;
+                options.jobs = text.parse().ok().filter(|n| *n > 0).ok_or(format!("--jobs takes a count of workers, not {text}"))?;
+            }
             flag if flag.starts_with("--") => return Err(format!("unknown option {flag}")),
             name => options.names.push(name.to_string()),
         }
@@ -61,7 +70,8 @@ fn parse(args: &[String]) -> std::result::Result<Options, String> {
 const USAGE: &str = "usage:
   odlay build [--out DIR] [--cells DIR] [--template FILE] [CELL ...]
   odlay site-lef [--template FILE] [--file FILE]
-  odlay sense [--cells DIR] [--out DIR] [CELL ...]";
+  odlay sense [--cells DIR] [--out DIR] [CELL ...]
+  odlay characterise [--cells DIR] [--out DIR] [--jobs N] [CELL ...]";
 
 fn load(options: &Options) -> Result<(rules::Rules, template::Template)> {
     let kit = template::Template::read_kit(&options.template)?;
@@ -171,6 +181,7 @@ fn main() {
         "build" => build(&options),
         "site-lef" => site_lef(&options),
         "sense" => sense::run(&options.cells, &options.out, &options.names),
+        "characterise" => characterise::run(&characterise::Options { cells: &options.cells, out: &options.out, names: &options.names, jobs: options.jobs }),
         _ => {
             eprintln!("{USAGE}");
             std::process::exit(2);

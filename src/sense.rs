@@ -17,12 +17,12 @@ pub const RAIL_SHARE: f64 = 0.1;
 pub const MAX_PAIRS: usize = 10;
 
 /// Input levels of signoff's DLY1 entry: a 1 is P at vdd and N at vdd - 0.3 V.
-const INPUT_SWING: f64 = 0.3;
+pub const INPUT_SWING: f64 = 0.3;
 
-const SUPPLY: &str = "VDD";
-const GROUND: &str = "VSS";
-const BIAS: &str = "VBN";
-const BIAS_CELL: &str = "BIASREF";
+pub const SUPPLY: &str = "VDD";
+pub const GROUND: &str = "VSS";
+pub const BIAS: &str = "VBN";
+pub const BIAS_CELL: &str = "BIASREF";
 
 // function grammar
 
@@ -452,13 +452,20 @@ fn judge(desc: &Desc, plan: &Plan, figures: &spice::Figures, corner: &Corner) ->
     Ok((text, pass))
 }
 
+/// The bias reference of the fixture must have the ports that the fixture's line gives it.
+pub fn check_fixture(all: &BTreeMap<String, Desc>) -> Result<()> {
+    let fixture = ["IREF", BIAS, SUPPLY, GROUND];
+    match all.get(BIAS_CELL) {
+        Some(bias) if bias.ports == fixture => Ok(()),
+        Some(_) => Err(cell_error(BIAS_CELL, format!("the bias fixture needs the ports {}", fixture.join(" ")))),
+        None => Err(cell_error(BIAS_CELL, "has no description, and the bias fixture needs it")),
+    }
+}
+
 fn check(cells: &Path, out: &Path, all: &BTreeMap<String, Desc>, name: &str, corner: &Corner) -> Result<(String, bool)> {
     let desc = all.get(name).ok_or_else(|| cell_error(name, format!("has no description in {}", cells.display())))?;
     let plan = plan(desc).map_err(|e| cell_error(name, e))?;
-    let fixture = ["IREF", BIAS, SUPPLY, GROUND];
-    if all.get(BIAS_CELL).is_some_and(|bias| bias.ports != fixture) {
-        return Err(cell_error(BIAS_CELL, format!("the bias fixture needs the ports {}", fixture.join(" "))));
-    }
+    check_fixture(all)?;
     let subckts = schematics(cells, all, name)?;
     let deck = deck(desc, &plan, &subckts, corner)?;
     let figures = spice::run(&out.join("sense").join(name), "sense", &deck)?;

@@ -16,6 +16,19 @@ pub struct Corner {
 }
 
 pub const TT: Corner = Corner { name: "tt", mos: "mos_tt", res: "res_typ", vdd: 1.2, temp: 25.0 };
+pub const SS: Corner = Corner { name: "ss", mos: "mos_ss", res: "res_wcs", vdd: 1.08, temp: 125.0 };
+
+impl Corner {
+    /// The name of the corner with its supply and temperature, as the kit names its libraries:
+    /// tt_1p20V_25C.
+    pub fn label(&self) -> String {
+        format!("{}_{}V_{}C", self.name, format!("{:.2}", self.vdd).replace('.', "p"), self.temp)
+    }
+}
+
+/// Substrings of ngspice's output, lower case, that show an operating point or a time step found
+/// only by ngspice's fallbacks: the transient operating point after gmin and source stepping fail.
+pub const FALLBACK_PATTERNS: [&str; 4] = ["transient op", "optran", "timestep too small", "stepping failed"];
 
 /// Substrings of ngspice's output, lower case, that fail a run. A clean operating point prints
 /// none of them, so a warning of a singular matrix or a missing vector is never taken as a pass.
@@ -94,6 +107,11 @@ pub fn error_lines(text: &str) -> Vec<String> {
         .collect()
 }
 
+/// Lines of ngspice's output that show a fallback of FALLBACK_PATTERNS.
+pub fn fallback_lines(text: &str) -> Vec<String> {
+    text.lines().filter(|line| FALLBACK_PATTERNS.iter().any(|p| line.to_lowercase().contains(p))).map(|l| l.trim().to_string()).collect()
+}
+
 /// Writes `deck` as DIR/NAME.sp beside a copy of the kit's .spiceinit, runs ngspice in batch
 /// mode there and returns its figures. The log goes to DIR/NAME.log.
 pub fn run(dir: &Path, name: &str, deck: &str) -> Result<Figures> {
@@ -114,7 +132,8 @@ pub fn run(dir: &Path, name: &str, deck: &str) -> Result<Figures> {
     let log_path = dir.join(format!("{name}.log"));
     crate::write_file(&log_path, log.as_bytes())?;
 
-    let errors = error_lines(&log);
+    let mut errors = error_lines(&log);
+    errors.extend(fallback_lines(&log));
     if !output.status.success() || !errors.is_empty() {
         let status = match output.status.code() {
             Some(code) => format!("exit {code}"),
@@ -137,6 +156,19 @@ mod tests {
         assert!(figures.get("c1_yp").unwrap_err().contains("not a number"));
         assert!(figures.get("c2_yp").unwrap_err().contains("more than once"));
         assert!(figures.get("c3_yp").unwrap_err().contains("no figure"));
+    }
+
+    #[test]
+    fn corners_are_labelled_as_the_kit_labels_its_libraries() {
+        assert_eq!(TT.label(), "tt_1p20V_25C");
+        assert_eq!(SS.label(), "ss_1p08V_125C");
+    }
+
+    #[test]
+    fn fallbacks_are_found() {
+        let log = "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Transient op started\ntran: Timestep too small\n";
+        assert_eq!(fallback_lines(log).len(), 3);
+        assert!(fallback_lines("Note: Starting true gmin stepping\nNote: True gmin stepping completed\n").is_empty());
     }
 
     #[test]

@@ -9,6 +9,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import bias_line  # noqa: E402
+import bias_pin  # noqa: E402
 import cm2cmos  # noqa: E402
 import cout_delay  # noqa: E402
 import delay  # noqa: E402
@@ -21,7 +22,7 @@ import unit  # noqa: E402
 from figures import InputError, cell_devices, load, load_chain, log_values, switch_stages  # noqa: E402
 
 SCRIPTS = ["swing.py", "delay.py", "toggle.py", "tail.py", "bias_line.py", "unit.py", "margin.py", "cout_delay.py",
-           "offset.py", "cm2cmos.py"]
+           "offset.py", "cm2cmos.py", "bias_pin.py"]
 OUTPUT = """biasref tt: unit_min_ua=9.5488, unit_max_ua=10.652
 dly1 tt: swing_mv=300.43..300.48, tail_err_pct=1.0212, delay_ps=46.208, toggle_ghz=3.7592
 row dly1_swing, met on the schematic: 300.4289 mV (at least 240, at most 380) at tt
@@ -131,6 +132,13 @@ class Judges(unittest.TestCase):
         self.assertTrue(cm2cmos.judge_toggle(True, False)[0])
         for below, above in ((True, True), (False, False), (False, True)):
             self.assertFalse(cm2cmos.judge_toggle(below, above)[0])
+
+    def test_bias_pin(self):
+        for sign in (1, -1):
+            self.assertTrue(bias_pin.judge(134.5 * (1 + sign * bias_pin.TOLERANCE * 0.99), 134.5)[0])
+            self.assertFalse(bias_pin.judge(134.5 * (1 + sign * bias_pin.TOLERANCE * 1.01), 134.5)[0])
+        self.assertFalse(bias_pin.judge(134.5, 67.2)[0])
+        self.assertFalse(bias_pin.judge(134.5, -134.5)[0])
 
     def test_unit(self):
         for sign in (1, -1):
@@ -463,6 +471,22 @@ class Inputs(unittest.TestCase):
         (run / "run.log").write_text("delay_rise_ps = 2.45e+02\ndelay_fall_ps = 3.4e+0x2\n")
         done = subprocess.run([sys.executable, str(HERE / "cm2cmos.py"), str(table)], capture_output=True, text=True)
         self.assertIn("is no number", done.stderr)
+
+    def test_liberty_capacitance(self):
+        lib = self.write("a.lib", "library (x) {\n  cell (DLY1) {\n    pin (AP) {\n      capacitance : 0.0033;\n    }\n"
+                         "    pin (VBN) {\n      direction : input;\n      capacitance : 0.1345;\n    }\n  }\n"
+                         "  cell (TAP) {\n    pin (VBN) {\n      capacitance : 0.0002;\n    }\n  }\n}\n")
+        self.assertAlmostEqual(bias_pin.liberty_capacitance(lib, "DLY1", "VBN"), 134.5)
+        self.assertAlmostEqual(bias_pin.liberty_capacitance(lib, "TAP", "VBN"), 0.2)
+        with self.assertRaises(InputError):
+            bias_pin.liberty_capacitance(lib, "CM42_COUT", "VBN")
+        with self.assertRaises(InputError):
+            bias_pin.liberty_capacitance(lib, "DLY1", "IREF")
+        with self.assertRaises(InputError):
+            bias_pin.liberty_capacitance(self.path / "absent.lib", "DLY1", "VBN")
+        garbled = self.write("b.lib", "library (x) {\n  cell (DLY1) {\n    pin (VBN) {\n      capacitance : 0.13x;\n    }\n  }\n}\n")
+        with self.assertRaises(InputError):
+            bias_pin.liberty_capacitance(garbled, "DLY1", "VBN")
 
     def test_figure_absent(self):
         only_bias = self.write("bias.csv", "row,where,value,unit,netlist\nbiasref_unit_min,tt,9.5,uA,schematic\n")

@@ -34,21 +34,24 @@ would also take, and a pin that the slice's `ports` leave out, are refused.
 
 Two commands do everything on a fresh machine of this project's kind:
 
-    make all      # builds ODLAY, the GDS and LEF of every cell, and the extracted netlists
-    make check    # runs the tests and the sense check, builds, extracts, routes the block and runs the sign-off whole
+    make all      # builds ODLAY, the GDS and LEF of every cell, the extracted netlists and the Liberty
+    make check    # runs the tests and the sense check, builds, extracts, characterises, routes the block and runs the sign-off whole
 
 The project needs these tools on the machine: Rust (cargo), the z3 library, ngspice, KLayout, Magic,
 Netgen, OpenROAD, the IHP SG13G2 kit under `$PDK_ROOT`, and **signoff**, the project's sign-off command.
 `signoff run signoff/odlay.toml` judges the built views: DRC and LVS with the kit's decks, abutment,
-extraction, LEF, logic, the specification rows at the tt and ss corners, and the routed block. Only a last line of
+extraction, LEF, logic, Liberty and its arcs, the specification rows at the tt and ss corners, and the routed block. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is an open item listed in
 `signoff/pending`, which is where every unbuilt cell, row and fault of the plan stands.
 
 `make block` places and routes `block/central.v`, a block that uses every row cell, with OpenROAD
 on ODLAY's LEF and writes its GDS from the cells' own GDS (`doc/block.md`).
 
-After a change to a cell, `make lef` copies the rebuilt LEF views into `lef/`, which signoff compares
-with every new build. Three own studies run apart from the sign-off: `make study-rppd` (rppd mismatch
+After a change to a cell, `make lef` copies the rebuilt LEF views into `lef/`, and `make lib-copy`
+the rebuilt Liberty into `lib/` and the generated Verilog models into `cells/`; signoff compares all
+three with every new build. `make spot` measures one grid point of every table of the committed
+Liberty again with a deck of its own (`doc/characterisation.md`), and `make datasheet` writes
+`doc/datasheet.md` from the last sign-off run. Three own studies run apart from the sign-off: `make study-rppd` (rppd mismatch
 of one load against its segments), `make study-leakage` (the well junction that the TAP and FILL
 leakage rows cannot see, see `doc/well_leakage.md`) and `make study-mismatch` (CM42_COUT's offset with
 the mismatch of one group of devices at a time, see `doc/cm42_cout.md`).
@@ -58,6 +61,7 @@ the mismatch of one group of devices at a time, see `doc/cm42_cout.md`).
     target/release/odlay build [--out DIR] [--cells DIR] [--template FILE] [CELL ...]
     target/release/odlay site-lef [--template FILE] [--file FILE]
     target/release/odlay sense [--cells DIR] [--out DIR] [CELL ...]
+    target/release/odlay characterise [--cells DIR] [--out DIR] [--jobs N] [CELL ...]
 
 `ODLAY_DECK` may name a folder with copies of the kit's `sg13g2_tech_default.json`,
 `sg13g2_tech_mod.json` and `layers_def.drc`; ODLAY then reads its values from there. The two JSON
@@ -88,8 +92,19 @@ The CDL's rppd lines are simulated as the kit's `rppd` subcircuit with the `$SUB
 A missing or unreadable schematic, a port list that differs from the description, a garbled function,
 a missing figure and any ngspice error fail the check. ngspice has failed when it exits non-zero or
 prints a line that contains, in any case, error, warning, aborted, interrupted, fatal, not found,
-could not, cannot or no simulations run. Without cell names every cell with a function is checked and
-the others are listed on one line. A cell named without a function fails.
+could not, cannot or no simulations run, or that shows an operating point or time step found only by
+ngspice's fallbacks (transient op, optran, timestep too small, stepping failed). Without cell names
+every cell with a function is checked and the others are listed on one line. A cell named without a
+function fails.
+
+`odlay characterise` runs ngspice on the extracted netlists of the row cells (or the cells named) at
+tt and ss, over `--jobs` workers of one ngspice run each, and writes
+`build/lib/odlay_tt_1p20V_25C.lib`, `build/lib/odlay_ss_1p08V_125C.lib` and the Verilog model of each
+logic cell in `build/verilog/`, with its function and a specify block from the tables. A run that
+fails, converges only by a fallback or whose outputs do not switch fails the corner with the cell and
+the point, and nothing is written for that corner. The time each cell took goes to
+`build/characterise/times.txt`. `doc/characterisation.md` gives the measurements and the Liberty's
+form.
 
 ## Describing a cell
 
@@ -163,12 +178,13 @@ mends those two things in the text lef21 returns. z3 0.22 links the system's lib
 
 | Path | Contents |
 |---|---|
-| `src/` | the crate: rules, template, cell, devices, place, route, solver, gds, lef, cdl, spice, sense |
+| `src/` | the crate: rules, template, cell, devices, place, route, solver, gds, lef, cdl, spice, sense, characterise, liberty, wave |
 | `tech/template.toml` | row template: site, tracks, rails, bias line, well bands, tap strips, channel |
-| `cells/` | descriptions (`.toml`), schematics (`.cdl`) and Verilog models |
+| `cells/` | descriptions (`.toml`), schematics (`.cdl`) and Verilog models (generated for the row cells by `make lib-copy`) |
 | `lef/` | committed LEF views, generated by `make lef` |
-| `block/` | the routed block: netlist, OpenROAD stages and the GDS script |
+| `lib/` | committed Liberty at tt and ss, generated by `make lib-copy` |
+| `block/` | the routed block: netlist, OpenROAD stages, the GDS script, and the loads and slews its cells meet (`loads.tcl`) |
 | `benches/` | ngspice benches of the specification rows, and own studies |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `tests/` | crate tests, cases, hand checks of the bench figures, planted faults |
-| `doc/` | design review, stage times, well leakage |
+| `tests/` | crate tests, cases, hand checks of the bench figures, the Liberty spot check, planted faults |
+| `doc/` | design review, stage times, characterisation, datasheet, well leakage |
