@@ -106,6 +106,37 @@ def no_kit():
     return Path("models"), Path("spiceinit")
 
 
+
+# an ASCII rawfile of three points, as ngspice writes it
+RAW = """Title: spot buf edges at tt
+Command: ngspice-45
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 3
+Variables:
+	0	time	time
+	1	v(yp)	voltage
+	2	v(yn)	voltage
+	3	i(vcell)	current
+Values:
+ 0	0.000000000000000e+00
+	9.000000000000000e-01
+	1.200000000000000e+00
+	-2.000000000000000e-05
+
+ 1	1.000000000000000e-12
+	9.500000000000000e-01
+	1.150000000000000e+00
+	-2.500000000000000e-05
+
+ 2	2.000000000000000e-12
+	1.200000000000000e+00
+	9.000000000000000e-01
+	-2.000000000000000e-05
+
+"""
+
 class LibertyReading(unittest.TestCase):
     def test_case_libraries_read(self):
         corner, plans = spot.read_library(TT)
@@ -368,12 +399,13 @@ class Measurement(unittest.TestCase):
                 self.assertAlmostEqual(got, want, places=6, msg=edge)
 
     def test_raw_files(self):
-        columns = spot.read_raw(CASES / "edge.raw")
-        self.assertEqual(columns["time"], [0.0, 1e-12, 2e-12])
-        self.assertEqual(columns["i(vcell)"], [-2e-05, -2.5e-05, -2e-05])
-        text = (CASES / "edge.raw").read_text()
+        text = RAW
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "spot.raw"
+            path.write_text(text)
+            columns = spot.read_raw(path)
+            self.assertEqual(columns["time"], [0.0, 1e-12, 2e-12])
+            self.assertEqual(columns["i(vcell)"], [-2e-05, -2.5e-05, -2e-05])
             for garbled in (text.replace("No. Points: 3", "No. Points: 4"), text.replace("\t-2.500000000000000e-05\n", ""),
                             text.replace("Flags: real", "Flags: complex"), text.replace("9.500000000000000e-01", "nan"),
                             text.replace(" 1\t1.0", " 7\t1.0"), text.split("Values:")[0]):
