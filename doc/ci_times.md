@@ -1,25 +1,46 @@
 # CI stage times
 
-All figures below come from one run of `.ci/run` on a clean clone of commit dd514ee (PMOS, CM2CMOS,
-CENTRAL4 and the routed block), with an empty HOME and an empty cargo home, restricted to two cores by
-`taskset -c 0,1` on a machine of this project's kind (2026-12-23). The run ended with `SIGNOFF OPEN`
-and took 459 s in all.
+All figures below come from one run of `.ci/run` on a clean clone of commit 964556f (the Liberty of
+the central cells, the spot check and the datasheet), with an empty HOME and an empty cargo home,
+restricted to two cores by `taskset -c 0,1` on a machine of this project's kind (2026-12-23). The run
+ended with `SIGNOFF OPEN` and took 834 s in all.
 
 | Stage | Wall time | Budget in the plan |
 |---|---|---|
-| apt install | about 2 s (the rest of the total) | |
-| `make test`: crates fetched and built, `cargo test --release`, hand-check tests | 81 s | 8 min with install |
+| apt install | about 10 s (the rest of the total) | |
+| `make test`: crates fetched and built, `cargo test --release`, hand-check, spot-check and datasheet tests | 128 s | 8 min with install |
 | `make sense`: the schematics of DLY1, CM42_COUT and CM2CMOS over their codes | 1 s | |
 | `make cells`: layout of every cell and slice | 0 s | 4 min |
-| `make extract` | 3 s | 16 min with characterisation |
-| `make block`: floorplan 0.2 s, place 0.1 s, route 4.2 s, GDS 1.9 s | 7 s | 4 min |
-| `make signoff`: `signoff run` whole, faults included | 341 s | 25 min |
-| `make hand`: bench figures against hand calculations and second simulations | 24 s | |
+| `make extract` | 4 s | 16 min with characterisation |
+| `make lib`: `odlay characterise --jobs 2` at tt and ss | 244 s | (with extraction) |
+| `make spot`: the Liberty spot check | 28 s | |
+| `make block`: floorplan, place, route and GDS | 8 s | 4 min |
+| `make signoff`: `signoff run` whole, faults included | 377 s | 25 min |
+| `make hand`: bench figures against hand calculations and second simulations | 35 s | |
 
-Inside the sign-off run the checks ran in parallel: drc 18 s, abutment 28 s, lvs 22 s, pex 22 s,
-routed 27 s, logic 119 s, spec 323 s, faults 14 s. The mismatch benches still take most of spec. The
-previous issue's run (commit 5740544, without CM2CMOS, CENTRAL4 and the block) took 393 s with 299 s
-of sign-off, and the run before the mismatch benches (commit 33e5d9f) 187 s with 100 s.
+Inside the sign-off run the checks ran in parallel: drc 39 s, abutment 24 s, lvs 39 s, pex 39 s,
+routed 45 s, liberty 1 s, arcs 126 s, logic 138 s, spec 352 s, faults 22 s. The previous issue's run
+(commit dd514ee, without the Liberty) took 459 s with 341 s of sign-off.
+
+## Characterisation time of each cell
+
+`odlay characterise` prints, and writes to `build/characterise/times.txt`, the number of ngspice runs
+of each cell at each corner and the sum of their wall times. In the run above, two runs went at once on
+the two cores, so the corners took 119 and 122 s of wall time.
+
+| Cell | Runs at tt | Time at tt | Runs at ss | Time at ss |
+|---|---|---|---|---|
+| TAP | 2 | 0.2 s | 2 | 0.2 s |
+| FILL | 2 | 0.2 s | 2 | 0.2 s |
+| BIASREF | 3 | 0.4 s | 3 | 0.4 s |
+| DLY1 | 8 | 15.3 s | 8 | 14.8 s |
+| CM2CMOS | 8 | 20.6 s | 8 | 26.2 s |
+| CM42_COUT | 23 | 198.5 s | 23 | 200.8 s |
+
+A logic cell takes one run a side state at the reference point, one for leakage, one for VBN and five
+for the tables of each chosen state (five loads and both edges a run). CM42_COUT has six side states
+and three chosen ones, and its extracted netlist of 464 lines makes each run about ten times as long
+as DLY1's.
 
 ## DRC time per cell and per abutment junction
 
