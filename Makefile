@@ -8,7 +8,7 @@ OPENROAD := openroad -no_init -no_splash -threads 2 -exit
 
 JOBS    ?= $(shell nproc)
 
-.PHONY: all odlay cells lef extract lib lib-copy spot datasheet block signoff test sense hand check study-rppd study-leakage study-mismatch clean
+.PHONY: all odlay cells lef extract lib lib-copy spot datasheet block access signoff test sense hand check study-rppd study-leakage study-mismatch clean
 
 all: cells extract lib
 
@@ -42,12 +42,23 @@ spot: extract
 datasheet:
 	$(PYTHON) benches/datasheet.py $(VALUES)
 
-# the routed block of the row cells, one OpenROAD stage a database, then its GDS
+# the routed block of the row cells, one OpenROAD stage a database, then its GDS; it fails on
+# any routing violation or pin without access
 block: cells
 	@$(MAKE) --no-print-directory $(BLOCK)/central.gds
-	@count=$$(grep "Number of violations" $(BLOCK)/3_route.log | tail -1 | sed 's/.*= *\([0-9]*\).*/\1/'); \
-	echo "detailed-routing violations: $${count:-none reported}"; \
-	test "$$count" = 0
+	@$(PYTHON) block/route_check.py $(BLOCK)/3_route.log
+
+# each row cell alone in a small block, routed as the block is
+ACCESS_CELLS := BIASREF DLY1 CM42_COUT CM2CMOS
+access: cells
+	@mkdir -p build/access
+	@for cell in $(ACCESS_CELLS); do \
+	  CELL=$$cell $(OPENROAD) block/access.tcl > build/access/$$cell.log 2>&1 || { tail -20 build/access/$$cell.log; exit 1; }; \
+	done
+	@$(PYTHON) block/route_check.py $(foreach cell,$(ACCESS_CELLS),build/access/$(cell).log)
+
+block/central.v: block/central.py
+	$(PYTHON) block/central.py > $@
 
 $(BLOCK)/1_floorplan.odb: block/floorplan.tcl block/central.v $(wildcard lef/*.lef)
 $(BLOCK)/2_place.odb: block/place.tcl $(BLOCK)/1_floorplan.odb
@@ -72,6 +83,7 @@ test:
 	$(PYTHON) tests/hand/run_tests.py
 	$(PYTHON) -m unittest discover -s tests/spot -p "test_*.py"
 	$(PYTHON) -m unittest discover -s tests/datasheet -p "test_*.py"
+	$(PYTHON) -m unittest discover -s tests/block -p "test_*.py"
 
 # each cell's CDL at tt over every input code against its function
 sense: odlay
@@ -82,7 +94,7 @@ hand:
 	for check in swing delay toggle tail bias_line unit margin cout_delay offset cm2cmos bias_pin; do $(PYTHON) tests/hand/$$check.py $(VALUES) || exit 1; done
 
 check:
-	@for stage in test sense cells extract lib spot block signoff hand; do \
+	@for stage in test sense cells extract lib spot access block signoff hand; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

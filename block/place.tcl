@@ -3,11 +3,12 @@ set results build/block
 read_db $results/1_floorplan.odb
 
 # global placement
-# The cells have no Liberty, so placement is driven by wire length alone. The first pass
-# leaves the pins out, and the pins then go to the edges next to their cells.
-global_placement -skip_io -density 0.7
+# Placement is driven by wire length alone. The first pass leaves the pins out, and the pins
+# then go to the edges next to their cells. The target density lies above the netlist's 83 %
+# of the core.
+global_placement -skip_io -density 0.9
 place_pins -hor_layers Metal3 -ver_layers Metal4 -exclude top:* -exclude bottom:*
-global_placement -density 0.7
+global_placement -density 0.9
 
 # legalisation
 detailed_placement

@@ -9,7 +9,8 @@ read_db $results/2_place.odb
 set_routing_layers -signal Metal3-Metal5
 
 global_route -verbose
-detailed_route -or_seed 42 -output_drc $results/3_route_drc.rpt -verbose 1
+# A fixed seed and a fixed count of iterations make the result a function of the inputs alone.
+detailed_route -or_seed 42 -droute_end_iter 20 -output_drc $results/3_route_drc.rpt -verbose 1
 
 write_db $results/3_route.odb
 write_def $results/central.def

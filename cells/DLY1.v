@@ -16,8 +16,8 @@ module DLY1 (AP, AN, YP, YN, VBN, VDD, VSS);
 	// Timing
 
 	specify
-		(AP => YP) = (0.045, 0.042);
-		(AN => YN) = (0.045, 0.042);
+		(AP => YP) = (0.046, 0.043);
+		(AN => YN) = (0.046, 0.043);
 	endspecify
 
 endmodule

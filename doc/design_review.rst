@@ -8,7 +8,7 @@ building the first cells found cases B1 to B5, and a review of those changes fou
 plan then moved to tapped cells, reviewed as T1 to T4, and building them found C1 to C3. Building
 CM42_COUT found G1 to G6, its review H1 to H9, sizing it against mismatch G7, and the review of that
 J1 to J7. PMOS devices, CM2CMOS, the slice CENTRAL4 and the routed block found K1 to K8, and their
-review L1 to L11. Characterising the central cells found M1 to M9. Each row names the test or run that covers it; a row whose part is not built yet names its
+review L1 to L11. Characterising the central cells found M1 to M9, and the pins and the dense block N1 to N6. Each row names the test or run that covers it; a row whose part is not built yet names its
 row in ``signoff/pending``.
 
 Figures quoted from a run name it. "Sign-off run" is ``signoff run signoff/odlay.toml`` on the
@@ -1052,4 +1052,70 @@ checks, or of the spot check.
      - None: it is half the spot check's allowance; a longer window costs every run of every cell.
        Listed as a weakness in ``doc/characterisation.md``.
      - The spot check's energy of CM2CMOS at ss.
+
+
+Found while making the pins route in a dense block
+--------------------------------------------------
+
+The block of ``make block`` grew to 67 cells at 83 % of its core, and the input pins were redrawn.
+Each case below was found by a run of ``make block``, ``make access`` or the build's access check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - An input pin under the bias line leaves no room for the router's Metal2 patch of minimum area
+       either way. Up, it overlaps the bias line, a short that the kit's DRC deck merges away. Down,
+       it comes within Mn_b of a patch on the same track in the mirrored row across the shared rail.
+       The dense block on the LEF of 964556f ended with 8 violations after 20 iterations (four
+       spacings between patches of two rows, four shorts to VBN), all at CM42_COUT's inputs.
+     - high
+     - Each pin on a gate leads up over its finger to the lowest Metal1 track whose patch drawn down
+       keeps Mn_b from the bias line (2.52 um).
+     - ``make block``: 0 violations after the 2nd of 20 iterations; ``make access``.
+   * - N2
+     - Nothing in the build looked at a pin's room for a patch, so a cell could be drawn that no
+       router reaches cleanly and only a dense block would show it.
+     - high
+     - Every build looks for each signal pin's on-track Via1 access points with room for a patch up
+       and down its track, away from other nets' Metal2 by Mn_b and from the cell's top and bottom
+       edges by half of it, and stops when a pin has none.
+     - Unit tests in ``src/access.rs``: a pin under the bias line, a lead 5 nm short of the via's
+       endcap, another net's Metal2 at the spacing and 5 nm inside it, on the next track, and a
+       patch past the cell's edge; every row cell's build report.
+   * - N3
+     - ``make block`` read only the last violation count and ran the router's default of 64
+       iterations, which took 833 s on the earlier dense trial; a pin that the router could not
+       reach left only a warning in its log.
+     - medium
+     - Detailed routing stops after 20 iterations, and ``block/route_check.py`` fails on a count
+       other than 0, on no count at all and on any warning or error about access.
+     - ``tests/block/test_route_check.py``.
+   * - N4
+     - OpenROAD's global placement diverged (GPL-0305) on a block of one instance, so the per-cell
+       access block could not be placed that way.
+     - low
+     - The lone cell is put in the middle of its row and legalised.
+     - ``make access``.
+   * - N5
+     - The leads add wiring to every input. On the sign-off run of this change DLY1's toggle rate at
+       ss fell from 3.21 to 3.07 GHz against its 3 GHz row, and its delay rose from 44.3 to 46.6 ps
+       at tt; CM42_COUT's rose from 207.1 to 209.8 ps at tt and 227.5 to 230.6 ps at ss.
+     - medium
+     - None: every row that passed still passes. The lead is the shortest that reaches an on-track
+       point with room both ways; an access point between tracks would save 0.33 um of lead at the
+       cost of the router's preference for on-track points, and was not tried.
+     - Rows ``dly1_toggle``, ``dly1_delay`` and ``cout_delay`` at tt and ss.
+   * - N6
+     - The block's global placement aimed at a density of 0.7, under the 83 % that the dense
+       netlist fills.
+     - low
+     - The target density is 0.9.
+     - ``make block``.
 

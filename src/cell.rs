@@ -1,3 +1,4 @@
+use crate::access;
 use crate::devices::{self, Band, Device, Dims, Fixed, MosSpec, ResistorSpec};
 use crate::error::{cell_error, io_error, Result};
 use crate::geom::{round_up, to_nm, Nm, Rect};
@@ -173,6 +174,8 @@ pub struct Report {
     pub devices: Vec<String>,
     /// one line per routed net: its tracks and column spans
     pub trunks: Vec<String>,
+    /// one line per signal pin: its first Via1 access point and their count
+    pub access: Vec<String>,
 }
 
 pub fn build(desc: &Desc, built: &BTreeMap<String, Layout>, rules: &Rules, template: &Template) -> Result<(Layout, Report)> {
@@ -196,8 +199,27 @@ pub fn build(desc: &Desc, built: &BTreeMap<String, Layout>, rules: &Rules, templ
         return Err(cell_error(&desc.name, format!("pin {} is no port of the cell", pin.net)));
     }
     layout.normalise();
-    let report = Report { width_sites: layout.width / template.site, ..report };
+    let mut report = Report { width_sites: layout.width / template.site, ..report };
+    if layout.row {
+        report.access = access_points(desc, &layout, rules, template)?;
+    }
     Ok((layout, report))
+}
+
+/// One line a signal pin with its first access point, or an error naming the pins that have none.
+fn access_points(desc: &Desc, layout: &Layout, rules: &Rules, template: &Template) -> Result<Vec<String>> {
+    let signals: Vec<String> = layout.ports.iter().filter(|p| p.power.is_none() && p.name != template.bias_net).map(|p| p.name.clone()).collect();
+    let access = access::AccessRules::new(rules, template.site, template.pitch, template.height);
+    let found = access::points(layout, &signals, &access);
+    let missing: Vec<&str> = signals.iter().filter(|s| found[*s].is_empty()).map(String::as_str).collect();
+    if !missing.is_empty() {
+        return Err(cell_error(
+            &desc.name,
+            format!("no on-track Via1 access point with room for a Metal2 patch of minimum area up and down the track: {}", missing.join(", ")),
+        ));
+    }
+    let um = |nm: Nm| nm as f64 / 1000.0;
+    Ok(signals.iter().map(|s| format!("access {s} x {:.3} y {:.3} of {}", um(found[s][0].0), um(found[s][0].1), found[s].len())).collect())
 }
 
 fn ports(desc: &Desc, template: &Template) -> Vec<Port> {
@@ -607,6 +629,7 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
         wire: solver::value(&best, &routing.wire),
         width_sites,
         stats: Some(model.stats.clone()),
+        access: Vec::new(),
     };
     Ok((layout, report))
 }

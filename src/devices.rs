@@ -1,3 +1,4 @@
+use crate::access;
 use crate::error::{cell_error, Result};
 use crate::geom::{round_up, Nm, Rect};
 use crate::layout::{Layer, Pin, Shape};
@@ -22,7 +23,6 @@ pub struct Dims {
     pub gate_y: Nm,
     pub active_bottom: Nm,
     pub active_top_limit: Nm,
-    pub pin_bottom: Nm,
     pub pin_length: Nm,
     pub keep_n: Nm,
     pub keep_r: Nm,
@@ -123,7 +123,6 @@ impl Dims {
             gate_y,
             active_bottom,
             active_top_limit: template.nwell_y - r("NW_d"),
-            pin_bottom: rail_half + r("M1_e"),
             pin_length: template.pin_min_length,
             keep_n,
             keep_r,
@@ -468,7 +467,12 @@ pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<
             }
             continue;
         }
-        let pin = Rect::new(gx - dims.wire / 2, dims.pin_bottom, gx + dims.wire / 2, dims.gate_y + gate_pad.1);
+        // Under the bias line no Metal2 patch of minimum area fits both up and down the track,
+        // so the pin leads up over the finger to the lowest access point above it that has room.
+        let access_y = access::AccessRules::new(rules, dims.site, dims.track_pitch, dims.height).lowest_above(dims.bias_top);
+        let (lead, pad) = lead_up(&spec.name, net, gx, pitch, access_y, dims, rules)?;
+        let pin = Rect::new(pad.x0.min(lead.x0), lead.y0, pad.x1.max(lead.x1), pad.y1);
+        reach_y = reach_y.max(pin.y1);
         pins.push(Pin { net: net.clone(), layer: Layer::Metal1, rect: pin });
         out.add(Layer::Metal1, pin, net);
     }
@@ -604,29 +608,33 @@ struct Lead {
     top: Nm,
 }
 
-/// Metal1 lead from a gate pad up between the finger's source and drain strips
-/// to a Via1 high enough that its Metal2 spur clears the bias line.
-fn gate_lead(device: &str, net: &str, gx: Nm, pitch: Nm, dims: &Dims, rules: &Rules) -> Result<Lead> {
-    let r = |name: &str| rules.get(name);
+/// Metal1 from a gate pad up between the finger's source and drain strips to the pad of a
+/// Via1 centred at `via_y`: the lead and the pad.
+fn lead_up(device: &str, net: &str, gx: Nm, pitch: Nm, via_y: Nm, dims: &Dims, rules: &Rules) -> Result<(Rect, Rect)> {
     let half = dims.wire / 2;
     // long side along y, so the via sits between the strips
     let pad = (dims.via / 2 + dims.via_side, dims.via / 2 + dims.via_end);
     let lead_half = half.max(pad.0);
     let gap = pitch / 2 - half - lead_half;
-    if gap < r("M1_b") {
+    if gap < rules.get("M1_b") {
         return Err(cell_error(
             device,
             format!("the gate lead of {net} comes {gap} nm from the neighbouring strips, under M1_b"),
         ));
     }
+    Ok((Rect::new(gx - half, dims.gate_y, gx + half, via_y), Rect::centred(gx, via_y, 2 * pad.0, 2 * pad.1)))
+}
+
+/// Metal1 lead from a gate pad up between the finger's source and drain strips
+/// to a Via1 high enough that its Metal2 spur clears the bias line.
+fn gate_lead(device: &str, net: &str, gx: Nm, pitch: Nm, dims: &Dims, rules: &Rules) -> Result<Lead> {
     let m2_gap = pitch / 2 - dims.m2_wire;
-    if m2_gap < r("Mn_b") {
+    if m2_gap < rules.get("Mn_b") {
         return Err(cell_error(device, format!("the gate spur of {net} comes {m2_gap} nm from the strips' spurs, under Mn_b")));
     }
 
     let via_y = dims.spur_via;
-    let lead = Rect::new(gx - half, dims.gate_y, gx + half, via_y);
-    let via_pad = Rect::centred(gx, via_y, 2 * pad.0, 2 * pad.1);
+    let (lead, via_pad) = lead_up(device, net, gx, pitch, via_y, dims, rules)?;
     Ok(Lead {
         shapes: vec![
             (Layer::Metal1, lead),

@@ -1,3 +1,4 @@
+mod access;
 mod cdl;
 mod cell;
 mod characterise;
@@ -147,7 +148,7 @@ fn build(options: &Options) -> Result<()> {
         if report.stats.is_some() {
             lines += &format!("channel_tracks {}\n", report.channel_tracks);
         }
-        for line in report.devices.iter().chain(&report.trunks) {
+        for line in report.devices.iter().chain(&report.trunks).chain(&report.access) {
             lines += &format!("{line}\n");
         }
         write_file(&options.out.join("report").join(format!("{name}.txt")), lines.as_bytes())?;

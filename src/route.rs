@@ -1,3 +1,4 @@
+use crate::access::AccessRules;
 use crate::devices::{Band, Device, Dims, Reach};
 use crate::geom::{Nm, Rect};
 use crate::layout::{Layer, Pin, Shape};
@@ -264,9 +265,14 @@ pub fn build(
         .enumerate()
         .filter_map(|(i, n)| Some((i, n.pin.clone()?, n.pin_track.clone()?)))
         .collect();
+    // A pin hangs from its trunk, so the trunk must lie where a via's patch drawn downwards
+    // clears the bias line.
+    let access_y = AccessRules::new(rules, dims.site, channel.pitch, dims.height).lowest_above(dims.bias_top);
+    let lowest_pin_track = (access_y - channel.y(0) + channel.pitch - 1).div_euclid(channel.pitch).max(0);
     for (i, p, track) in &pins {
         model.assert(&p.ge(0));
         model.assert(&p.le(w - 1));
+        model.assert(&track.ge(lowest_pin_track));
         // the strip runs down from the trunk: clear of lower trunks and of the devices it reaches
         for (j, m) in nets.iter().enumerate() {
             if j == *i {

@@ -202,14 +202,15 @@ fn deck_with_m1_space(space: &str) -> PathBuf {
 
 #[test]
 fn gate_lead_clears_its_neighbours_up_to_the_metal_space() {
-    // the lead comes 0.27 um from the strips either side of its gate
+    // the leads of the pin and of the internal gate come 0.27 um from the strips either side
     let cells = Path::new("tests/cases/ingate");
     let at = build_with(&scratch("lead-at"), cells, "INGATE", Some(&deck_with_m1_space("0.27")));
     assert!(at.status.success(), "{}", stderr(&at));
     let past = build_with(&scratch("lead-past"), cells, "INGATE", Some(&deck_with_m1_space("0.275")));
     assert!(!past.status.success());
     let text = stderr(&past);
-    assert!(text.contains("cell MB") && text.contains("gate lead of MID") && text.contains("under M1_b"), "{text}");
+    // the pin's lead on MA is drawn, and refused, before the internal lead on MB
+    assert!(text.contains("cell MA") && text.contains("gate lead of A") && text.contains("under M1_b"), "{text}");
 }
 
 #[test]
@@ -619,6 +620,17 @@ fn lone_pmos_sits_under_the_ntap_strip_with_its_gate_row_below() {
     assert_eq!(sources, 2);
     let report = Report::read(&out, "PLONE");
     assert!(report.trunks.contains_key("A") && report.trunks.contains_key("Y"), "{:?}", report.trunks.keys());
+}
+
+#[test]
+fn a_pin_that_the_router_places_hangs_where_its_patch_clears_the_bias_line() {
+    // With no NMOS the channel starts at 2.1 um, where a patch drawn down from the trunk would
+    // come within Mn_b of the bias line, so A's trunk takes the track at 2.52 um.
+    let out = built("pmos", "PLONE");
+    let text = std::fs::read_to_string(out.join("report/PLONE.txt")).unwrap();
+    assert!(text.lines().any(|l| l == "channel_tracks 12"), "{text}");
+    assert!(text.lines().any(|l| l == "trunk A track 1 1..2"), "{text}");
+    assert!(text.lines().any(|l| l.starts_with("access A ") && l.contains(" y 2.520 ")), "{text}");
 }
 
 #[test]

@@ -68,8 +68,9 @@ the mismatch of one group of devices at a time, see `doc/cm42_cout.md`).
 files are merged as the kit's deck merges them, so the default file wins on a shared key.
 
 A build writes `build/gds/NAME.gds`, `build/lef/NAME.lef` and `build/report/NAME.txt` (the z3 model's
-size, its resource count, the solve time, each device's first column, and each routed net's tracks
-and column spans, such as `trunk SUMP track 0 3..26 track 2 28..31`). An unsat or unknown result, or the resource limit
+size, its resource count, the solve time, each device's first column, each routed net's tracks
+and column spans, such as `trunk SUMP track 0 3..26 track 2 28..31`, and each signal pin's access
+points). An unsat or unknown result, or the resource limit
 reached, stops the build with the cell's name, the result and the last constraint group, and no file
 of that cell is written.
 
@@ -167,6 +168,16 @@ A port with more than one terminal in the cell (the gates of two devices, or a g
 reached from the channel on its NMOS gates too, and its pin is placed by the router; a pin drawn on
 one gate would leave the others apart. A port on a single NMOS gate keeps its pin on the gate. The
 second device of a mirror pair is a copy of the first, so the two gates' ports must be reached alike.
+
+A router drops a Via1 on a Metal1 pin and draws a Metal2 patch of minimum area (Mn_d over Mn_a,
+0.72 um at 0.2 um) from it, up or down its track. Under the bias line there is no room for that
+either way, so a pin on a gate leads up over the middle finger, as an internal gate does, to the
+lowest Metal1 track whose patch drawn downwards keeps Mn_b from the bias line (2.52 um). Every build
+then looks for each signal pin's on-track Via1 access points: a Metal2 track in x, a Metal1 track in
+y, the via's Metal1 enclosure inside the pin's metal, and both patches clear of every other net's
+Metal2 by Mn_b and of the cell's top and bottom edges by half of it, where the mirrored row's
+patches may face them. A signal pin without one stops the build, and the report lists each pin's
+first point and their count, such as `access AP x 2.160 y 2.520 of 1`.
 
 ## Crates
 

@@ -1,48 +1,52 @@
 # The routed block `central`
 
-`central` is the first block placed and routed from the library's row cells. Three DLY1 chains of two,
-two and three stages drive the three input pairs of one CM42_COUT, whose output pair CP and CN is a
-port of the block and drives a CM2CMOS. One BIASREF makes VBN for every cell from the current into
-IREF. TAP and FILL come in through endcap and filler placement, so every row cell of the library is in
-the block. Its netlist is `block/central.v`, and signoff's `routed` check judges its GDS with the kit's
-DRC and LVS decks against the cells as they are drawn now.
+`central` is the block that `make block` places and routes from the library's row cells, and the
+one that signoff's `routed` check judges with the kit's DRC and LVS decks against the cells as they
+are drawn now. It is dense on purpose. Eight CM42_COUT majorities take their 24 input pairs through
+DLY1 chains of one, two and three stages, four more majorities take the outputs of earlier ones, and
+six CM2CMOS convert the outputs of the last six to CMOS. One BIASREF makes VBN for every cell from
+the current into IREF, and TAP and FILL come in through endcap and filler placement, so every row
+cell of the library is in the block. The netlist `block/central.v` is written by `block/central.py`.
+
+| Cells | Count |
+|---|---|
+| DLY1 | 48, in 24 chains of 1, 2 and 3 stages |
+| CM42_COUT | 12: majority0 to majority7 from the chains; majority8 from 0, 1, 2; majority9 from 3, 4, 5; majority10 from 6, 7, 8; majority11 from 9, 10 and 0 |
+| CM2CMOS | 6, on the outputs of majority6 to majority11 |
+| BIASREF | 1 |
+| TAP, FILL | 30 endcaps and 911 fillers in the run below |
 
 | Port | Direction | Use |
 |---|---|---|
-| A0P, A0N | input | pair into chain 0 (two DLY1), then X0P and X0N of CM42_COUT |
-| A1P, A1N | input | pair into chain 1 (two DLY1), then X1 |
-| A2P, A2N | input | pair into chain 2 (three DLY1), then X2 |
+| A0_0P, A0_0N to A7_2P, A7_2N | input | the pair into chain `A<majority>_<input>` |
 | IREF | input | 10 uA into BIASREF |
-| CP, CN | output | CM42_COUT's output pair, kept as ports to probe the CML side |
-| Y | output | CM2CMOS's CMOS output |
+| C11P, C11N | output | majority11's pair, kept as ports to probe the CML side |
+| Y6 to Y11 | output | the CMOS outputs |
 | VBN | inout | the bias line, made by BIASREF |
 | VDD, VSS | inout | supplies |
 
-## CM2CMOS
-
-CM2CMOS went into `block/central.v` as one line once its LEF and GDS existed, in the same commit that
-listed it among signoff's library cells, since `routed` fails on a row cell that the block does not
-use. Nothing else in the flow changed: the floorplan reads every LEF in `lef/` and the GDS script takes
-each master's GDS by name.
+Every signal pin of every cell is wired. majority0's output feeds majority8 and majority11, and the
+outputs of majority6 to majority10 feed a later majority and a CM2CMOS each.
 
 ## Floorplan
 
-The die is 129.6 by 45.36 um. Its core holds four rows of 250 `odlay_site` sites (120 um) from
-(4.8, 7.56), so the core's y origin is one row height. The rows alternate R0 and MX, so neighbouring
-rows share a rail. CM42_COUT (231 sites) fits in one row between the two TAPs. The ten cells of the
-netlist fill 58 % of the core. `tapcell -endcap_master TAP` puts a TAP at both ends of every row and
-nowhere else, because every cell ties its own wells. FILL takes every gap that placement leaves.
+The core holds fifteen rows of 400 `odlay_site` sites (192 um) from (4.8, 7.56), 21,773 um2, so the
+core's y origin is one row height. The netlist's cells take 18,140 um2, and OpenROAD reports an
+effective utilisation of 0.833. The rows alternate R0 and MX, so neighbouring rows share a rail. A
+row holds one CM42_COUT (231 sites) between its two end TAPs with 163 sites beside it.
+`tapcell -endcap_master TAP` puts a TAP at both ends of every row and nowhere else, because every
+cell ties its own wells. Global placement aims at a density of 0.9, above the netlist's share of the
+core, and FILL takes every gap that legalisation leaves.
 
 Tracks are made on Metal1 to Metal5 with an x offset of 0.24 um, an x pitch of 0.48 um, a y offset of
 0 and a y pitch of 0.42 um. This is the cells' own grid, so each pin's Via1 access point lies on a
-Metal2 track and the horizontal tracks follow the cells' 18 tracks.
+Metal2 track and a Metal1 track.
 
 ## Supplies and VBN
 
 The cells' Metal1 rails run along every row once the rows are filled, and pdngen draws them again as
 followpins. A VDD strap and a VSS strap on Metal4 run down the TAP column at each end of the rows, with
-a Via1 to Via3 stack on each rail of their own net. Two strap columns are enough for rows of 120 um
-in a block that draws well under 1 mA, so the rest of the block is free of supply straps.
+a Via1 to Via3 stack on each rail of their own net.
 
 VBN is connected globally like a supply (`add_global_connection -net VBN -pin_pattern {^VBN$} -power`),
 so it is a special net that the router leaves alone. `global_connect` runs again after FILL is placed,
@@ -60,19 +64,38 @@ every row's bias line. `check_power_grid` finds VDD, VSS and VBN each in one pie
 The pins of VDD, VBN and VSS sit on the left straps at the top edge. The signal pins are placed on
 Metal3 at the left and right edges, next to their cells.
 
-## Routing layers
+## Pins
 
-Signals are routed on Metal3 to Metal5. Metal1 and Metal2 are the cells' own wiring and are mostly
-under OBS in their LEF. A wire passing over a cell's Metal2 trunks would load one leg of a symmetric
-pair more than the other. No Metal2 wire can cross a row anyway, because the bias line spans every
-cell. Metal2 therefore only carries the stack from each pin's Via1 up to Metal3, with the min-area
-patch that the router adds, and in the run below it holds no Metal2 wire at all. TopMetal1 and
-TopMetal2 are left for supplies above the block. Global and detailed routing have no random element
-apart from `detailed_route -or_seed 42`, and two runs from scratch gave the same DEF.
+Signals are routed on Metal3 to Metal5, so the router reaches a Metal1 pin through a Via1, a Metal2
+patch of minimum area (0.72 um at 0.2 um) drawn up or down the pin's track, and a Via2. The input
+pins used to be Metal1 bars on the switch gates under the bias line, where no such patch fits either
+way: drawn up it runs into the bias line, a short that the kit's DRC deck does not see because the
+two Metal2 shapes merge, and drawn down it comes within Mn_b of the patch of a pin on the same track
+in the mirrored row across the shared rail. With the LEF of commit 964556f this block ended detailed
+routing with 8 violations after 20 iterations, all at input pins of CM42_COUT: four Metal2 spacing
+violations between patches of the two rows at a shared VSS rail (such as C3P against X0_5P at
+y = 37.74 um) and four Metal2 shorts to VBN.
+
+Each such pin now leads up over its finger to the lowest Metal1 track where a patch drawn down keeps
+Mn_b from the bias line, 2.52 um, and every build checks that each signal pin of each row cell has an
+on-track Via1 access point whose patch fits both ways (README, "Describing a cell"). `make access`
+routes each of BIASREF, DLY1, CM42_COUT and CM2CMOS alone in a small block with every signal pin
+wired to a port, with the same layers, seed and iteration count, and fails on any violation or pin
+without access. Both it and `make block` judge the router's log with `block/route_check.py`.
+
+## Routing
+
+Detailed routing runs `detailed_route -or_seed 42 -droute_end_iter 20`. The seed is the only random
+element and the iteration count is fixed, so the result is a function of the inputs. Metal1 and
+Metal2 are the cells' own wiring and are mostly under OBS in their LEF. A wire passing over a cell's
+Metal2 trunks would load one leg of a symmetric pair more than the other, and no Metal2 wire can cross
+a row anyway, because the bias line spans every cell. Metal2 therefore only carries the stack from
+each pin's Via1 up to Metal3 with its patch, and the runs below hold no Metal2 wire.
 
 ## Commands
 
     make block                                          # cells, then floorplan, place, route and GDS
+    make access                                         # each row cell alone, every signal pin wired
     signoff run signoff/odlay.toml --only routed -v     # DRC and LVS of the block
 
 `make block` runs `block/floorplan.tcl`, `block/place.tcl` and `block/route.tcl` in OpenROAD with two
@@ -85,18 +108,24 @@ threads, each reading the last stage's database from `build/block/` and writing 
 
 ## Figures
 
-These figures come from one run of `make block` and then `signoff run signoff/odlay.toml --only routed -v`
-on commit efeda0e, from an empty `build/block/`, on this project's machine. The first run, on commit
-dc8f26a before CM2CMOS was in, gave 456 instances, 678 um of wire and 95 vias, also with no violation.
+These figures come from one run of `make block` and then `signoff run signoff/odlay.toml` on the
+cells with the leads up to 2.52 um (the change after commit 964556f), from an empty `build/block/`, on
+this project's machine.
 
 | Figure | Value |
 |---|---|
-| Instances | 417: 10 of the netlist, 8 TAP, 399 FILL |
-| Global route | 24 nets, 1094 um estimated, no overflow |
-| Detailed route | 752 um (560 um Metal3, 192 um Metal4), 103 vias |
-| Detailed-routing violations | 9 after the 0th iteration, 0 after the 1st and at the end |
-| `routed` | PASS, 8 of 8 items: uses of BIASREF, CM2CMOS, CM42_COUT, DLY1, FILL and TAP as now drawn, `lvs: 206 devices match`, `drc/KLayout: no violation` |
+| Instances | 1008: 67 of the netlist, 30 TAP, 911 FILL |
+| Nets | 175 signal nets, 307 pins |
+| Global route | 10,634 um estimated, no overflow, 9 % of Metal3 and 6 % of Metal4 used |
+| Detailed route | 7,958 um (5,518 um Metal3, about 2,440 um Metal4), 825 vias |
+| Detailed-routing violations | 44 after the 0th iteration, 1 after the 1st, 0 after the 2nd and at the end |
+| Stage times | floorplan 0.4 s, place 0.3 s, route 8.4 s, GDS 1.9 s |
+| `routed` | PASS, 8 of 8 items: uses of BIASREF, CM2CMOS, CM42_COUT, DLY1, FILL and TAP as now drawn, `lvs: 1750 devices match`, `drc/KLayout: no violation` |
+| `make access` | 0 violations and every pin accessed for each of the four cells |
+| Loads and slews (`block/loads.tcl`, tt Liberty) | 1.2 to 32.5 fF on 126 output pins, 100 to 318 ps at 180 input pins |
 
-The stage times are in `doc/ci_times.md`. We checked that `routed` is not blind with two edited copies
-of the GDS of the same run, each judged by a copy of the configuration. A Metal3 wire copied 0.1 um above itself failed `drc/KLayout` with M3.b, and a Via2 removed from
-the access stack of A2N failed `lvs` (a DLY1 gate left on a net of its own) and `drc/KLayout` with M2.d.
+The first block of ten cells (commit efeda0e) gave 417 instances, 752 um of wire and 103 vias with no
+violation. We checked then that `routed` is not blind with two edited copies of its GDS, each judged by
+a copy of the configuration. A Metal3 wire copied 0.1 um above itself failed `drc/KLayout` with M3.b,
+and a Via2 removed from an access stack failed `lvs` and `drc/KLayout` with M2.d. That check was not
+repeated on the dense block.
