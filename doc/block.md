@@ -109,7 +109,7 @@ threads, each reading the last stage's database from `build/block/` and writing 
 ## Figures
 
 These figures come from one run of `make block` and then `signoff run signoff/odlay.toml` on the
-cells with the leads up to 2.52 um (the change after commit 964556f), from an empty `build/block/`, on
+cells of commit 5947510, with the leads up to 2.52 um, from an empty `build/block/`, on
 this project's machine.
 
 | Figure | Value |
