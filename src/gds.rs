@@ -35,17 +35,21 @@ pub fn to_struct(layout: &Layout, rules: &Rules, template: &Template) -> Result<
         };
         elems.push(boundary(layer, &shape.rect));
     }
+    // Each pin is labelled on its pin layer, which Magic reads, and on its text layer,
+    // which is the only one the kit's LVS deck takes net names from.
     for pin in &layout.pins {
-        let name = pin.layer.pin_name().expect("pins are on metal");
-        let layer = rules.layer(name)?;
+        let layer = rules.layer(pin.layer.pin_name().expect("pins are on metal"))?;
+        let text = rules.layer(pin.layer.text_name().expect("pins are on metal"))?;
         elems.push(boundary(layer, &pin.rect));
-        elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: pin.net.clone(),
-            layer: layer.0,
-            texttype: layer.1,
-            xy: GdsPoint::new(pin.rect.centre_x() as i32, pin.rect.centre_y() as i32),
-            ..Default::default()
-        }));
+        for (number, texttype) in [layer, text] {
+            elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: pin.net.clone(),
+                layer: number,
+                texttype,
+                xy: GdsPoint::new(pin.rect.centre_x() as i32, pin.rect.centre_y() as i32),
+                ..Default::default()
+            }));
+        }
     }
     for instance in &layout.instances {
         let strans = instance.flipped.then(|| GdsStrans { reflected: true, ..Default::default() });

@@ -43,6 +43,15 @@ impl Layer {
         }
     }
 
+    /// The text layer that the kit's LVS deck reads net names from.
+    pub fn text_name(self) -> Option<&'static str> {
+        match self {
+            Layer::Metal1 => Some("metal1_text"),
+            Layer::Metal2 => Some("metal2_text"),
+            _ => None,
+        }
+    }
+
     pub fn lef_name(self) -> Option<&'static str> {
         match self {
             Layer::Metal1 => Some("Metal1"),
@@ -128,7 +137,7 @@ impl Layout {
         self.add(layer, rect, Some(net));
     }
 
-    /// A pin is drawn metal too, with a pin shape and a label over it.
+    /// A pin is drawn metal too, with a pin shape and labels over it.
     pub fn add_pin(&mut self, net: &str, layer: Layer, rect: Rect) {
         self.add(layer, rect, Some(net));
         self.pins.push(Pin { net: net.to_string(), layer, rect });

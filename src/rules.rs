@@ -186,7 +186,7 @@ impl<'de> Deserialize<'de> for Ordered {
     }
 }
 
-/// Reads lines such as `activ_drw = get_polygons(1, 0)`.
+/// Reads lines such as `activ_drw = get_polygons(1, 0)` and `metal1_text = labels(8, 25)`.
 fn read_layers(path: &Path) -> Result<BTreeMap<String, (i16, i16)>> {
     let text = std::fs::read_to_string(path).map_err(|e| Error::Deck {
         file: path.to_path_buf(),
@@ -194,7 +194,7 @@ fn read_layers(path: &Path) -> Result<BTreeMap<String, (i16, i16)>> {
     })?;
     let mut layers = BTreeMap::new();
     for line in text.lines() {
-        let Some((name, rest)) = line.split_once("= get_polygons(") else { continue };
+        let Some((name, rest)) = line.split_once("= get_polygons(").or_else(|| line.split_once("= labels(")) else { continue };
         let name = name.trim();
         let numbers: Vec<&str> = rest.trim_end_matches(')').split(',').map(str::trim).collect();
         let parsed = match numbers.as_slice() {

@@ -176,6 +176,45 @@ fn missing_deck_folder_fails() {
 }
 
 #[test]
+fn missing_text_layer_fails() {
+    let dir = deck_copy("text-layer", keep, keep);
+    let layers = std::fs::read_to_string(dir.join("layers_def.drc")).unwrap();
+    let without: String = layers.lines().filter(|l| !l.starts_with("metal1_text")).map(|l| format!("{l}\n")).collect();
+    std::fs::write(dir.join("layers_def.drc"), without).unwrap();
+    let out = scratch("text-layer-out");
+    let output = build(&out, "cells", &["DLY1"], Some(&dir));
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("no layer named metal1_text"), "{}", stderr(&output));
+    assert!(!out.join("gds/DLY1.gds").exists());
+}
+
+#[test]
+fn every_pin_is_labelled_on_its_text_layer_too() {
+    let out = scratch("text-labels");
+    assert!(build(&out, "cells", &["DLY1", "CENTRAL4"], None).status.success());
+    for cell in ["DLY1", "CENTRAL4"] {
+        let library = gds21::GdsLibrary::load(out.join(format!("gds/{cell}.gds"))).unwrap();
+        let top = library.structs.iter().find(|s| s.name == cell).unwrap();
+        let labels = |texttype: i16| {
+            let mut found: Vec<(String, i16, i32, i32)> = top
+                .elems
+                .iter()
+                .filter_map(|e| if let gds21::GdsElement::GdsTextElem(t) = e { Some(t) } else { None })
+                .filter(|t| t.texttype == texttype)
+                .map(|t| (t.string.clone(), t.layer, t.xy.x, t.xy.y))
+                .collect();
+            found.sort();
+            found
+        };
+        // Metal1 8/2 and 8/25, Metal2 10/2 and 10/25 in the kit's layers_def.drc
+        let (pins, texts) = (labels(2), labels(25));
+        assert!(pins.iter().any(|p| p.0 == "VBN" && p.1 == 10), "{cell}: {pins:?}");
+        assert!(pins.iter().any(|p| p.0 == "VDD" && p.1 == 8), "{cell}: {pins:?}");
+        assert_eq!(pins, texts, "{cell}");
+    }
+}
+
+#[test]
 fn unknown_kit_is_refused() {
     let out = scratch("nokit");
     let output = odlay(

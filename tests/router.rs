@@ -671,13 +671,7 @@ fn port_on_a_pmos_gate_reaches_the_nmos_gate_from_inside() {
         assert!(report.trunks.contains_key(net), "{net} has no trunk: {:?}", report.trunks.keys());
     }
     // no pin strip down from N1's gate: A's only pin hangs from its trunk
-    let gds = out.join("gds/INV2.gds");
-    let library = gds21::GdsLibrary::load(&gds).unwrap();
-    let labels: Vec<String> = library.structs[0]
-        .elems
-        .iter()
-        .filter_map(|e| if let gds21::GdsElement::GdsTextElem(t) = e { Some(t.string.clone()) } else { None })
-        .collect();
+    let labels = labels(&out.join("gds/INV2.gds"));
     assert_eq!(labels.iter().filter(|l| *l == "A").count(), 1, "{labels:?}");
     // the gate leads of N1 and N2 and the gate vias of P1 and P2
     let (n1, _) = report.devices["N1"];
@@ -720,13 +714,26 @@ fn endcaps_held(gds: &Path) {
 
 // ports with more than one terminal
 
+const PIN: i16 = 2;
+const TEXT: i16 = 25;
+
+/// The pin labels of a written cell, each of which must have its twin on the text layer.
 fn labels(gds: &Path) -> Vec<String> {
     let library = gds21::GdsLibrary::load(gds).unwrap();
-    library.structs[0]
-        .elems
-        .iter()
-        .filter_map(|e| if let gds21::GdsElement::GdsTextElem(t) = e { Some(t.string.clone()) } else { None })
-        .collect()
+    let on = |texttype: i16| {
+        let mut found: Vec<(String, i16, i32, i32)> = library.structs[0]
+            .elems
+            .iter()
+            .filter_map(|e| if let gds21::GdsElement::GdsTextElem(t) = e { Some(t) } else { None })
+            .filter(|t| t.texttype == texttype)
+            .map(|t| (t.string.clone(), t.layer, t.xy.x, t.xy.y))
+            .collect();
+        found.sort();
+        found
+    };
+    let pins = on(PIN);
+    assert_eq!(pins, on(TEXT), "pin and text labels differ");
+    pins.into_iter().map(|(name, ..)| name).collect()
 }
 
 #[test]
