@@ -1,7 +1,7 @@
 .SUBCKT BIASREF IREF VBN VDD VSS
 *.PININFO IREF:B VBN:O VDD:B VSS:B
-* unit tail device and its dummies
-XD1 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+* unit tail device and its dummies, each off between IREF and VSS
+XD1 IREF VSS VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XM1 IREF VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XD2 IREF VSS VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 

@@ -341,24 +341,16 @@ pub fn mos(spec: &MosSpec, dims: &Dims, rules: &Rules, fixed: &Fixed) -> Result<
     }
 
     // column nets, dummies outermost
+    // The dummies carry on the fingers' source and drain alternation with their gates on ground, so
+    // the two are drawn alike and neither has all four terminals on ground, which the kit's LVS deck
+    // leaves out of its extraction.
     let gates = spec.fingers + 2 * spec.dummies;
-    let mut columns: Vec<String> = Vec::new();
-    let mut gate_nets: Vec<String> = Vec::new();
-    for _ in 0..spec.dummies {
-        columns.push(fixed.ground.clone());
-        gate_nets.push(fixed.ground.clone());
-    }
-    for f in 0..=spec.fingers {
-        let source = (f % 2 == 0) == spec.source_first;
-        columns.push(if source { spec.source.clone() } else { spec.drain.clone() });
-    }
-    for _ in 0..spec.fingers {
-        gate_nets.push(spec.gate.clone());
-    }
-    for _ in 0..spec.dummies {
-        columns.push(fixed.ground.clone());
-        gate_nets.push(fixed.ground.clone());
-    }
+    let columns: Vec<String> = (-spec.dummies..=spec.fingers + spec.dummies)
+        .map(|f| if (f.rem_euclid(2) == 0) == spec.source_first { spec.source.clone() } else { spec.drain.clone() })
+        .collect();
+    let mut gate_nets: Vec<String> = vec![fixed.ground.clone(); spec.dummies as usize];
+    gate_nets.extend(std::iter::repeat(spec.gate.clone()).take(spec.fingers as usize));
+    gate_nets.extend(std::iter::repeat(fixed.ground.clone()).take(spec.dummies as usize));
 
     let down = |net: &str| net == fixed.ground;
     let has_down = columns.iter().any(|n| down(n));

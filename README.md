@@ -154,6 +154,11 @@ A gate net that is no port, nor the bias net nor ground, is reached inside the c
 runs up over the middle finger from its gate pad to a Via1, high enough that the Metal2 spur from
 there to the net's trunk clears the bias line by Mn_b.
 
+An NMOS with `dummies = 1` gets one more finger at each end with its gate on VSS. The dummies carry on
+the source and drain columns of the fingers, so BIASREF's two dummies both lie between IREF and VSS and
+are drawn alike. A dummy with all four terminals on VSS is left out by the kit's LVS deck, while
+signoff's extraction keeps it, so the two would disagree.
+
 A device of `type = "pmos"` (sg13_lv_pmos) stands in the NWell band among the rppd loads and keeps
 the band's order. Its active reaches up to pSD_i below the pSD band's top, under the n-tap strip that
 ties its body to VDD, and its gate contacts sit on a row of their own below the fingers, joined by a
