@@ -8,7 +8,7 @@ OPENROAD := openroad -no_init -no_splash -threads 2 -exit
 
 JOBS    ?= $(shell nproc)
 
-.PHONY: all odlay cells lef extract lib lib-copy spot datasheet block signoff test sense hand check study-rppd study-leakage study-mismatch clean
+.PHONY: all odlay cells lef kit-cdl extract lib lib-copy spot datasheet block signoff test sense hand check study-rppd study-leakage study-mismatch clean
 
 all: cells extract lib
 
@@ -17,10 +17,15 @@ odlay:
 
 cells: odlay
 	$(ODLAY) build
+	$(ODLAY) kit-cdl
 
 # after a change to a cell: commit the views that signoff's rebuilt check compares
 lef: cells
 	cp build/lef/*.lef lef/
+
+# after a change to a cell or its schematic: commit the kit-form schematics, which rebuilt compares too
+kit-cdl: cells
+	cp build/cdl/*.kit.cdl cells/
 
 extract: cells
 	signoff extract $(CONFIG)

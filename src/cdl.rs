@@ -118,9 +118,8 @@ fn instance(words: &[&str]) -> std::result::Result<String, String> {
     Ok(words[first_parameter - 1].to_string())
 }
 
-/// Every subcircuit of a CDL text. Lines outside the forms ODLAY writes are refused.
-pub fn parse(text: &str, file: &Path) -> Result<Vec<Subckt>> {
-    // continuation lines joined to the line they continue
+/// The lines of a CDL text with their line numbers, each continuation joined to the line it continues.
+pub fn joined_lines(text: &str, file: &Path) -> Result<Vec<(usize, String)>> {
     let mut lines: Vec<(usize, String)> = Vec::new();
     for (index, raw) in text.lines().enumerate() {
         let line = raw.trim();
@@ -133,7 +132,12 @@ pub fn parse(text: &str, file: &Path) -> Result<Vec<Subckt>> {
             lines.push((index + 1, line.to_string()));
         }
     }
+    Ok(lines)
+}
 
+/// Every subcircuit of a CDL text. Lines outside the forms ODLAY writes are refused.
+pub fn parse(text: &str, file: &Path) -> Result<Vec<Subckt>> {
+    let lines = joined_lines(text, file)?;
     let mut found: Vec<Subckt> = Vec::new();
     let mut open: Option<Subckt> = None;
     for (number, line) in lines {

@@ -5,6 +5,7 @@ mod devices;
 mod error;
 mod gds;
 mod geom;
+mod kitcdl;
 mod layout;
 mod lef;
 mod liberty;
@@ -71,7 +72,8 @@ const USAGE: &str = "usage:
   odlay build [--out DIR] [--cells DIR] [--template FILE] [CELL ...]
   odlay site-lef [--template FILE] [--file FILE]
   odlay sense [--cells DIR] [--out DIR] [CELL ...]
-  odlay characterise [--cells DIR] [--out DIR] [--jobs N] [CELL ...]";
+  odlay characterise [--cells DIR] [--out DIR] [--jobs N] [CELL ...]
+  odlay kit-cdl [--cells DIR] [--out DIR] [--template FILE] [CELL ...]";
 
 fn load(options: &Options) -> Result<(rules::Rules, template::Template)> {
     let kit = template::Template::read_kit(&options.template)?;
@@ -181,6 +183,7 @@ fn main() {
         "build" => build(&options),
         "site-lef" => site_lef(&options),
         "sense" => sense::run(&options.cells, &options.out, &options.names),
+        "kit-cdl" => load(&options).and_then(|(rules, _)| kitcdl::run(&options.cells, &options.out, &options.names, &rules)),
         "characterise" => characterise::run(&characterise::Options { cells: &options.cells, out: &options.out, names: &options.names, jobs: options.jobs }),
         _ => {
             eprintln!("{USAGE}");

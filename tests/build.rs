@@ -302,6 +302,51 @@ fn committed_site_lef_is_the_generated_one() {
     assert_eq!(std::fs::read(file).unwrap(), std::fs::read("lef/odlay_site.lef").unwrap());
 }
 
+fn kit_cdl(out: &Path, cells: &str, names: &[&str]) -> Output {
+    let mut args = vec!["kit-cdl", "--out", out.to_str().unwrap(), "--cells", cells];
+    args.extend_from_slice(names);
+    odlay(&args, None)
+}
+
+fn kit_files_in(dir: &Path) -> Vec<String> {
+    let mut names: Vec<String> = std::fs::read_dir(dir)
+        .unwrap()
+        .filter_map(|e| e.ok().map(|e| e.file_name().to_string_lossy().into_owned()))
+        .filter(|n| n.ends_with(".kit.cdl"))
+        .collect();
+    names.sort();
+    names
+}
+
+#[test]
+fn committed_kit_cdl_is_the_generated_one() {
+    let out = scratch("kit-cdl");
+    assert!(build(&out, "cells", &[], None).status.success());
+    let output = kit_cdl(&out, "cells", &[]);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let committed = kit_files_in(Path::new("cells"));
+    assert_eq!(committed, kit_files_in(&out.join("cdl")));
+    for name in &committed {
+        let (old, new) = (std::fs::read_to_string(Path::new("cells").join(name)), std::fs::read_to_string(out.join("cdl").join(name)));
+        assert_eq!(old.unwrap(), new.unwrap(), "cells/{name} is not the generated one; run make kit-cdl");
+    }
+}
+
+#[test]
+fn kit_cdl_without_its_schematic_or_layout_fails() {
+    let out = scratch("kit-cdl-nocdl");
+    assert!(build(&out, "tests/cases/chain", &["CHAIN2"], None).status.success());
+    let output = kit_cdl(&out, "tests/cases/chain", &["CHAIN2"]);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("CHAIN2.cdl"), "{}", stderr(&output));
+
+    let empty = scratch("kit-cdl-nogds");
+    let output = kit_cdl(&empty, "cells", &["DLY1"]);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("DLY1.gds"), "{}", stderr(&output));
+    assert!(!empty.join("cdl").exists());
+}
+
 #[test]
 fn seventeen_unit_tails_fit_a_row_cell() {
     // CM42_SUM's 9I plus 8I of unit tails in one row of the NMOS band, which the
