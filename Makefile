@@ -8,7 +8,7 @@ OPENROAD := openroad -no_init -no_splash -threads 2 -exit
 
 JOBS    ?= $(shell nproc)
 
-.PHONY: all odlay cells lef kit-cdl extract lib lib-copy spot datasheet block signoff test sense hand check study-rppd study-leakage study-mismatch clean
+.PHONY: all odlay cells lef kit-cdl kit-lvs extract lib lib-copy spot datasheet block signoff test sense hand check study-rppd study-leakage study-mismatch clean
 
 all: cells extract lib
 
@@ -26,6 +26,11 @@ lef: cells
 # after a change to a cell or its schematic: commit the kit-form schematics, which rebuilt compares too
 kit-cdl: cells
 	cp build/cdl/*.kit.cdl cells/
+
+# the kit's own LVS deck on each cell alone and on the routed block, a study of the views beside signoff
+kit-lvs: block
+	$(PYTHON) tests/kitlvs/block_cdl.py block/central.v cells build/kitlvs/central.kit.cdl
+	$(PYTHON) tests/kitlvs/kit_lvs.py
 
 extract: cells
 	signoff extract $(CONFIG)
@@ -77,6 +82,7 @@ test:
 	$(PYTHON) tests/hand/run_tests.py
 	$(PYTHON) -m unittest discover -s tests/spot -p "test_*.py"
 	$(PYTHON) -m unittest discover -s tests/datasheet -p "test_*.py"
+	$(PYTHON) -m unittest discover -s tests/kitlvs -p "test_*.py"
 
 # each cell's CDL at tt over every input code against its function
 sense: odlay

@@ -54,7 +54,10 @@ Liberty again with a deck of its own (`doc/characterisation.md`), and `make data
 `doc/datasheet.md` from the last sign-off run. Three own studies run apart from the sign-off: `make study-rppd` (rppd mismatch
 of one load against its segments), `make study-leakage` (the well junction that the TAP and FILL
 leakage rows cannot see, see `doc/well_leakage.md`) and `make study-mismatch` (CM42_COUT's offset with
-the mismatch of one group of devices at a time, see `doc/cm42_cout.md`).
+the mismatch of one group of devices at a time, see `doc/cm42_cout.md`). `make kit-lvs` runs the
+kit's own KLayout LVS deck on every cell alone and on the routed block against the kit-form
+schematics described below, and prints what it found (see "The kit's LVS deck" in "The routed block
+`central`"). It is a study of the views for users of that deck, not part of `make check`.
 
 ## Using ODLAY
 
@@ -209,5 +212,5 @@ mends those two things in the text lef21 returns. z3 0.22 links the system's lib
 | `block/` | the routed block: netlist, OpenROAD stages, the GDS script, and the loads and slews its cells meet (`loads.tcl`) |
 | `benches/` | ngspice benches of the specification rows, and own studies |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `tests/` | crate tests, cases, hand checks of the bench figures, the Liberty spot check, planted faults |
+| `tests/` | crate tests, cases, hand checks of the bench figures, the Liberty spot check, the kit LVS study, planted faults |
 | `doc/` | design review, stage times, characterisation, datasheet, well leakage |
