@@ -100,3 +100,72 @@ dc8f26a before CM2CMOS was in, gave 456 instances, 678 um of wire and 95 vias, a
 The stage times are in `doc/ci_times.md`. We checked that `routed` is not blind with two edited copies
 of the GDS of the same run, each judged by a copy of the configuration. A Metal3 wire copied 0.1 um above itself failed `drc/KLayout` with M3.b, and a Via2 removed from
 the access stack of A2N failed `lvs` (a DLY1 gate left on a net of its own) and `drc/KLayout` with M2.d.
+
+## The kit's LVS deck
+
+A user of the library may check a block with the kit's own KLayout LVS deck rather than with
+signoff's Magic and netgen. Runs of that deck on the views of 6655f26 failed for four reasons. It
+read no transistor from our CDL, whose MOS are X lines, it differed on the `ps` of every rppd, it
+left BIASREF's dummy with all four terminals on VSS out of its extraction, and it found no port,
+because it takes net names from the text layers only. The views now meet it in three ways. Every pin
+label is written on the text layer (Metal1 8/25, Metal2 10/25) as well as on the pin layer. Each
+cell has a schematic in the kit's CDL form, `cells/NAME.kit.cdl`, which `odlay kit-cdl` generates
+from the hand-written CDL and the GDS, with MOS on M lines and each rppd with the `ps = 0` and
+`b = 0` of its straight segment. BIASREF's two dummies both lie between IREF and VSS, so neither
+extraction drops one.
+
+`make kit-lvs` runs the deck once on each cell alone and once on the routed block, in deep mode and
+with every other switch at the deck's default:
+
+    klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/sg13g2.lvs \
+        -rd input=build/gds/DLY1.gds -rd topcell=DLY1 -rd schematic=cells/DLY1.kit.cdl \
+        -rd report=build/kitlvs/DLY1/DLY1.lvsdb -rd target_netlist=build/kitlvs/DLY1/DLY1_extracted.cir \
+        -rd run_mode=deep -rd log=build/kitlvs/DLY1/DLY1.log
+
+The block's schematic is written by `tests/kitlvs/block_cdl.py` from `block/central.v` and the
+committed kit-form CDL of its cells, each instance in its cell's port order. The TAPs and FILLs that
+OpenROAD adds hold no device and are left out, as the deck flattens them into the block. Before the
+first run the script checks that the committed kit-form files equal the ones just built. The target
+fails when the deck cannot run or prints no verdict. A mismatch is a result, and it is printed with
+the errors and warnings of the deck's report in its own words.
+
+These are the results of one run of `make kit-lvs` on commit c9a6035, from an empty `build/block/`,
+with KLayout 0.30.8 on this project's machine. The wall time includes KLayout's start-up; the deck's
+own figure is the "LVS Total Run time" it prints.
+
+| Run | Result | Errors and warnings in the report | Wall time | Deck's run time |
+|---|---|---|---|---|
+| TAP | no match | none | 3.0 s | 1.1 s |
+| FILL | no match | none | 3.0 s | 1.0 s |
+| BIASREF | match | none | 3.2 s | 1.2 s |
+| DLY1 | match | none | 3.1 s | 1.1 s |
+| CM42_COUT | match | none | 3.1 s | 1.1 s |
+| CM2CMOS | match | none | 3.2 s | 1.0 s |
+| FILL_PAIR | match | none | 3.2 s | 1.3 s |
+| ROWS2 | no match | "Net VBN is not matching any net from reference netlist", twice | 3.0 s | 1.2 s |
+| CENTRAL4 | match | none | 3.3 s | 1.2 s |
+| `central` | match | none | 5.1 s | 3.0 s |
+
+TAP and FILL cannot match alone. They hold no device, and the deck's extraction gives no circuit
+for them at all, so its strict port check (on unless a run passes `ignore_top_ports_mismatch`)
+finds none of the schematic's ports VBN, VDD and VSS. The log says "ERROR : Netlists don't match"
+and the report holds no entry. A diagnostic run with `ignore_top_ports_mismatch`, which we do
+not count as a result, reported a match, so the ports are all that is at stake. Inside FILL_PAIR,
+ROWS2, CENTRAL4 and the block the same cells are flattened into their parent, and those runs are not
+affected.
+
+ROWS2 cannot match alone either. Each of its two rows has its own bias line, and the rows meet only
+at their shared VDD rail. signoff is told that the level above joins VBN (its `joined` list), but the
+deck is not, so it extracts two nets, VBN and VBN$1, and reports each as not matching the
+schematic's single VBN. VSS is in two pieces as well, but the p-tap strips under both rails join
+them through the substrate, so the deck sees one VSS. In the routed block the Metal4 strap over the
+end TAPs joins the bias lines of all rows, and the block matches. The deck's `implicit_nets` switch
+would join the two bias lines by name, as `joined` does for signoff; we leave it off, so ROWS2
+stands as a mismatch.
+
+The text labels changed nothing that signoff judges: after `make cells extract`, `signoff run
+signoff/odlay.toml --only drc,lvs,pex,lef,original,abutment` gave the same 77 items and figures as
+before, and the extracted netlists and LEF were byte for byte the same. The dummy that now has a
+column on IREF needs a spur of its own, and the IREF trunk grew from 7 to 12 columns, so BIASREF's
+wiring rose from 3.86 to 4.36 fF and the Liberty capacitance of IREF from 21.7 to 23.7 fF at ss. The biasref bench moved by 5 nA at most, from 9.438 to 9.433 uA at
+the least (ss) and from 10.652 to 10.651 uA at the most (tt), against the rows' 9.0 and 11.0 uA.
