@@ -52,8 +52,8 @@ The unit tail device, diode-connected through an rppd, with a dummy on each side
 
 | Port | Direction | Capacitance tt, fF | Capacitance ss, fF | Role |
 |---|---|---|---|---|
-| IREF | input | 21.6 | 21.7 | reference current in, 10 uA |
-| VBN | bias | 24.3 | 23.8 | tail bias out to the row's bias line |
+| IREF | input | 23.5 | 23.7 | reference current in, 10 uA |
+| VBN | bias | 26.1 | 25.6 | tail bias out to the row's bias line |
 | VDD | supply | rail | rail | supply |
 | VSS | ground | rail | rail | ground |
 
@@ -80,7 +80,7 @@ From the sign-off run, at fanout of one. A figure that misses its limit is marke
 | Corner | Swing, mV | Tail current against its units, % | Delay, ps | Toggle rate, GHz |
 |---|---|---|---|---|
 | tt | 296.4 | +0.49 | 44.29 | 3.60 |
-| ss | 311.7 | -3.3 | 49.20 | 3.21 |
+| ss | 311.6 | -3.3 | 49.21 | 3.21 |
 | limit | 240 to 380 | -10 to 10 | at most 70 | at least 3 |
 
 Swing covers YP and YN, as the least and the greatest where they differ. Tail current is the worst deviation from 40 uA over both input states. Delay is the worse of the two edges, between the differential crossings of input and output, and toggle rate the highest input rate at which the output keeps 80 % of its DC swing.
@@ -92,7 +92,7 @@ From the Liberty, at 50 ps input slew (20 to 80 %). The plot draws each arc's ce
 | Corner, edge | 2 fF | 5 fF | 10 fF | 20 fF | 40 fF |
 |---|---|---|---|---|---|
 | tt, rise | 29.7 | 44.6 | 68.2 | 118 | 221 |
-| tt, fall | 35.3 | 44.9 | 63.5 | 112 | 216 |
+| tt, fall | 35.3 | 44.9 | 63.4 | 112 | 216 |
 | ss, rise | 33.7 | 49.6 | 76.1 | 132 | 245 |
 | ss, fall | 38.7 | 49.3 | 70.9 | 124 | 238 |
 
@@ -120,8 +120,8 @@ From the sign-off run, at fanout of one. A figure that misses its limit is marke
 
 | Corner | Swing, mV | Tail current against its units, % | Delay, ps | Toggle rate, GHz |
 |---|---|---|---|---|
-| tt | 283.1 to 304.9 | +1.9 | 207.1 | 1.57 |
-| ss | 280.7 to 322.6 | -2.3 | 227.5 | 1.35 |
+| tt | 283.1 to 304.8 | +1.9 | 207.1 | 1.57 |
+| ss | 280.4 to 322.5 | -2.4 | 227.6 | 1.35 |
 | limit | 240 to 380 | -10 to 10 | at most 250 | at least 1 |
 
 Swing is the least and the greatest over both outputs and every code. Tail current is the worst deviation of any tail from its count of units. Delay is the worse edge over the codes that signoff's bench switches, and toggle rate the highest input rate that keeps 80 % of the DC swing.
@@ -157,7 +157,7 @@ From the sign-off run, at fanout of one. A figure that misses its limit is marke
 | Corner | Swing, mV | Tail current against its units, % | Delay, ps | Toggle rate, GHz |
 |---|---|---|---|---|
 | tt | rail to rail, no row | -0.61 | **719.1, missed** | **0.947, missed** |
-| ss | rail to rail, no row | -5.2 | **777.2, missed** | **0.780, missed** |
+| ss | rail to rail, no row | -5.2 | **777.5, missed** | **0.780, missed** |
 | limit | none | -10 to 10 | at most 200 | at least 1 |
 
 Y is a CMOS output from rail to rail, so the specification has no swing row. Delay runs from the input's differential crossing to Y at VDD / 2 with one sg13g2_inv_1 as load, and toggle rate is the highest input rate with a full rail-to-rail output. In this run CM2CMOS misses its limit of delay at tt and ss, and of toggle rate at tt and ss.
@@ -171,7 +171,7 @@ From the Liberty, at 50 ps input slew (20 to 80 %). The plot draws each arc's ce
 | tt, rise | 528 | 549 | 575 | 615 | 684 |
 | tt, fall | 706 | 740 | 783 | 850 | 964 |
 | ss, rise | 771 | 800 | 837 | 897 | 1010 |
-| ss, fall | 741 | 780 | 834 | 932 | 1120 |
+| ss, fall | 741 | 781 | 835 | 932 | 1120 |
 
 ## Against the kit's cells
 
@@ -183,7 +183,7 @@ Each of our cells stands beside the kit's nearest standard cell. TAP and BIASREF
 | FILL | 3.629 | 0, no path from VDD | 0, no path from VDD | sg13g2_fill_1 | 1.814 | 0, no devices | 0, no devices |
 | BIASREF | 68.95 | 0, no path from VDD | 0, no path from VDD | no counterpart | none | none | none |
 | DLY1 | 148.8 | 48200 | 41800 | sg13g2_buf_1 | 7.258 | 0.0960 | 0.525 |
-| CM42_COUT | 838.3 | 353000 | 307000 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | 23.59 | 0.231 | 1.32 |
+| CM42_COUT | 838.3 | 353000 | 306000 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | 23.59 | 0.231 | 1.32 |
 | CM2CMOS | 145.2 | 25000 | 20600 | sg13g2_buf_1 | 7.258 | 0.0960 | 0.525 |
 
 Our areas and static powers are those of the Liberty, the static power as the mean over every input code. The kit's areas are the sizes in its LEF, on rows 3.78 um high against our 7.56 um. The kit's static powers come from the bench, as the mean supply current over every input state times VDD. TAP, FILL and BIASREF draw nothing from VDD in their extracted netlists. The wells' junction is not in them, and BIASREF's 10 uA arrives through IREF. The document "Well leakage of the TAP and FILL cells" puts that junction at 0.1 nA or less per cell at ss.
@@ -193,7 +193,7 @@ A CML gate spends its tail current all the time, so our logic cells draw 39 000 
 | Cell | Corner | Load, fF | Our delay, ps | Our Liberty, ps | Kit's delay, ps | Kit's nearest |
 |---|---|---|---|---|---|---|
 | DLY1 | tt | 3.26 | 36.3 / 39.6 | 36.0 / 39.4 | 66.4 / 69.7 | sg13g2_buf_1 |
-| DLY1 | ss | 3.22 | 40.7 / 43.0 | 40.2 / 43.0 | 94.1 / 98.5 | sg13g2_buf_1 |
+| DLY1 | ss | 3.22 | 40.7 / 43.0 | 40.1 / 43.0 | 94.1 / 98.5 | sg13g2_buf_1 |
 | CM42_COUT | tt | 3.26 | 175 / 183 | 175 / 183 | 111 / 160 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 |
 | CM42_COUT | ss | 3.22 | 191 / 203 | 191 / 202 | 171 / 243 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 |
 | CM2CMOS | tt | 2.87 | 535 / 717 | 534 / 716 | 65.1 / 68.5 | sg13g2_buf_1 |
@@ -220,8 +220,8 @@ The bench's delays of sg13g2_buf_1 are compared with the kit's own Liberty, inte
 
 | Run | Figures | Identity |
 |---|---|---|
-| sign-off | swing, tail current, delay and toggle rate at fanout of one | build/signoff/odlay/spec/values.csv (sha256 6b229e605c6d), read at commit 964556f on a clean tree. Its rows were simulated on the layout netlists. |
-| Liberty | areas, pin capacitances, our static power, delay against load | odlay_tt_1p20V_25C (sha256 aaecc3c66676) and odlay_ss_1p08V_125C (sha256 1e0f9c0881b7), both as committed at 964556f, written by odlay characterise. |
-| bench | the kit's static power, both sides of the delay comparison and the checks | ngspice-45 at commit 964556f on a clean tree, 12 decks in 7 s, kept in build/datasheet. |
+| sign-off | swing, tail current, delay and toggle rate at fanout of one | build/signoff/odlay/spec/values.csv (sha256 ff535921ce25), read at commit 337d39f on a tree with uncommitted changes. Its rows were simulated on the layout netlists. |
+| Liberty | areas, pin capacitances, our static power, delay against load | odlay_tt_1p20V_25C (sha256 ac73575378d5) and odlay_ss_1p08V_125C (sha256 fe8b3e2d8120), both as committed at 337d39f, written by odlay characterise. |
+| bench | the kit's static power, both sides of the delay comparison and the checks | ngspice-45 at commit 337d39f on a tree with uncommitted changes, 12 decks in 7 s, kept in build/datasheet. |
 
 The kit's areas come from its standard-cell LEF, and the tables of sg13g2_buf_1 and the input capacitance of sg13g2_inv_1 from its Liberty at typ 1.2 V 25 C and slow 1.08 V 125 C.
