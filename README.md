@@ -54,7 +54,10 @@ Liberty again with a deck of its own (`doc/characterisation.md`), and `make data
 `doc/datasheet.md` from the last sign-off run. Three own studies run apart from the sign-off: `make study-rppd` (rppd mismatch
 of one load against its segments), `make study-leakage` (the well junction that the TAP and FILL
 leakage rows cannot see, see `doc/well_leakage.md`) and `make study-mismatch` (CM42_COUT's offset with
-the mismatch of one group of devices at a time, see `doc/cm42_cout.md`).
+the mismatch of one group of devices at a time, see `doc/cm42_cout.md`). `make kit-lvs` runs the
+kit's own KLayout LVS deck on every cell alone and on the routed block against the kit-form
+schematics described below, and prints what it found (see "The kit's LVS deck" in "The routed block
+`central`"). It is a study of the views for users of that deck, not part of `make check`.
 
 ## Using ODLAY
 
@@ -62,6 +65,7 @@ the mismatch of one group of devices at a time, see `doc/cm42_cout.md`).
     target/release/odlay site-lef [--template FILE] [--file FILE]
     target/release/odlay sense [--cells DIR] [--out DIR] [CELL ...]
     target/release/odlay characterise [--cells DIR] [--out DIR] [--jobs N] [CELL ...]
+    target/release/odlay kit-cdl [--cells DIR] [--out DIR] [--template FILE] [CELL ...]
 
 `ODLAY_DECK` may name a folder with copies of the kit's `sg13g2_tech_default.json`,
 `sg13g2_tech_mod.json` and `layers_def.drc`; ODLAY then reads its values from there. The two JSON
@@ -72,7 +76,24 @@ size, its resource count, the solve time, each device's first column, each route
 and column spans, such as `trunk SUMP track 0 3..26 track 2 28..31`, and each signal pin's access
 points). An unsat or unknown result, or the resource limit
 reached, stops the build with the cell's name, the result and the last constraint group, and no file
-of that cell is written.
+of that cell is written. Every pin is labelled twice in the GDS, on its pin layer (Metal1 8/2, Metal2
+10/2), which Magic reads, and on its text layer (8/25, 10/25), which is the only place the kit's LVS
+deck takes net names from. Both datatypes are read by name from `layers_def.drc`.
+
+`odlay kit-cdl` writes `build/cdl/NAME.kit.cdl`, the schematic of each cell in the form that the kit's
+KLayout LVS deck reads, from `cells/NAME.cdl` and the built `build/gds/NAME.gds`. The deck takes MOS
+from M lines only, so every X line to an sg13 MOS becomes an M line with m, w, l and ng written as the
+kit's standard-cell CDL writes them (`MT1 TAIL VBN VSS VSS sg13_lv_nmos m=1 w=2.00u l=2.00u ng=1`).
+Every rppd line keeps its size and takes the ps and b that the deck extracts from the drawn segment.
+The deck counts a bend for every four corners of a segment's PolyRes marker that touch no port and
+measures ps only between bends, so ODLAY's straight segments, met by poly at both ends, get `ps=0`
+and `b=0`. The file's rppd lines and the cell's drawn segments must be equal in number, and the
+segments alike, because a line cannot be told apart from another by its segment. A slice's file
+holds the subcircuits of the cells it calls ahead of its own, so every file stands alone. A missing
+schematic or GDS, a line of another form and a call of an unknown subcircuit fail. `make cells` runs
+it after the build, `make kit-cdl` copies the files into `cells/`, and signoff's rebuilt check
+compares the committed ones with every new build. The hand-written `cells/NAME.cdl` stays the
+schematic that signoff and the sense check read.
 
 `odlay sense` checks each hand-written schematic against the `function` of its description. For
 every combination of the input pairs it takes a DC operating point of `cells/NAME.cdl` in ngspice at
@@ -155,6 +176,11 @@ A gate net that is no port, nor the bias net nor ground, is reached inside the c
 runs up over the middle finger from its gate pad to a Via1, high enough that the Metal2 spur from
 there to the net's trunk clears the bias line by Mn_b.
 
+An NMOS with `dummies = 1` gets one more finger at each end with its gate on VSS. The dummies carry on
+the source and drain columns of the fingers, so BIASREF's two dummies both lie between IREF and VSS and
+are drawn alike. A dummy with all four terminals on VSS is left out by the kit's LVS deck, while
+signoff's extraction keeps it, so the two would disagree.
+
 A device of `type = "pmos"` (sg13_lv_pmos) stands in the NWell band among the rppd loads and keeps
 the band's order. Its active reaches up to pSD_i below the pSD band's top, under the n-tap strip that
 ties its body to VDD, and its gate contacts sit on a row of their own below the fingers, joined by a
@@ -189,13 +215,13 @@ mends those two things in the text lef21 returns. z3 0.22 links the system's lib
 
 | Path | Contents |
 |---|---|
-| `src/` | the crate: rules, template, cell, devices, place, route, solver, gds, lef, cdl, spice, sense, characterise, liberty, wave |
+| `src/` | the crate: rules, template, cell, devices, place, route, solver, gds, lef, cdl, kitcdl, spice, sense, characterise, liberty, wave |
 | `tech/template.toml` | row template: site, tracks, rails, bias line, well bands, tap strips, channel |
-| `cells/` | descriptions (`.toml`), schematics (`.cdl`) and Verilog models (generated for the row cells by `make lib-copy`) |
+| `cells/` | descriptions (`.toml`), schematics (`.cdl`), their kit-form copies (`.kit.cdl`, generated by `make kit-cdl`) and Verilog models (generated for the row cells by `make lib-copy`) |
 | `lef/` | committed LEF views, generated by `make lef` |
 | `lib/` | committed Liberty at tt and ss, generated by `make lib-copy` |
 | `block/` | the routed block: netlist, OpenROAD stages, the GDS script, and the loads and slews its cells meet (`loads.tcl`) |
 | `benches/` | ngspice benches of the specification rows, and own studies |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `tests/` | crate tests, cases, hand checks of the bench figures, the Liberty spot check, planted faults |
+| `tests/` | crate tests, cases, hand checks of the bench figures, the Liberty spot check, the kit LVS study, planted faults |
 | `doc/` | design review, stage times, characterisation, datasheet, well leakage |
