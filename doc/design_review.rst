@@ -8,7 +8,8 @@ building the first cells found cases B1 to B5, and a review of those changes fou
 plan then moved to tapped cells, reviewed as T1 to T4, and building them found C1 to C3. Building
 CM42_COUT found G1 to G6, its review H1 to H9, sizing it against mismatch G7, and the review of that
 J1 to J7. PMOS devices, CM2CMOS, the slice CENTRAL4 and the routed block found K1 to K8, and their
-review L1 to L11. Characterising the central cells found M1 to M9, and the pins and the dense block N1 to N6. Each row names the test or run that covers it; a row whose part is not built yet names its
+review L1 to L11. Characterising the central cells found M1 to M9, and the pins, the dense block and the views for the
+kit's LVS deck N1 to N10. Each row names the test or run that covers it; a row whose part is not built yet names its
 row in ``signoff/pending``.
 
 Figures quoted from a run name it. "Sign-off run" is ``signoff run signoff/odlay.toml`` on the
@@ -1118,4 +1119,38 @@ Each case below was found by a run of ``make block``, ``make access`` or the bui
      - low
      - The target density is 0.9.
      - ``make block``.
+   * - N7
+     - The kit's KLayout LVS deck takes MOS from M lines only and read every transistor of our CDL,
+       whose MOS are X lines, as an empty subcircuit call; it also compares the rppd's ``ps``, which
+       a straight drawn segment extracts as 0 against the CDL's 180n.
+     - medium
+     - ``odlay kit-cdl`` writes each cell's schematic in the kit's form, ``cells/NAME.kit.cdl``,
+       from the hand-written CDL and the GDS: M lines, and each rppd with the ``ps`` and ``b``
+       measured on its drawn segment. signoff's rebuilt check compares the committed files.
+     - ``make kit-lvs`` (doc/block.md): BIASREF, DLY1, CM42_COUT, CM2CMOS, FILL_PAIR, CENTRAL4 and
+       the routed block match; crate tests of ``src/kitcdl.rs``.
+   * - N8
+     - BIASREF's left dummy had all four terminals on VSS. The kit's deck leaves such a device out of
+       its extraction and signoff's Magic keeps it, so no one schematic matched both.
+     - medium
+     - Dummies carry on the fingers' source and drain alternation with their gates on ground, so both
+       of BIASREF's dummies lie between IREF and VSS. IREF's capacitance rose by about 9 % and the
+       unit current moved by 5 nA at most.
+     - signoff's lvs and pex; ``make kit-lvs`` on BIASREF; rows ``biasref_unit_min`` and
+       ``biasref_unit_max``.
+   * - N9
+     - The kit's deck takes net names from the text layers (Metal1 8/25, Metal2 10/25), and our
+       labels were on the pin layers only, so it found no port.
+     - medium
+     - Each pin's label is written on its text layer as well, with the datatypes read by name from
+       the kit's layer definitions.
+     - ``make kit-lvs``; tests of the labels in ``tests/build.rs`` and ``tests/router.rs``.
+   * - N10
+     - TAP and FILL alone give the kit's deck no circuit and so no port, and ROWS2 alone has two bias
+       lines that only the level above joins, which the deck extracts as two nets.
+     - low
+     - None: the deck's ``ignore_top_ports_mismatch`` and ``implicit_nets`` switches are left off.
+       Inside a slice or the routed block, where the cells are flattened and the strap joins the
+       rows, the runs match.
+     - ``make kit-lvs``: the three mismatches are printed with the deck's own words.
 
