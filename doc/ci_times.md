@@ -1,41 +1,43 @@
 # CI stage times
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 964556f (the Liberty of
-the central cells, the spot check and the datasheet), with an empty HOME and an empty cargo home,
-restricted to two cores by `taskset -c 0,1` on a machine of this project's kind (2026-12-23). The run
-ended with `SIGNOFF OPEN` and took 834 s in all.
+All figures below come from one run of `.ci/run` on a clean clone of commit 3f82b18 (the pins' leads,
+the dense routed block of 67 cells, the lone-cell access blocks and the kit's views), with an empty
+HOME and an empty cargo home, restricted to two cores by `taskset -c 0,1` on a machine of this
+project's kind (2026-12-23). The run ended with `SIGNOFF OPEN` and took 781 s in all.
 
 | Stage | Wall time | Budget in the plan |
 |---|---|---|
-| apt install | about 10 s (the rest of the total) | |
-| `make test`: crates fetched and built, `cargo test --release`, hand-check, spot-check and datasheet tests | 128 s | 8 min with install |
+| apt install | about 8 s (the rest of the total) | |
+| `make test`: crates fetched and built, `cargo test --release`, the Python tests | 115 s | 8 min with install |
 | `make sense`: the schematics of DLY1, CM42_COUT and CM2CMOS over their codes | 1 s | |
-| `make cells`: layout of every cell and slice | 0 s | 4 min |
-| `make extract` | 4 s | 16 min with characterisation |
-| `make lib`: `odlay characterise --jobs 2` at tt and ss | 244 s | (with extraction) |
-| `make spot`: the Liberty spot check | 28 s | |
-| `make block`: floorplan, place, route and GDS | 8 s | 4 min |
-| `make signoff`: `signoff run` whole, faults included | 377 s | 25 min |
-| `make hand`: bench figures against hand calculations and second simulations | 35 s | |
+| `make cells`: layout of every cell and slice, and the kit-form schematics | 0 s | 4 min |
+| `make extract` | 3 s | 16 min with characterisation |
+| `make lib`: `odlay characterise --jobs 2` at tt and ss | 223 s | (with extraction) |
+| `make spot`: the Liberty spot check | 27 s | |
+| `make access`: BIASREF, DLY1, CM42_COUT and CM2CMOS each routed alone | 7 s | |
+| `make block`: the dense block, floorplan 0.1 s, place 0.2 s, route 7.7 s, GDS 1.9 s | 11 s | 4 min |
+| `make signoff`: `signoff run` whole, faults included | 353 s | 25 min |
+| `make hand`: bench figures against hand calculations and second simulations | 38 s | |
 
-Inside the sign-off run the checks ran in parallel: drc 39 s, abutment 24 s, lvs 39 s, pex 39 s,
-routed 45 s, liberty 1 s, arcs 126 s, logic 138 s, spec 352 s, faults 22 s. The previous issue's run
-(commit dd514ee, without the Liberty) took 459 s with 341 s of sign-off.
+Inside the sign-off run the checks ran in parallel: drc 13 s, abutment 36 s, lvs 7 s, pex 7 s,
+routed 46 s, liberty 1 s, arcs 124 s, logic 126 s, spec 334 s, faults 16 s. The run of commit 964556f,
+with the block of ten cells, took 834 s with 377 s of sign-off, and the run of dd514ee, without the
+Liberty, 459 s with 341 s.
 
 ## Characterisation time of each cell
 
 `odlay characterise` prints, and writes to `build/characterise/times.txt`, the number of ngspice runs
 of each cell at each corner and the sum of their wall times. In the run above, two runs went at once on
-the two cores, so the corners took 119 and 122 s of wall time.
+the two cores, so the corners took 110 and about 113 s of wall time.
 
 | Cell | Runs at tt | Time at tt | Runs at ss | Time at ss |
 |---|---|---|---|---|
 | TAP | 2 | 0.2 s | 2 | 0.2 s |
 | FILL | 2 | 0.2 s | 2 | 0.2 s |
-| BIASREF | 3 | 0.4 s | 3 | 0.4 s |
-| DLY1 | 8 | 15.3 s | 8 | 14.8 s |
-| CM2CMOS | 8 | 20.6 s | 8 | 26.2 s |
-| CM42_COUT | 23 | 198.5 s | 23 | 200.8 s |
+| BIASREF | 3 | 0.3 s | 3 | 0.3 s |
+| DLY1 | 8 | 14.7 s | 8 | 13.6 s |
+| CM2CMOS | 8 | 19.6 s | 8 | 19.7 s |
+| CM42_COUT | 23 | 184.4 s | 23 | 181.1 s |
 
 A logic cell takes one run a side state at the reference point, one for leakage, one for VBN and five
 for the tables of each chosen state (five loads and both edges a run). CM42_COUT has six side states

@@ -65,8 +65,8 @@ One CML buffer stage. A pair of switches steers a 40 uA tail into two rppd loads
 
 | Port | Direction | Capacitance tt, fF | Capacitance ss, fF | Role |
 |---|---|---|---|---|
-| AP | input | 3.26 | 3.22 | CML input, P side of pair A |
-| AN | input | 3.25 | 3.21 | CML input, N side of pair A |
+| AP | input | 3.52 | 3.48 | CML input, P side of pair A |
+| AN | input | 3.51 | 3.47 | CML input, N side of pair A |
 | YP | output | drives up to 40.0 | drives up to 40.0 | CML output, P side of pair Y |
 | YN | output | drives up to 40.0 | drives up to 40.0 | CML output, N side of pair Y |
 | VBN | bias | 135 | 132 | tail bias from the row's bias line |
@@ -79,8 +79,8 @@ From the sign-off run, at fanout of one. A figure that misses its limit is marke
 
 | Corner | Swing, mV | Tail current against its units, % | Delay, ps | Toggle rate, GHz |
 |---|---|---|---|---|
-| tt | 296.4 | +0.49 | 44.29 | 3.60 |
-| ss | 311.6 | -3.3 | 49.21 | 3.21 |
+| tt | 296.4 | +0.49 | 46.57 | 3.45 |
+| ss | 311.6 to 311.6 | -3.3 | 51.77 | 3.07 |
 | limit | 240 to 380 | -10 to 10 | at most 70 | at least 3 |
 
 Swing covers YP and YN, as the least and the greatest where they differ. Tail current is the worst deviation from 40 uA over both input states. Delay is the worse of the two edges, between the differential crossings of input and output, and toggle rate the highest input rate at which the output keeps 80 % of its DC swing.
@@ -91,10 +91,10 @@ From the Liberty, at 50 ps input slew (20 to 80 %). The plot draws each arc's ce
 
 | Corner, edge | 2 fF | 5 fF | 10 fF | 20 fF | 40 fF |
 |---|---|---|---|---|---|
-| tt, rise | 29.7 | 44.6 | 68.2 | 118 | 221 |
-| tt, fall | 35.3 | 44.9 | 63.4 | 112 | 216 |
-| ss, rise | 33.7 | 49.6 | 76.1 | 132 | 245 |
-| ss, fall | 38.7 | 49.3 | 70.9 | 124 | 238 |
+| tt, rise | 30.7 | 45.6 | 69.2 | 119 | 222 |
+| tt, fall | 36.0 | 45.6 | 64.3 | 113 | 217 |
+| ss, rise | 34.8 | 50.7 | 77.2 | 133 | 246 |
+| ss, fall | 39.4 | 50.1 | 71.8 | 125 | 239 |
 
 ## CM42_COUT
 
@@ -102,12 +102,12 @@ A majority of three. Three input pairs of 50 uA steer into two summing nodes, an
 
 | Port | Direction | Capacitance tt, fF | Capacitance ss, fF | Role |
 |---|---|---|---|---|
-| X0P | input | 6.52 | 6.38 | CML input, P side of pair X0 |
-| X0N | input | 6.48 | 6.35 | CML input, N side of pair X0 |
-| X1P | input | 6.51 | 6.37 | CML input, P side of pair X1 |
-| X1N | input | 6.48 | 6.35 | CML input, N side of pair X1 |
-| X2P | input | 6.52 | 6.38 | CML input, P side of pair X2 |
-| X2N | input | 6.48 | 6.35 | CML input, N side of pair X2 |
+| X0P | input | 6.83 | 6.70 | CML input, P side of pair X0 |
+| X0N | input | 6.79 | 6.66 | CML input, N side of pair X0 |
+| X1P | input | 6.82 | 6.68 | CML input, P side of pair X1 |
+| X1N | input | 6.79 | 6.66 | CML input, N side of pair X1 |
+| X2P | input | 6.83 | 6.69 | CML input, P side of pair X2 |
+| X2N | input | 6.80 | 6.67 | CML input, N side of pair X2 |
 | CP | output | drives up to 40.0 | drives up to 40.0 | CML output, P side of pair C |
 | CN | output | drives up to 40.0 | drives up to 40.0 | CML output, N side of pair C |
 | VBN | bias | 972 | 946 | tail bias from the row's bias line |
@@ -120,8 +120,8 @@ From the sign-off run, at fanout of one. A figure that misses its limit is marke
 
 | Corner | Swing, mV | Tail current against its units, % | Delay, ps | Toggle rate, GHz |
 |---|---|---|---|---|
-| tt | 283.1 to 304.8 | +1.9 | 207.1 | 1.57 |
-| ss | 280.4 to 322.5 | -2.4 | 227.6 | 1.35 |
+| tt | 283.1 to 304.8 | +1.9 | 209.8 | 1.57 |
+| ss | 280.4 to 322.5 | -2.4 | 230.6 | 1.33 |
 | limit | 240 to 380 | -10 to 10 | at most 250 | at least 1 |
 
 Swing is the least and the greatest over both outputs and every code. Tail current is the worst deviation of any tail from its count of units. Delay is the worse edge over the codes that signoff's bench switches, and toggle rate the highest input rate that keeps 80 % of the DC swing.
@@ -132,10 +132,10 @@ From the Liberty, at 50 ps input slew (20 to 80 %). The plot draws each arc's ce
 
 | Corner, edge | 2 fF | 5 fF | 10 fF | 20 fF | 40 fF |
 |---|---|---|---|---|---|
-| tt, rise | 184 | 197 | 217 | 256 | 326 |
-| tt, fall | 200 | 212 | 231 | 266 | 331 |
-| ss, rise | 201 | 216 | 239 | 282 | 360 |
-| ss, fall | 221 | 234 | 255 | 294 | 366 |
+| tt, rise | 185 | 198 | 219 | 257 | 327 |
+| tt, fall | 201 | 213 | 232 | 267 | 332 |
+| ss, rise | 203 | 217 | 240 | 283 | 361 |
+| ss, fall | 222 | 235 | 256 | 295 | 367 |
 
 ## CM2CMOS
 
@@ -143,8 +143,8 @@ A CML to CMOS converter. A pair on a 20 uA tail steers into a PMOS latch, and tw
 
 | Port | Direction | Capacitance tt, fF | Capacitance ss, fF | Role |
 |---|---|---|---|---|
-| AP | input | 2.75 | 2.68 | CML input, P side of pair A |
-| AN | input | 2.75 | 2.68 | CML input, N side of pair A |
+| AP | input | 3.28 | 3.21 | CML input, P side of pair A |
+| AN | input | 3.28 | 3.21 | CML input, N side of pair A |
 | Y | output | drives up to 40.0 | drives up to 40.0 | CMOS output, rail to rail, high when AP is high |
 | VBN | bias | 68.8 | 70.6 | tail bias from the row's bias line |
 | VDD | supply | rail | rail | supply |
@@ -156,8 +156,8 @@ From the sign-off run, at fanout of one. A figure that misses its limit is marke
 
 | Corner | Swing, mV | Tail current against its units, % | Delay, ps | Toggle rate, GHz |
 |---|---|---|---|---|
-| tt | rail to rail, no row | -0.61 | **719.1, missed** | **0.947, missed** |
-| ss | rail to rail, no row | -5.2 | **777.5, missed** | **0.780, missed** |
+| tt | rail to rail, no row | -0.61 | **724.4, missed** | **0.958, missed** |
+| ss | rail to rail, no row | -5.2 | **785.9, missed** | **0.771, missed** |
 | limit | none | -10 to 10 | at most 200 | at least 1 |
 
 Y is a CMOS output from rail to rail, so the specification has no swing row. Delay runs from the input's differential crossing to Y at VDD / 2 with one sg13g2_inv_1 as load, and toggle rate is the highest input rate with a full rail-to-rail output. In this run CM2CMOS misses its limit of delay at tt and ss, and of toggle rate at tt and ss.
@@ -168,10 +168,10 @@ From the Liberty, at 50 ps input slew (20 to 80 %). The plot draws each arc's ce
 
 | Corner, edge | 2 fF | 5 fF | 10 fF | 20 fF | 40 fF |
 |---|---|---|---|---|---|
-| tt, rise | 528 | 549 | 575 | 615 | 684 |
-| tt, fall | 706 | 740 | 783 | 850 | 964 |
-| ss, rise | 771 | 800 | 837 | 897 | 1010 |
-| ss, fall | 741 | 781 | 835 | 932 | 1120 |
+| tt, rise | 534 | 555 | 581 | 621 | 690 |
+| tt, fall | 711 | 745 | 788 | 854 | 969 |
+| ss, rise | 778 | 807 | 844 | 904 | 1010 |
+| ss, fall | 746 | 786 | 840 | 937 | 1130 |
 
 ## Against the kit's cells
 
@@ -192,36 +192,36 @@ A CML gate spends its tail current all the time, so our logic cells draw 39 000 
 
 | Cell | Corner | Load, fF | Our delay, ps | Our Liberty, ps | Kit's delay, ps | Kit's nearest |
 |---|---|---|---|---|---|---|
-| DLY1 | tt | 3.26 | 36.3 / 39.6 | 36.0 / 39.4 | 66.4 / 69.7 | sg13g2_buf_1 |
-| DLY1 | ss | 3.22 | 40.7 / 43.0 | 40.1 / 43.0 | 94.1 / 98.5 | sg13g2_buf_1 |
-| CM42_COUT | tt | 3.26 | 175 / 183 | 175 / 183 | 111 / 160 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 |
-| CM42_COUT | ss | 3.22 | 191 / 203 | 191 / 202 | 171 / 243 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 |
-| CM2CMOS | tt | 2.87 | 535 / 717 | 534 / 716 | 65.1 / 68.5 | sg13g2_buf_1 |
-| CM2CMOS | ss | 2.70 | 779 / 751 | 778 / 750 | 91.5 / 96.1 | sg13g2_buf_1 |
+| DLY1 | tt | 3.52 | 38.7 / 41.1 | 38.3 / 40.8 | 67.2 / 70.4 | sg13g2_buf_1 |
+| DLY1 | ss | 3.48 | 43.1 / 44.5 | 42.6 / 44.7 | 95.3 / 99.7 | sg13g2_buf_1 |
+| CM42_COUT | tt | 3.52 | 178 / 185 | 177 / 185 | 112 / 162 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 |
+| CM42_COUT | ss | 3.48 | 194 / 205 | 194 / 205 | 172 / 245 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 |
+| CM2CMOS | tt | 2.87 | 540 / 722 | 540 / 721 | 65.1 / 68.5 | sg13g2_buf_1 |
+| CM2CMOS | ss | 2.70 | 786 / 756 | 785 / 756 | 91.5 / 96.1 | sg13g2_buf_1 |
 
 From the bench, except the column of our Liberty. Each delay is rise / fall, from the middle of the input ramp to the 50 % point of the output, at 50 ps input slew (20 to 80 %), on the arcs DLY1 AP to YP, CM42_COUT X0P to CP, CM2CMOS AP to Y and the kit's A to its output. Our inputs are complementary ramps between VDD - 0.3 V and VDD, and the kit's are ramps between the rails. A CML output's 50 % point lies halfway between its two levels and a CMOS output's at VDD / 2, as the Liberty files of both libraries measure them. Both sides of a row run in the same ngspice deck. Ours are the extracted netlists, each biased by its own BIASREF fed 10 uA. The kit's are its schematic netlists with no wiring, which favours the kit.
 
 The load on DLY1, CM42_COUT and their counterparts is one DLY1 input, the AP capacitance of our Liberty at that corner. The load on CM2CMOS and its buffer is one sg13g2_inv_1 input, the A capacitance of the kit's Liberty, as in signoff's bench. CM42_COUT switches X0 with X1 and X2 apart, and the kit's majority switches A with B and C apart. Each runs with both side states, and each edge is given from the slower one. The column of our Liberty interpolates between its loads at the same slew and takes the slowest side state, and the generator stops when the bench strays from it by more than 5 %. These delays are of one output of a pair, so they differ from signoff's differential figures above.
 
-On the worse edge, DLY1's delay is 0.57 times its counterpart's at tt and 0.44 times at ss, CM42_COUT's 1.1 and 0.83 times, and CM2CMOS's 10 and 8.1 times.
+On the worse edge, DLY1's delay is 0.58 times its counterpart's at tt and 0.45 times at ss, CM42_COUT's 1.1 and 0.84 times, and CM2CMOS's 11 and 8.2 times.
 
 ## Check of the bench
 
-The bench's delays of sg13g2_buf_1 are compared with the kit's own Liberty, interpolated at the same slew and load, edge by edge. The generator stops when an edge strays by more than 10 %. The kit does not say which netlist its tables were characterised on, and ours is the schematic with no wiring, so we expect the bench to run a few per cent fast. In this run it strays by 6.9 % at most. A delay off by a factor of 2 fails. At the datasheet's own load the two edges of sg13g2_buf_1 lie close together, so the bench drives a second buf_1 at 96.6 ps and 108 fF, a point of the kit's grid where its edges lie 12 % or more apart. There each edge must also lie nearer the Liberty's same edge than its other one, which fails a swapped pair of edges.
+The bench's delays of sg13g2_buf_1 are compared with the kit's own Liberty, interpolated at the same slew and load, edge by edge. The generator stops when an edge strays by more than 10 %. The kit does not say which netlist its tables were characterised on, and ours is the schematic with no wiring, so we expect the bench to run a few per cent fast. In this run it strays by 6.7 % at most. A delay off by a factor of 2 fails. At the datasheet's own load the two edges of sg13g2_buf_1 lie close together, so the bench drives a second buf_1 at 96.6 ps and 108 fF, a point of the kit's grid where its edges lie 12 % or more apart. There each edge must also lie nearer the Liberty's same edge than its other one, which fails a swapped pair of edges.
 
 | Corner | Slew, ps | Load, fF | Bench rise / fall, ps | Kit's Liberty rise / fall, ps |
 |---|---|---|---|---|
-| tt | 50 | 3.26 | 66.4 / 69.7 | 69.8 / 71.5 |
+| tt | 50 | 3.52 | 67.2 / 70.4 | 70.5 / 72.2 |
 | tt | 96.6 | 108 | 376 / 321 | 385 / 331 |
-| ss | 50 | 3.22 | 94.1 / 98.5 | 101 / 103 |
+| ss | 50 | 3.48 | 95.3 / 99.7 | 102 / 104 |
 | ss | 96.6 | 108 | 571 / 508 | 587 / 522 |
 
 ## Runs
 
 | Run | Figures | Identity |
 |---|---|---|
-| sign-off | swing, tail current, delay and toggle rate at fanout of one | build/signoff/odlay/spec/values.csv (sha256 ff535921ce25), read at commit 55feb55 on a clean tree. Its rows were simulated on the layout netlists. |
-| Liberty | areas, pin capacitances, our static power, delay against load | odlay_tt_1p20V_25C (sha256 ac73575378d5) and odlay_ss_1p08V_125C (sha256 fe8b3e2d8120), both as committed at 55feb55, written by odlay characterise. |
-| bench | the kit's static power, both sides of the delay comparison and the checks | ngspice-45 at commit 55feb55 on a clean tree, 12 decks in 7 s, kept in build/datasheet. |
+| sign-off | swing, tail current, delay and toggle rate at fanout of one | build/signoff/odlay/spec/values.csv (sha256 959489c2a49c), read at commit 3f82b18 on a tree with uncommitted changes. Its rows were simulated on the layout netlists. |
+| Liberty | areas, pin capacitances, our static power, delay against load | odlay_tt_1p20V_25C (sha256 5bd0e09fdcf9) and odlay_ss_1p08V_125C (sha256 b718cdf74cff), both as committed at 3f82b18, written by odlay characterise. |
+| bench | the kit's static power, both sides of the delay comparison and the checks | ngspice-45 at commit 3f82b18 on a tree with uncommitted changes, 12 decks in 7 s, kept in build/datasheet. |
 
 The kit's areas come from its standard-cell LEF, and the tables of sg13g2_buf_1 and the input capacitance of sg13g2_inv_1 from its Liberty at typ 1.2 V 25 C and slow 1.08 V 125 C.
