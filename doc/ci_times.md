@@ -28,7 +28,7 @@ Liberty, 459 s with 341 s.
 
 `odlay characterise` prints, and writes to `build/characterise/times.txt`, the number of ngspice runs
 of each cell at each corner and the sum of their wall times. In the run above, two runs went at once on
-the two cores, so the corners took 110 and about 113 s of wall time.
+the two cores, so the corners took 110 and 109 s of wall time.
 
 | Cell | Runs at tt | Time at tt | Runs at ss | Time at ss |
 |---|---|---|---|---|
