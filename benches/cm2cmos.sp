@@ -19,6 +19,14 @@ xdriver INP INN AP AN VBN VDD 0 DLY1
 xdut AP AN Y VBN VDD GROUND CM2CMOS
 xload Z Y VDD 0 sg13g2_inv_1
 
+* A copy of the cell's inverter (NMOS 1 um, PMOS 2 x 1 um) on the level of the cell's OUT reads
+* the inverter's static current, which the ground current cannot tell from the tails'.
+eout OUTCOPY 0 xdut.out 0 1
+vcopy VDD COPYSUPPLY 0
+xcopyn YCOPY OUTCOPY 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xcopyp1 YCOPY OUTCOPY COPYSUPPLY VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xcopyp2 YCOPY OUTCOPY COPYSUPPLY VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
 .control
 * Levels, tail current and delay from one slow period. The levels and currents
 * are read 1.95 ns after each edge, well after the slowest corner settles.
@@ -28,6 +36,8 @@ meas tran high_y find v(y) at=2.15n
 meas tran low_y find v(y) at=4.15n
 meas tran high_ground find i(vground) at=2.15n
 meas tran low_ground find i(vground) at=4.15n
+meas tran high_copy find i(vcopy) at=2.15n
+meas tran low_copy find i(vcopy) at=4.15n
 let input = v(ap) - v(an)
 let output = v(y) - rail / 2
 meas tran in_rise when input=0 rise=1
@@ -35,15 +45,18 @@ meas tran out_rise when output=0 rise=1
 meas tran in_fall when input=0 fall=1
 meas tran out_fall when output=0 fall=1
 
-* With AP high the latch node LP sits at VDD and YB at VSS, so neither
-* inverter conducts and the ground current is the tail's own.
-let tail_err_pct = (high_ground / 20e-6 - 1) * 100
+* Twenty units in the pre-stage's tail and twelve in the converter's. The row
+* reads the ground current with AP high, when the diode side's switch has its
+* gate low and the converter's tail node sits lowest.
+let tail_err_pct = (high_ground / 320e-6 - 1) * 100
 print tail_err_pct
+let low_tail_err_pct = (low_ground / 320e-6 - 1) * 100
+print low_tail_err_pct
 
-* With AP low the first inverter's input sits at the latch's low level and
-* draws the rest of the ground current.
-let static_ua = (low_ground - high_ground) * 1e6
-print static_ua
+* the inverter's static current, AP high (OUT low) and AP low (OUT high)
+let inverter_high_ua = high_copy * 1e6
+let inverter_low_ua = low_copy * 1e6
+print inverter_high_ua inverter_low_ua
 
 * Y rises with AP; worse of the two edges
 let delay_rise_ps = (out_rise - in_rise) * 1e12

@@ -9,9 +9,13 @@ whose deck matches the generator's present deck.
 
 Usage, from the project's root:
   benches/study_cm2cmos_forms.py --list
-  benches/study_cm2cmos_forms.py FORM [FORM ...] [--corners tt,ss] [--workers N]
+  benches/study_cm2cmos_forms.py FORM [FORM ...] [--corners tt,ss,ff,ff132] [--workers N] [--wiring-only]
   benches/study_cm2cmos_forms.py all [--workers N]
   benches/study_cm2cmos_forms.py --report
+
+Any ngspice output line with a failure pattern, a missing or repeated figure, or an exit status
+other than zero stops the script with the form and corner. A form whose Y does not follow AP is
+recorded as such, not stopped. The fast corners run with the wiring load only.
 """
 
 import argparse
@@ -38,12 +42,12 @@ FAILURE_PATTERNS = ["error", "warning", "aborted", "fatal", "not found", "could 
                     "no simulations run"]
 
 UNIT_UA = 10.0
-VDSAT_SS = 0.302          # the unit tail device's Vdsat at ss, from forms.md
+VDSAT_SS = 0.302          # the unit tail device's Vdsat at ss, from the first study of forms
 HIGH_IMPEDANCE_FF = 5.0   # pre-stage outputs, mirror and cascode nodes, OUT
 DRIVEN_FF = 2.0           # each inverter output, Y included
 TAIL_FF = 3.0
 
-# rough sites, from the brief and the drawn CM2CMOS and DLY1
+# rough sites, from the drawn CM2CMOS and DLY1
 SITE_UM = 0.48
 UNIT_TAIL_SITES = 5.6
 FINGER_SITES = 2.0
@@ -71,9 +75,9 @@ class Corner:
 CORNERS = {
     "tt": Corner("tt", "mos_tt", "res_typ", 1.2, 25),
     "ss": Corner("ss", "mos_ss", "res_wcs", 1.08, 125),
-    # the brief's fast corner, at the nominal supply
+    # the fast models at the nominal supply
     "ff": Corner("ff", "mos_ff", "res_bcs", 1.2, -40),
-    # the kit's fast corner, as doc/cm2cmos.md ran it
+    # the kit's fast corner, as the CM2CMOS note ran it
     "ff132": Corner("ff132", "mos_ff", "res_bcs", 1.32, -40),
 }
 
@@ -171,13 +175,14 @@ class Circuit:
 
 def pre_mirror(name, pre_units=8, pre_switch=(2, 0.8), pre_load=3.43, units=24, out_switch=(8, 1.0),
                diode_switch=(8, 1.0), diode=(8, 1.0), copy=(8, 1.0), degeneration=None, cascode=None,
-               anchor=None, inverter=((1, 1.0), (1, 1.5)), stack=1):
+               anchor=None, kick=None, inverter=((1, 1.0), (1, 1.5)), stack=1):
     """A pre-stage into a pair with a PMOS mirror, the diode on the AN side, one inverter.
 
     degeneration: ("rppd", length, parallel) or ("pmos", fingers, width), between VDD and the
     diode's sources; the PMOS has its gate on the diode, so it is the upper half of a stack.
     cascode: ("diode" or "both", fingers, width), NMOS with the gate on VDD above the switches.
-    anchor: (fingers, width), NMOS from the diode to the converter's tail with its gate on VDD.
+    anchor: (fingers, width[, gate]), NMOS from the diode to the converter's tail, gate on VDD unless named.
+    kick: (fingers, width), a PMOS capacitor from PP (source and drain) to the diode (gate).
     """
     c = Circuit(name)
     # pre-stage: PP is high with AP
@@ -203,7 +208,7 @@ def pre_mirror(name, pre_units=8, pre_switch=(2, 0.8), pre_load=3.43, units=24, 
     c.nmos("SP2_", out_drain, high, "TAIL2", out_switch[1], out_switch[0])
     c.nmos("SN2_", diode_drain, low, "TAIL2", diode_switch[1], diode_switch[0])
     if anchor:
-        c.nmos("AD", "DIODE", "VDD", "TAIL2", anchor[1], anchor[0])
+        c.nmos("AD", "DIODE", anchor[2] if len(anchor) > 2 else "VDD", "TAIL2", anchor[1], anchor[0])
     diode_source = "VDD"
     if degeneration:
         diode_source = c.node("DS")
@@ -213,6 +218,10 @@ def pre_mirror(name, pre_units=8, pre_switch=(2, 0.8), pre_load=3.43, units=24, 
             c.pmos("PS", "DS", "DIODE", "VDD", degeneration[2], degeneration[1])
     c.pmos("PD", "DIODE", "DIODE", diode_source, diode[1], diode[0])
     c.pmos("PC", "OUT", "DIODE", "VDD", copy[1], copy[0])
+    if kick:
+        # PP sits about 0.5 V over the diode, so the channel is inverted and couples the two;
+        # PP's edges move the mirror's gate the way OUT must go
+        c.pmos("K", "PP", "DIODE", "PP", kick[1], kick[0])
     c.inverter("I", "OUT", "Y", inverter[0], inverter[1], stack)
     return c
 
@@ -224,7 +233,7 @@ def form(name, about, **sizes):
     FORMS[name] = (about, lambda: pre_mirror(name, **sizes))
 
 
-form("pre8_half_mirror24", "baseline of pre-stage-forms.md: pre-stage 8I, switches 2 x 0.8, rppd 1 x l 3.43; "
+form("pre8_half_mirror24", "the best form of the study of tapered forms: pre-stage 8I, switches 2 x 0.8, rppd 1 x l 3.43; "
      "24I pair, switches 8 x 1.0; PMOS mirror 8 x 1.0; inverter 1.0 / 1.5")
 
 # (a) a source-degenerated mirror diode, so that the copy side gains drive
@@ -253,6 +262,126 @@ form("anchor4", "baseline, NMOS 4 x 1.0 from the diode to the converter's tail, 
 form("stack_inv", "baseline, inverter NMOS two 1.0 in series", stack=2)
 form("stack_inv2", "baseline, inverter NMOS two 2.0 in series", inverter=((1, 2.0), (1, 1.5)), stack=2)
 
+# wider converter switches: less overdrive, so the half swing steers more and the tail node rises
+form("sw15", "baseline, converter switches 8 x 1.5", out_switch=(8, 1.5), diode_switch=(8, 1.5))
+form("sw20", "baseline, converter switches 8 x 2.0", out_switch=(8, 2.0), diode_switch=(8, 2.0))
+form("sw20_m6", "sw20, mirror 6 x 1.0", out_switch=(8, 2.0), diode_switch=(8, 2.0), diode=(6, 1.0), copy=(6, 1.0))
+form("sw20_m8x07", "sw20, mirror 8 x 0.7", out_switch=(8, 2.0), diode_switch=(8, 2.0), diode=(8, 0.7),
+     copy=(8, 0.7))
+form("sw20_pre16", "sw20, pre-stage switches 2 x 1.6", out_switch=(8, 2.0), diode_switch=(8, 2.0),
+     pre_switch=(2, 1.6))
+form("inv074", "baseline, inverter 0.74 / 1.5", inverter=((1, 0.74), (1, 1.5)))
+form("inv_p3", "baseline, inverter 1.0 / 2 x 1.5", inverter=((1, 1.0), (2, 1.5)))
+form("m6", "baseline, mirror 6 x 1.0", diode=(6, 1.0), copy=(6, 1.0))
+form("pre_l29", "baseline, pre-stage rppd l 2.9", pre_load=2.9)
+form("pre_l40", "baseline, pre-stage rppd l 4.0", pre_load=4.0)
+
+# the tail margin of (a) and (c) spent on a larger pre-stage swing
+for load in (4.5, 5.5):
+    tag = f"{load:.1f}".replace(".", "")
+    form(f"degen05_pre{tag}", f"degen_rppd05, pre-stage rppd l {load}", degeneration=("rppd", 0.5, 1), pre_load=load)
+    form(f"degen10_pre{tag}", f"degen_rppd10, pre-stage rppd l {load}", degeneration=("rppd", 1.0, 1), pre_load=load)
+    form(f"ratio68_pre{tag}", f"ratio_d6c8, pre-stage rppd l {load}", diode=(6, 1.0), pre_load=load)
+    form(f"sw15_pre{tag}", f"sw15, pre-stage rppd l {load}", out_switch=(8, 1.5), diode_switch=(8, 1.5),
+         pre_load=load)
+    form(f"anchor2_pre{tag}", f"anchor2, pre-stage rppd l {load}", anchor=(2, 1.0), pre_load=load)
+
+# units moved from the converter to the pre-stage: a larger swing at the same load, so the same RC
+form("p12c20", "pre-stage 12I, switches 2 x 1.2, rppd l 3.43; 20I pair, switches 8 x 1.0; mirror 8 x 1.0",
+     pre_units=12, pre_switch=(2, 1.2), units=20)
+form("p12c20_d6", "p12c20, mirror diode 6 x 1.0, copy 8 x 1.0", pre_units=12, pre_switch=(2, 1.2), units=20,
+     diode=(6, 1.0))
+form("p12c20_rppd05", "p12c20, diode sources on one rppd l 0.5", pre_units=12, pre_switch=(2, 1.2), units=20,
+     degeneration=("rppd", 0.5, 1))
+form("p12c20_l26", "p12c20, pre-stage rppd l 2.6", pre_units=12, pre_switch=(2, 1.2), units=20, pre_load=2.6)
+form("p16c16", "pre-stage 16I, switches 2 x 1.6, rppd l 2.6; 16I pair, switches 6 x 1.0; mirror 6 x 1.0",
+     pre_units=16, pre_switch=(2, 1.6), pre_load=2.6, units=16, out_switch=(6, 1.0), diode_switch=(6, 1.0),
+     diode=(6, 1.0), copy=(6, 1.0))
+form("p16c16_d4", "p16c16, mirror diode 4 x 1.0, copy 6 x 1.0", pre_units=16, pre_switch=(2, 1.6), pre_load=2.6,
+     units=16, out_switch=(6, 1.0), diode_switch=(6, 1.0), diode=(4, 1.0), copy=(6, 1.0))
+P16 = dict(pre_units=16, pre_switch=(2, 1.6), pre_load=2.6, units=16, out_switch=(6, 1.0), diode_switch=(6, 1.0),
+           diode=(6, 1.0), copy=(6, 1.0))
+
+
+def p16(**changes):
+    return {**P16, **changes}
+
+
+form("p16c16_l20", "p16c16, pre-stage rppd l 2.0", **p16(pre_load=2.0))
+form("p16c16_l23", "p16c16, pre-stage rppd l 2.3", **p16(pre_load=2.3))
+form("p16c16_sw15", "p16c16, converter switches 6 x 1.5", **p16(out_switch=(6, 1.5), diode_switch=(6, 1.5)))
+form("p16c16_sw8", "p16c16, converter switches 8 x 1.0", **p16(out_switch=(8, 1.0), diode_switch=(8, 1.0)))
+form("p16c16_m8", "p16c16, mirror 8 x 1.0", **p16(diode=(8, 1.0), copy=(8, 1.0)))
+P20 = dict(pre_units=20, pre_switch=(2, 2.0), pre_load=2.0, units=12, out_switch=(4, 1.0), diode_switch=(4, 1.0),
+           diode=(4, 1.0), copy=(4, 1.0))
+
+
+def p20(**changes):
+    return {**P20, **changes}
+
+
+form("p20c12", "pre-stage 20I, switches 2 x 2.0, rppd l 2.0; 12I pair, switches 4 x 1.0; mirror 4 x 1.0", **P20)
+form("p20c12_l17", "p20c12, pre-stage rppd l 1.7", **p20(pre_load=1.7))
+form("p20c12_sw15", "p20c12, converter switches 4 x 1.5", **p20(out_switch=(4, 1.5), diode_switch=(4, 1.5)))
+form("p20c12_d3", "p20c12, mirror diode 3 x 1.0, copy 4 x 1.0", **p20(diode=(3, 1.0)))
+form("p20c12_rppd05", "p20c12, diode sources on one rppd l 0.5", **p20(degeneration=("rppd", 0.5, 1)))
+form("p20c12_inv", "p20c12, inverter 0.74 / 1.12", **p20(inverter=((1, 0.74), (1, 1.12))))
+form("p24c8", "pre-stage 24I, switches 3 x 1.6, rppd l 1.6; 8I pair, switches 3 x 1.0; mirror 3 x 1.0; "
+     "inverter 0.74 / 1.12", pre_units=24, pre_switch=(3, 1.6), pre_load=1.6, units=8, out_switch=(3, 1.0),
+     diode_switch=(3, 1.0), diode=(3, 1.0), copy=(3, 1.0), inverter=((1, 0.74), (1, 1.12)))
+form("p16c16_l20_d5", "p16c16, pre-stage rppd l 2.0, mirror diode 5 x 1.0, copy 6 x 1.0",
+     **p16(pre_load=2.0, diode=(5, 1.0)))
+form("p16c16_l20_inv", "p16c16, pre-stage rppd l 2.0, inverter 0.74 / 1.12",
+     **p16(pre_load=2.0, inverter=((1, 0.74), (1, 1.12))))
+
+# An anchor gated by Y holds the tail node with AP high, is off while OUT falls and on while OUT
+# rises. One gated by OUT is off with AP high and regenerates on both edges.
+for base, sizes in (("pre8_half_mirror24", {}), ("p16c16_l20", p16(pre_load=2.0)), ("p20c12", P20)):
+    short = {"pre8_half_mirror24": "base"}.get(base, base)
+    for fingers, width in ((1, 0.5), (1, 1.0), (2, 1.0)):
+        tag = f"{fingers}x{width:.1f}".replace(".", "")
+        form(f"{short}_yanchor{tag}", f"{base}, NMOS {fingers} x {width} from the diode to the converter's tail, "
+             "gate Y", **sizes, anchor=(fingers, width, "Y"))
+    form(f"{short}_oanchor1x05", f"{base}, NMOS 1 x 0.5 from the diode to the converter's tail, gate OUT",
+         **sizes, anchor=(1, 0.5, "OUT"))
+
+# around p20c12
+form("p20c12_inv1020", "p20c12, inverter 1.0 / 2.0", **p20(inverter=((1, 1.0), (1, 2.0))))
+form("p20c12_inv1520", "p20c12, inverter 1.5 / 2.0", **p20(inverter=((1, 1.5), (1, 2.0))))
+form("p20c12_pre16", "p20c12, pre-stage switches 2 x 1.6", **p20(pre_switch=(2, 1.6)))
+form("p20c12_sw5", "p20c12, converter switches 5 x 1.0", **p20(out_switch=(5, 1.0), diode_switch=(5, 1.0)))
+form("p20c12_m5", "p20c12, mirror 5 x 1.0", **p20(diode=(5, 1.0), copy=(5, 1.0)))
+form("p18c14", "pre-stage 18I, switches 2 x 1.8, rppd l 2.2; 14I pair, switches 5 x 1.0; mirror 5 x 1.0",
+     pre_units=18, pre_switch=(2, 1.8), pre_load=2.2, units=14, out_switch=(5, 1.0), diode_switch=(5, 1.0),
+     diode=(5, 1.0), copy=(5, 1.0))
+form("p20c12_l17_yanchor1x05", "p20c12, pre-stage rppd l 1.7, NMOS 1 x 0.5 from the diode to the converter's "
+     "tail, gate Y", **p20(pre_load=1.7, anchor=(1, 0.5, "Y")))
+form("p20c12_sw15_yanchor1x05", "p20c12, converter switches 4 x 1.5, NMOS 1 x 0.5 from the diode to the "
+     "converter's tail, gate Y", **p20(out_switch=(4, 1.5), diode_switch=(4, 1.5), anchor=(1, 0.5, "Y")))
+
+INVERTER_1020 = ((1, 1.0), (1, 2.0))
+YANCHOR = (1, 0.5, "Y")
+form("p20c12_inv1020_yanchor1x05", "p20c12, inverter 1.0 / 2.0, NMOS 1 x 0.5 from the diode to the converter's "
+     "tail, gate Y", **p20(inverter=INVERTER_1020, anchor=YANCHOR))
+form("p20c12_inv1020_l17", "p20c12, inverter 1.0 / 2.0, pre-stage rppd l 1.7",
+     **p20(inverter=INVERTER_1020, pre_load=1.7))
+form("p20c12_inv1020_l17_yanchor1x05", "p20c12, inverter 1.0 / 2.0, pre-stage rppd l 1.7, NMOS 1 x 0.5 from the "
+     "diode to the converter's tail, gate Y", **p20(inverter=INVERTER_1020, pre_load=1.7, anchor=YANCHOR))
+form("p20c12_inv0720", "p20c12, inverter 0.74 / 2.0", **p20(inverter=((1, 0.74), (1, 2.0))))
+form("p20c12_inv1030", "p20c12, inverter 1.0 / 2 x 1.5", **p20(inverter=((1, 1.0), (2, 1.5))))
+form("p16c16_l20_inv1020_yanchor1x05", "p16c16, pre-stage rppd l 2.0, inverter 1.0 / 2.0, NMOS 1 x 0.5 from the "
+     "diode to the converter's tail, gate Y", **p16(pre_load=2.0, inverter=INVERTER_1020, anchor=YANCHOR))
+form("p20c12_inv1020_stack", "p20c12, inverter NMOS two 2.0 in series, PMOS 2.0",
+     **p20(inverter=((1, 2.0), (1, 2.0)), stack=2))
+form("p20c12_inv1020_l17_yanchor1x05_stack", "p20c12_inv1020_l17_yanchor1x05 with the inverter's NMOS two 2.0 in "
+     "series", **p20(inverter=((1, 2.0), (1, 2.0)), stack=2, pre_load=1.7, anchor=YANCHOR))
+
+# cause 2: the pre-stage's edge, coupled onto the mirror's gate, adds to the tail's current on OUT
+for base, sizes in (("p16c16_l20", p16(pre_load=2.0)), ("p20c12", P20)):
+    for fingers in (2, 4, 8):
+        form(f"{base}_kick{fingers}", f"{base}, PMOS capacitor {fingers} x 2.0 from PP to the diode", **sizes,
+             kick=(fingers, 2.0))
+
 
 def ensure_extracted():
     """Copies of the driver and bias, taken once so that a rebuild of build/ leaves the study alone"""
@@ -267,17 +396,20 @@ def ensure_extracted():
 
 def control(circuit, corner, wiring):
     tails = list(circuit.tails)
-    # DC: one sweep of the input's offset from AP low (0) to AP high (0.3 V); a single op after a
-    # step of 0.3 V drove the rppd models past their vmax in Newton's iterations
-    dc = ["let dc_{state}_y = v(y)[{index}]", "let dc_{state}_ground = i(vground)[{index}]",
-          "let dc_{state}_inverters = i(v.xdut.vinverters)[{index}]",
-          "let dc_{state}_supply = i(vconverter)[{index}]", "let dc_{state}_out = v(xdut.out)[{index}]"]
-    dc += [f"let dc_{{state}}_{net.lower()} = v(xdut.{net.lower()})[{{index}}]" for net in tails]
-    dc.append("let dc_{state}_offset = v(statep)[{index}]")
-    lines = ["set num_threads=1", "dc vstatep 0 0.3 0.01", "let last = length(v(y)) - 1", 'set last = "$&last"']
-    for state, index in (("low", "0"), ("high", "$last")):
-        lines += [line.format(state=state, index=index) for line in dc]
+    # DC: an operating point with AP low, then one with the input's offset (estaten follows
+    # vstatep) at AP high. Each op goes straight to gmin stepping (.option noopiter); a dc sweep
+    # ignores that option and its plain Newton start drove the rppd models past their vmax at ff.
+    dc = ["let dc_{state}_y = v(y)", "let dc_{state}_ground = i(vground)",
+          "let dc_{state}_inverters = i(v.xdut.vinverters)", "let dc_{state}_supply = i(vconverter)",
+          "let dc_{state}_out = v(xdut.out)", "let dc_{state}_offset = v(statep)"]
+    dc += [f"let dc_{{state}}_{net.lower()} = v(xdut.{net.lower()})" for net in tails]
+    lines = ["set num_threads=1"]
+    for state, offset in (("low", "0"), ("high", "0.3")):
+        # each op makes a plot of its own, so each state prints before the next
+        lines += [f"alter vstatep = {offset}", "op"]
+        lines += [line.format(state=state) for line in dc]
         lines.append("print " + " ".join(line.split()[1].format(state=state) for line in dc))
+    lines.append("alter vstatep = 0")
 
     # the bench's slow period: reads 1.95 ns after each edge, delays from the first two edges
     lines += ["tran 1p 4.2n 0 1p", "let rail = vecmax(v(vdd))"]
@@ -303,7 +435,7 @@ def control(circuit, corner, wiring):
                   f"meas tran {label}_0 find stage at=0.15n",
                   f"meas tran {label}_1 find stage at=2.15n",
                   f"meas tran {label}_2 find stage at=4.15n",
-                  f"let stage_{label}_crosses = ({label}_0 * {label}_1 lt 0) * ({label}_1 * {label}_2 lt 0)",
+                  f"let stage_{label}_crosses = (({label}_0 * {label}_1) lt 0) * (({label}_1 * {label}_2) lt 0)",
                   f"print stage_{label}_crosses",
                   f"if stage_{label}_crosses",
                   f"  meas tran {label}_first when stage=0 cross=1",
@@ -369,6 +501,9 @@ def deck(circuit, corner, wiring, extracted):
             f".lib {models / 'cornerMOSlv.lib'} {corner.mos}",
             f".lib {models / 'cornerRES.lib'} {corner.res}",
             f".temp {corner.temp}",
+            "* Straight to gmin stepping: at ff a plain Newton start overshoots and the rppd models",
+            "* print vmax warnings on their way to the same operating point",
+            ".option noopiter",
             f".include {extracted / 'DLY1.spice'}",
             f".include {extracted / 'BIASREF.spice'}",
             f".include {STDCELL}",
@@ -448,8 +583,8 @@ def run(name, corner_name, wiring, extracted):
     for key in required(circuit):
         take(key)
     if abs(figures["dc_low_offset"]) > 1e-9 or abs(figures["dc_high_offset"] - 0.3) > 1e-9:
-        raise RunFailure(f"{where}: the DC sweep ran from {figures['dc_low_offset']} to "
-                         f"{figures['dc_high_offset']} V, not 0 to 0.3 V")
+        raise RunFailure(f"{where}: the DC offsets were {figures['dc_low_offset']} to "
+                         f"{figures['dc_high_offset']} V, not 0 and 0.3 V")
     if figures["y_follows"] == 1:
         take("delay_rise_ps")
         take("delay_fall_ps")
@@ -510,7 +645,7 @@ def summary(name, extracted, corners=("tt", "ss")):
     rows = {}
     for corner_name in corners:
         wire = current(name, corner_name, True, extracted)
-        bare = current(name, corner_name, False, extracted) if corner_name in ("tt", "ss") else {}
+        bare = current(name, corner_name, False, extracted) if corner_name in ("tt", "ss") else {"y_follows": 1}
         if wire is None or bare is None:
             return None
         vdd = CORNERS[corner_name].vdd
@@ -519,7 +654,8 @@ def summary(name, extracted, corners=("tt", "ss")):
         row["dc_tail_pct"] = {s: (wire[f"dc_{s}_ground"] / nominal - 1) * 100 for s in ("high", "low")}
         row["inverters_ua"] = {s: wire[f"dc_{s}_inverters"] * 1e6 for s in ("high", "low")}
         row["y_off_mv"] = {"high": (vdd - wire["dc_high_y"]) * 1e3, "low": wire["dc_low_y"] * 1e3}
-        row["worse"] = max(wire["delay_rise_ps"], wire["delay_fall_ps"])
+        follows = wire["y_follows"] == 1 and bare.get("y_follows", 1) == 1
+        row["worse"] = max(wire["delay_rise_ps"], wire["delay_fall_ps"]) if follows else None
         rows[corner_name] = row
     return circuit, rows
 
@@ -529,9 +665,15 @@ def holds(circuit, rows):
     misses = []
     nominal_ua = circuit.units * UNIT_UA
     for corner_name, row in rows.items():
+        if row["worse"] is None:
+            misses.append(f"Y does not follow AP at {corner_name}")
+            continue
         for state, value in row["tail_pct"].items():
             if abs(value) > TAIL_LIMIT_PCT:
-                misses.append(f"tail {value:+.1f} % with AP {state} at {corner_name}")
+                misses.append(f"ground {value:+.1f} % with AP {state} at {corner_name}")
+        for state, value in row["dc_tail_pct"].items():
+            if abs(value) > TAIL_LIMIT_PCT:
+                misses.append(f"ground at DC {value:+.1f} % with AP {state} at {corner_name}")
         if toggle_floor(row["wire"]) < TOGGLE_AIM_GHZ:
             misses.append(f"toggle {toggle_text(row['wire'])} GHz at {corner_name}")
         for state, value in row["y_off_mv"].items():
@@ -543,14 +685,35 @@ def holds(circuit, rows):
     return misses
 
 
+def delays(figures):
+    if figures["y_follows"] != 1:
+        return "Y does not follow AP"
+    return f"{fmt(figures['delay_rise_ps'])} / {fmt(figures['delay_fall_ps'])}"
+
+
+def pair(values, digits=1, sign=True):
+    form_ = f"{{:{'+' if sign else ''}.{digits}f}}"
+    return f"{form_.format(values['high'])} / {form_.format(values['low'])}"
+
+
+def nodes(circuit, figures):
+    return "; ".join(f"{net} {figures[f'dc_high_{net.lower()}']:.3f} / {figures[f'dc_low_{net.lower()}']:.3f}"
+                     for net in circuit.tails)
+
+
 def report(extracted):
     lines = ["# CM2CMOS forms: tail, toggle and delay", "",
-             "Written by `benches/study_cm2cmos_forms.py --report` from the runs whose deck matches the",
-             "generator. Schematic only, driven by copies of the extracted DLY1 and BIASREF",
-             f"(sha256 {digest(extracted / 'DLY1.spice')[:12]} and {digest(extracted / 'BIASREF.spice')[:12]}), "
-             "loaded by one kit sg13g2_inv_1.",
-             "tt: mos_tt, res_typ, 1.2 V, 25 C. ss: mos_ss, res_wcs, 1.08 V, 125 C. Wiring load: 5 fF on each",
-             "high-impedance node, 2 fF on each inverter output and Y, 3 fF on each tail node.", ""]
+             "Written by `benches/study_cm2cmos_forms.py` from the runs whose deck matches the generator.",
+             "Schematic only, driven by copies of the extracted DLY1 and BIASREF (sha256 "
+             f"{digest(extracted / 'DLY1.spice')[:12]} and {digest(extracted / 'BIASREF.spice')[:12]}) and "
+             "loading one kit sg13g2_inv_1.",
+             "tt: mos_tt, res_typ, 1.2 V, 25 C. ss: mos_ss, res_wcs, 1.08 V, 125 C. Wiring load: 5 fF on "
+             "each high-impedance node, 2 fF on each inverter output and Y, 3 fF on each tail node.",
+             "Every switch, load and inverter has L 0.13 um, every tail is of unit devices (W 2 um, L 2 um) "
+             "on VBN, and sizes are fingers x W in um.",
+             "The bench's read of the ground current 1.95 ns after an edge sits up to 1.5 points under the DC "
+             "figure with AP high at ss: each edge kicks VBN (BIASREF's 10 uA against the gates of every unit) "
+             "and it has not settled by then.", ""]
     done = []
     for name in FORMS:
         found = summary(name, extracted)
@@ -558,22 +721,22 @@ def report(extracted):
             done.append((name,) + found)
     lines += ["## Forms", "", "| Form | Sizes |", "|---|---|"]
     lines += [f"| {name} | {FORMS[name][0]} |" for name, _, _ in done]
+
     lines += ["", "## Delay and toggle rate", "",
               "Delays in ps, Y rising / Y falling, from the input's differential crossing to Y at half the "
-              "supply. Toggle with the wiring load.", "",
+              "supply. The toggle rate is the bench's bisection with the wiring load; the duty cycle is Y's at "
+              "1 GHz at ss with the wiring load.", "",
               "| Form | tt, bare | tt, wiring | ss, bare | ss, wiring | worse edge, ss wiring | toggle tt / ss | "
-              "duty at 1 GHz, ss |",
-              "|---|---|---|---|---|---|---|---|"]
+              "duty at 1 GHz, ss |", "|---|---|---|---|---|---|---|---|"]
     for name, circuit, rows in done:
-        cells = []
-        for corner_name in ("tt", "ss"):
-            for kind in ("bare", "wire"):
-                f = rows[corner_name][kind]
-                cells.append(f"{fmt(f['delay_rise_ps'])} / {fmt(f['delay_fall_ps'])}")
+        cells = [delays(rows[c][k]) for c in ("tt", "ss") for k in ("bare", "wire")]
         ss = rows["ss"]["wire"]
+        worse = fmt(rows["ss"]["worse"]) if rows["ss"]["worse"] is not None else "no delay"
+        toggle = " / ".join(toggle_text(rows[c]["wire"]) if "toggle_ghz" in rows[c]["wire"] else "not run"
+                            for c in ("tt", "ss")) + " GHz"
         duty = f"{fmt(ss['duty_1ghz_pct'])} %" if "duty_1ghz_pct" in ss else "no full swing"
-        lines.append(f"| {name} | {' | '.join(cells)} | {fmt(rows['ss']['worse'])} | "
-                     f"{toggle_text(rows['tt']['wire'])} / {toggle_text(ss)} GHz | {duty} |")
+        lines.append(f"| {name} | {' | '.join(cells)} | {worse} | {toggle} | {duty} |")
+
     lines += ["", "## Stages, with the wiring load", "",
               "Time in ps from the input's crossing to the pre-stage's differential crossing and to OUT at "
               "half the supply, Y rising / Y falling.", "",
@@ -584,81 +747,84 @@ def report(extracted):
             f = rows[corner_name]["wire"]
             for label in ("pre", "out"):
                 key = f"stage_{label}_rise_ps"
-                cells.append(f"{fmt(f[key])} / {fmt(f[f'stage_{label}_fall_ps'])}" if key in f else "none")
+                cells.append(f"{fmt(f[key])} / {fmt(f[f'stage_{label}_fall_ps'])}" if key in f else "no crossing")
         lines.append(f"| {name} | {' | '.join(cells)} |")
+
     lines += ["", "## Tails, currents and size", "",
-              "Ground current: the converter's, 1.95 ns after an edge as the bench reads it, against 10 uA a "
-              "unit; AP high / AP low. Tail nodes at DC with AP high / low (the unit's Vdsat is "
-              f"{VDSAT_SS} V at ss). Inverters: the static current of the inverters' NMOS at DC, AP high / "
-              "low. Y: distance from its rail at DC, AP high / low. Supply: the converter's own, at DC AP "
-              "high / low and the mean at 1 GHz. Sites: the wider band, N / R.", "",
-              "| Form | Units | Ground, tt | Ground, ss | Tail nodes, ss | Tail nodes, tt | Inverters, tt | "
-              "Inverters, ss | Y off rail, tt / ss | Supply, tt | Supply, ss | Devices | Sites, N / R |",
+              "Ground: the converter's ground current against 10 uA a unit, AP high / AP low, read 1.95 ns "
+              "after an edge as the bench reads it, and at DC. Tail nodes at DC, AP high / low, in V (the "
+              f"unit's Vdsat is {VDSAT_SS} V at ss). Inverters: the current of the inverters' NMOS at DC, AP "
+              "high / low. Y: the worse distance from its rail at DC. Supply: the converter's own, at DC with "
+              "AP high / low and the mean at 1 GHz. Devices count fingers and rppd segments; sites are the "
+              "rough width of the N band / the R band, and the cell is as wide as the wider.", "",
+              "| Form | Units | Ground, tt, bench / DC | Ground, ss, bench / DC | Tail nodes, ss | Tail nodes, tt | "
+              "Inverters, tt | Inverters, ss | Y off rail, tt / ss | Supply, tt | Supply, ss | Devices | Sites |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, circuit, rows in done:
         cells = [str(circuit.units)]
         for corner_name in ("tt", "ss"):
-            t = rows[corner_name]["tail_pct"]
-            cells.append(f"{t['high']:+.1f} / {t['low']:+.1f} %")
+            row = rows[corner_name]
+            cells.append(f"bench {pair(row['tail_pct'])}, DC {pair(row['dc_tail_pct'])} %")
         for corner_name in ("ss", "tt"):
-            f = rows[corner_name]["wire"]
-            cells.append("; ".join(f"{net}: {f[f'dc_high_{net.lower()}']:.3f} / {f[f'dc_low_{net.lower()}']:.3f}"
-                                   for net in circuit.tails) + " V")
+            cells.append(nodes(circuit, rows[corner_name]["wire"]))
         for corner_name in ("tt", "ss"):
-            i = rows[corner_name]["inverters_ua"]
-            cells.append(f"{i['high']:.2f} / {i['low']:.2f} uA")
+            cells.append(f"{pair(rows[corner_name]['inverters_ua'], 2, False)} uA")
         y = [max(rows[c]["y_off_mv"].values()) for c in ("tt", "ss")]
         cells.append(f"{y[0]:.1f} / {y[1]:.1f} mV")
         for corner_name in ("tt", "ss"):
             f = rows[corner_name]["wire"]
+            mean = f"{f['supply_1ghz_ua']:.0f}" if "supply_1ghz_ua" in f else "not run"
             # the source's current is negative when the converter draws
-            cells.append(f"{-f['dc_high_supply'] * 1e6:.0f} / {-f['dc_low_supply'] * 1e6:.0f} / "
-                         f"{f['supply_1ghz_ua']:.0f} uA")
+            cells.append(f"{-f['dc_high_supply'] * 1e6:.0f} / {-f['dc_low_supply'] * 1e6:.0f} / {mean} uA")
         cells.append(str(circuit.fingers))
         over = " (over 240)" if circuit.sites > MAX_SITES else ""
         cells.append(f"{circuit.n_band:.0f} / {circuit.r_band:.0f}{over}")
         lines.append(f"| {name} | {' | '.join(cells)} |")
+
     lines += ["", "## Ranking", "",
               f"A form holds when its ground current is within {TAIL_LIMIT_PCT:.0f} % of nominal in both states "
-              f"at tt and ss, its toggle rate with the wiring load is at least {TOGGLE_AIM_GHZ} GHz at both, Y "
-              f"is within {Y_LIMIT * 100:.0f} % of its rail at DC, and the inverters draw at most "
-              f"{INVERTER_SHARE * 100:.0f} % of the nominal in either state. Holding forms are ranked by the "
-              "worse edge at ss with the wiring load.", "",
-              "| Rank | Form | Worse edge, ss / tt wiring | Ground at ss, AP high / low | Within 7 % at ss | "
-              "Fits 240 sites |", "|---|---|---|---|---|---|"]
-    holding = [(rows["ss"]["worse"], name, circuit, rows) for name, circuit, rows in done
-               if not holds(circuit, rows)]
-    for rank, (worse, name, circuit, rows) in enumerate(sorted(holding, key=lambda h: h[0]), 1):
-        t = rows["ss"]["tail_pct"]
-        aim = "yes" if max(abs(v) for v in t.values()) <= TAIL_AIM_SS_PCT else "no"
+              f"at tt and ss, as the bench reads it and at DC, its toggle rate with the wiring load is at least "
+              f"{TOGGLE_AIM_GHZ} GHz at both, Y is within {Y_LIMIT * 100:.0f} % of its rail at DC, and the "
+              f"inverters draw at most {INVERTER_SHARE * 100:.0f} % of the nominal in either state. Holding "
+              "forms are ranked by the worse edge at ss with the wiring load.", "",
+              "| Rank | Form | Worse edge, ss / tt, wiring | Ground at ss, AP high / low, bench | "
+              f"Within {TAIL_AIM_SS_PCT:.0f} % at ss | Sites | Fits {MAX_SITES} sites |",
+              "|---|---|---|---|---|---|---|"]
+    holding = sorted(((rows["ss"]["worse"], name, circuit, rows) for name, circuit, rows in done
+                      if not holds(circuit, rows)), key=lambda h: h[0])
+    for rank, (worse, name, circuit, rows) in enumerate(holding, 1):
+        ss = rows["ss"]
+        spread = list(ss["tail_pct"].values()) + list(ss["dc_tail_pct"].values())
+        aim = "yes" if max(abs(v) for v in spread) <= TAIL_AIM_SS_PCT else "no"
         fits = "yes" if circuit.sites <= MAX_SITES else "no"
         lines.append(f"| {rank} | {name} | {fmt(worse)} / {fmt(rows['tt']['worse'])} ps | "
-                     f"{t['high']:+.1f} / {t['low']:+.1f} % | {aim} | {fits} |")
+                     f"{pair(ss['tail_pct'])} % | {aim} | {circuit.sites:.0f} | {fits} |")
     lines += ["", "Forms that do not hold:", ""]
     for name, circuit, rows in done:
         misses = holds(circuit, rows)
         if misses:
-            lines.append(f"- {name} (worse edge at ss {fmt(rows['ss']['worse'])} ps): {'; '.join(misses)}")
+            worse = f"{fmt(rows['ss']['worse'])} ps" if rows["ss"]["worse"] is not None else "no delay"
+            lines.append(f"- {name} (worse edge at ss {worse}): {'; '.join(misses)}")
+
     fast = []
     for name in FORMS:
-        found = summary(name, extracted, corners=("ff", "ff132"))
-        if found:
-            fast.append((name,) + found)
+        for corner_name in ("ff", "ff132"):
+            found = summary(name, extracted, corners=(corner_name,))
+            if found:
+                fast.append((name, corner_name) + found)
     if fast:
         lines += ["", "## Fast corner", "",
                   "mos_ff, res_bcs, -40 C, at 1.2 V (ff) and at the kit's 1.32 V (ff132), with the wiring load.",
-                  "", "| Form | Corner | Delay rise / fall | Toggle | Ground, AP high / low | Tail nodes, AP high / low | "
-                  "Inverters, AP high / low | Y off rail, AP high / low |", "|---|---|---|---|---|---|---|---|"]
-        for name, circuit, rows in fast:
-            for corner_name, row in rows.items():
-                f = row["wire"]
-                nodes = "; ".join(f"{net}: {f[f'dc_high_{net.lower()}']:.3f} / {f[f'dc_low_{net.lower()}']:.3f}"
-                                  for net in circuit.tails)
-                lines.append(f"| {name} | {corner_name} | {fmt(f['delay_rise_ps'])} / {fmt(f['delay_fall_ps'])} ps"
-                             f" | {toggle_text(f)} GHz | {row['tail_pct']['high']:+.1f} / "
-                             f"{row['tail_pct']['low']:+.1f} % | {nodes} V | {row['inverters_ua']['high']:.2f} / "
-                             f"{row['inverters_ua']['low']:.2f} uA | {row['y_off_mv']['high']:.1f} / "
-                             f"{row['y_off_mv']['low']:.1f} mV |")
+                  "", "| Form | Corner | Delay rise / fall | Toggle | Ground, AP high / low, bench / DC | "
+                  "Tail nodes, AP high / low | Inverters, AP high / low | Y off rail, AP high / low |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for name, corner_name, circuit, rows in fast:
+            row = rows[corner_name]
+            f = row["wire"]
+            toggle = f"{toggle_text(f)} GHz" if "toggle_ghz" in f else "not run"
+            lines.append(f"| {name} | {corner_name} | {delays(f)} ps | {toggle} | bench {pair(row['tail_pct'])}, "
+                         f"DC {pair(row['dc_tail_pct'])} % | {nodes(circuit, f)} V | "
+                         f"{pair(row['inverters_ua'], 2, False)} uA | {pair(row['y_off_mv'], 1, False)} mV |")
     (WORK / "results.md").write_text("\n".join(lines) + "\n")
     return WORK / "results.md"
 

@@ -13,13 +13,13 @@ read_verilog block/central.v
 link_design central
 
 # rows
-# Fifteen rows of 400 sites give a core of 21,773 um2, which the netlist's cells (18,140 um2)
-# fill to 83 %. A row holds one CM42_COUT (231 sites) between its end TAPs and 163 sites
-# beside it. The core starts one row height above the die so that its y origin is a multiple
-# of 7.56 um.
+# Nineteen rows of 400 sites give a core of 27,579 um2, which the netlist's cells (22,212 um2)
+# fill to 80.5 %. A row holds one CM42_COUT (231 sites) or one CM2CMOS (227 sites) between its
+# end TAPs, with room for three or four DLY1 beside it. The core starts one row height above the
+# die so that its y origin is a multiple of 7.56 um.
 set row_height 7.56
 set site_width 0.48
-set rows 15
+set rows 19
 set sites 400
 set margin_x 4.8
 set core_x0 $margin_x

@@ -8,8 +8,8 @@ building the first cells found cases B1 to B5, and a review of those changes fou
 plan then moved to tapped cells, reviewed as T1 to T4, and building them found C1 to C3. Building
 CM42_COUT found G1 to G6, its review H1 to H9, sizing it against mismatch G7, and the review of that
 J1 to J7. PMOS devices, CM2CMOS, the slice CENTRAL4 and the routed block found K1 to K8, and their
-review L1 to L11. Characterising the central cells found M1 to M9, and the pins, the dense block and the views for the
-kit's LVS deck N1 to N10. Each row names the test or run that covers it; a row whose part is not built yet names its
+review L1 to L11. Characterising the central cells found M1 to M9, the pins, the dense block and the views for the
+kit's LVS deck N1 to N10, and CM2CMOS's new form O1 to O8. Each row names the test or run that covers it; a row whose part is not built yet names its
 row in ``signoff/pending``.
 
 Figures quoted from a run name it. "Sign-off run" is ``signoff run signoff/odlay.toml`` on the
@@ -1153,4 +1153,83 @@ Each case below was found by a run of ``make block``, ``make access`` or the bui
        Inside a slice or the routed block, where the cells are flattened and the strap joins the
        rows, the runs match.
      - ``make kit-lvs``: the three mismatches are printed with the deck's own words.
+
+
+Found while choosing CM2CMOS's form again
+-----------------------------------------
+
+A schematic search of 91 forms (``benches/study_cm2cmos_forms.py``, doc/cm2cmos.md) and three forms
+drawn and extracted chose a 20I pre-stage at half swing into a 12I pair with a PMOS mirror and one
+inverter. Each case below was found by one of those runs, by the bench, the hand check or the spot
+check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - O1
+     - The 2I latch form gave 724 and 786 ps at tt and ss on its extracted layout and 0.96 and
+       0.77 GHz, missing both its delay and toggle rows.
+     - high
+     - The pre-stage form: 246.2 and 264.8 ps, 2.54 and 1.81 GHz, tail -1.8 and -8.0 %. The delay
+       row stays open with its figures and cause; no form of the search came under 249 ps at ss on
+       the schematic.
+     - Rows ``cm2cmos_delay``, ``cm2cmos_toggle`` and ``cm2cmos_tail``; ``tests/hand/cm2cmos.py``.
+   * - O2
+     - A description could not draw a current mirror's two PMOS as a matched pair. A mirror pair's
+       second device is a copy of the first with its nets swapped, but the diode has gate and drain
+       on one net and the output device on two.
+     - medium
+     - ``matched`` pairs: the second device stands right of the first in its band and is drawn as
+       the mirror image of its own device, with its own nets; type, size and order are checked.
+     - Tests ``a_matched_pair_stands_side_by_side_as_mirror_images`` and
+       ``a_matched_pair_of_unlike_devices_or_apart_is_refused`` (``tests/cases/matched``).
+   * - O3
+     - The first ``matched`` check sliced the device list from the first device to the second and
+       panicked when the second came first.
+     - low
+     - Fixed: the order is checked before the slice.
+     - Test ``a_matched_pair_of_unlike_devices_or_apart_is_refused``.
+   * - O4
+     - The bench's ground current cannot tell the inverter's static current from the tails', and
+       with OUT's low level lifted off ground the inverter conducts with AP high.
+     - medium
+     - A copy of the cell's inverter on the cell's own OUT level gives its current in both states
+       (1.09 and 0.11 uA with AP high at tt and ss), and the bench prints the ground current with AP
+       low too.
+     - ``benches/cm2cmos.sp``; the hand check adds the copy's current to the units'.
+   * - O5
+     - The hand check bounded the tail by two units over the biasref bench's drain sweep, but the
+       converter's tail node sits at 0.245 V with AP high at ss, under the sweep's 0.3 V.
+     - medium
+     - The hand check simulates a bare unit device at each tail's own drain voltage, read from a
+       rerun of the bench, and compares the ground current within 3 % (1.6 % at ss).
+     - Test ``test_cm2cmos_tail``; ``make hand``.
+   * - O6
+     - The fixture's lone BIASREF recovers from each edge's kick over tens of nanoseconds (3 uA of
+       CM2CMOS's supply over 40 ns), and the recovery landed in the energy tables by an amount that
+       depended on the window: the spot check failed CM2CMOS's energies by 0.7 to 1.7 fJ.
+     - medium
+     - The runs of the tables, and the spot check's, hold VBN with an ideal copy of the BIASREF's
+       level, as a block's bias line does.
+     - ``make spot``; signoff's arcs items on the delays and energies.
+   * - O7
+     - At the kit's fast corner (1.32 V, -40 C) the schematic of the chosen form draws 7.3 % over its
+       units with AP high as the bench reads it, 15.4 uA of that in the inverter's NMOS on OUT's
+       lifted low level.
+     - low
+     - None: the fast corner is no sign-off corner, and a stacked inverter NMOS that cut the current
+       cost 35 to 80 ps. Recorded as a risk.
+     - The study's fast-corner run (doc/cm2cmos.md).
+   * - O8
+     - CM2CMOS grew from 40 to 227 sites, so the routed block's rows could no longer hold it beside
+       a CM42_COUT.
+     - low
+     - The block takes 19 rows of 400 sites at 80.5 % of its core.
+     - ``make block``: 0 violations.
 

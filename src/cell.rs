@@ -94,6 +94,10 @@ pub struct SymmetryDesc {
     pub crossed_at: CrossedAt,
     /// the only nets whose trunks may run between the crossed pair's tracks; any when absent
     pub crossed_between: Option<Vec<String>>,
+    /// devices of equal size side by side, the second drawn flipped with nets of its own, such
+    /// as a current mirror's diode and output
+    #[serde(default)]
+    pub matched: Vec<[String; 2]>,
 }
 
 /// Where a crossed pair swaps tracks: at the cell's axis, or at the centre of
@@ -359,6 +363,15 @@ fn net_map(symmetry: &SymmetryDesc, device: &str) -> BTreeMap<String, String> {
     nets
 }
 
+/// The band that a described device stands in.
+fn band_of(device: &DeviceDesc) -> Band {
+    if device.kind == "nmos" {
+        Band::N
+    } else {
+        Band::R
+    }
+}
+
 /// The second device of each mirror pair, about the cell's axis or locally, to the first.
 fn partners(symmetry: &SymmetryDesc) -> BTreeMap<&str, &str> {
     let local = symmetry.local.iter().map(|l| &l.pair);
@@ -410,6 +423,24 @@ fn check_names(desc: &Desc) -> Result<()> {
     }
     if let Some(d) = symmetry.centred.iter().find(|d| !known_device(d)) {
         return Err(cell_error(name, format!("centred names unknown device {d}")));
+    }
+    for [a, b] in &symmetry.matched {
+        let (Some(first), Some(second)) = (desc.device.iter().find(|x| &x.name == a), desc.device.iter().find(|x| &x.name == b)) else {
+            return Err(cell_error(name, format!("matched pair {a} {b} names an unknown device")));
+        };
+        if paired.contains(&a) || paired.contains(&b) {
+            return Err(cell_error(name, format!("matched pair {a} {b} shares a device with another pair")));
+        }
+        paired.extend([a, b]);
+        let size = |d: &DeviceDesc| (d.kind.clone(), d.w.to_bits(), d.l.to_bits(), d.fingers, d.dummies, d.segments);
+        if size(first) != size(second) {
+            return Err(cell_error(name, format!("matched pair {a} {b} differs in type or size")));
+        }
+        let position = |n: &String| desc.device.iter().position(|x| &x.name == n).unwrap_or(0);
+        let (from, to) = (position(a), position(b));
+        if to < from || desc.device[from + 1..to].iter().any(|x| band_of(x) == band_of(first)) {
+            return Err(cell_error(name, format!("{b} must follow {a} in its band, with no device between them")));
+        }
     }
 
     if symmetry.crossed.len() > 1 {
@@ -504,6 +535,10 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
                 let drawn = devices.iter().find(|x| x.name == *first).ok_or_else(|| cell_error(name, format!("{first} must come before {}", d.name)))?;
                 drawn.mirrored(&d.name, &nets, template.site)
             }
+            // the second of a matched pair keeps its own nets and is drawn flipped
+            None if desc.symmetry.matched.iter().any(|[_, b]| b == &d.name) => {
+                draw_device(d, dims, rules, &fixed)?.mirrored(&d.name, &BTreeMap::new(), template.site)
+            }
             None => draw_device(d, dims, rules, &fixed)?,
         };
         devices.push(device);
@@ -528,6 +563,7 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
         pairs: desc.symmetry.pairs.iter().map(|[a, b]| (a.clone(), b.clone())).collect(),
         centred: desc.symmetry.centred.clone(),
         local: desc.symmetry.local.iter().map(|l| (l.pair[0].clone(), l.pair[1].clone(), l.about.clone())).collect(),
+        matched: desc.symmetry.matched.iter().map(|[a, b]| (a.clone(), b.clone())).collect(),
     };
     let placement = place::build(&mut model, &devices, &symmetry, template.max_sites)?;
     let drawn_pins: Vec<String> = devices.iter().flat_map(|d| d.pins.iter().map(|p| p.net.clone())).collect();

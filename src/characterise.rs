@@ -31,6 +31,7 @@ const MAX_STEP_S: f64 = 2e-12;
 const LEAST_SWING: f64 = 0.1;
 const AC_HZ: f64 = 1e6;
 const CELL_SUPPLY: &str = "VCELL";
+const BIAS_COPY: &str = "VBN_SET";
 
 // what a cell needs
 
@@ -277,7 +278,11 @@ impl Bench<'_> {
         };
         let switching = &logic.inputs[pair];
         let mut text = self.head("edges of")?;
-        text += &self.fixture(BIAS);
+        // The bias reference sets VBN through a copy that the cell cannot kick. A lone BIASREF
+        // takes tens of nanoseconds to recover from each edge's kick through the tails' gates,
+        // which a block's bias line does not feel, and the recovery would land in the energy.
+        text += &self.fixture(BIAS_COPY);
+        text += &format!("ebias {BIAS} 0 {BIAS_COPY} 0 1\n");
         text += &self.static_inputs(logic, state, Some(pair));
         text += &format!("{} {} 0 {}\n", source(&switching.p), switching.p, pwl(low, high));
         text += &format!("{} {} 0 {}\n", source(&switching.n), switching.n, pwl(high, low));

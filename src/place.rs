@@ -16,6 +16,8 @@ pub struct Symmetry {
     pub centred: Vec<String>,
     /// pair mirrored about the centre of a third device
     pub local: Vec<(String, String, String)>,
+    /// pair side by side, the second right of the first
+    pub matched: Vec<(String, String)>,
 }
 
 pub fn build(model: &mut Model, devices: &[Device], symmetry: &Symmetry, max_sites: i64) -> Result<Placement> {
@@ -50,6 +52,9 @@ pub fn build(model: &mut Model, devices: &[Device], symmetry: &Symmetry, max_sit
     }
     for c in &symmetry.centred {
         model.assert(&(&x[c] * 2 + sites[c.as_str()]).eq(&width));
+    }
+    for (a, b) in &symmetry.matched {
+        model.assert(&(&x[a] + sites[a.as_str()]).eq(&x[b]));
     }
     local_mirrors(model, &x, &sites, &symmetry.local)?;
     Ok(Placement { width, x })

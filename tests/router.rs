@@ -800,3 +800,47 @@ fn four_tracks_pass_under_a_pmos_of_074_um_and_three_under_one_of_1_um() {
     let message = refused_after("pmos", "UNDER4", |t| t.replace("w = 0.74", "w = 1.0"));
     assert!(message.contains("unsat"), "{message}");
 }
+
+// matched pairs
+
+const GATPOLY: i16 = 5;
+
+#[test]
+fn a_matched_pair_stands_side_by_side_as_mirror_images() {
+    let out = built("matched", "MIRROR");
+    let report = Report::read(&out, "MIRROR");
+    let (md, mc) = (report.devices["MD"], report.devices["MC"]);
+    assert_eq!(md.0 + md.1, mc.0, "MC starts where MD ends: {md:?} {mc:?}");
+    assert_eq!(md.1, mc.1);
+    // the gates of the two mirror each other about the edge between them
+    let edge = mc.0 as i32 * SITE;
+    let within = |lo: i64, sites: i64| {
+        let (x0, x1) = (lo as i32 * SITE, (lo + sites) as i32 * SITE);
+        let mut found: Vec<(i32, i32, i32, i32)> =
+            rects(&out.join("gds/MIRROR.gds"), GATPOLY).into_iter().filter(|r| r.0 >= x0 && r.2 <= x1 && r.1 > 4620).collect();
+        found.sort();
+        found
+    };
+    let mut mirrored: Vec<_> = within(md.0, md.1).into_iter().map(|r| (2 * edge - r.2, r.1, 2 * edge - r.0, r.3)).collect();
+    mirrored.sort();
+    assert!(!mirrored.is_empty());
+    assert_eq!(mirrored, within(mc.0, mc.1));
+}
+
+#[test]
+fn a_matched_pair_of_unlike_devices_or_apart_is_refused() {
+    let text = refused_after("matched", "MIRROR", |t| t.replacen("fingers = 3\nd = \"Y\"", "fingers = 2\nd = \"Y\"", 1));
+    assert!(text.contains("matched pair MD MC differs in type or size"), "{text}");
+    let text = refused_after("matched", "MIRROR", |t| t.replace("matched = [[\"MD\", \"MC\"]]", "matched = [[\"MC\", \"MD\"]]"));
+    assert!(text.contains("MD must follow MC in its band"), "{text}");
+    let text = refused_after("matched", "MIRROR", |t| {
+        t.replace("[[device]]\nname = \"MC\"", "[[device]]\nname = \"R\"\ntype = \"rppd\"\nw = 0.5\nl = 2.0\nsegments = 1\na = \"VDD\"\nb = \"Y\"\n\n[[device]]\nname = \"MC\"")
+    });
+    assert!(text.contains("MC must follow MD in its band, with no device between them"), "{text}");
+    let text = refused_after("matched", "MIRROR", |t| t.replace("matched = [[\"MD\", \"MC\"]]", "matched = [[\"MD\", \"MX\"]]"));
+    assert!(text.contains("names an unknown device"), "{text}");
+    let text = refused_after("matched", "MIRROR", |t| {
+        t.replace("matched = [[\"MD\", \"MC\"]]", "matched = [[\"SD\", \"SO\"]]")
+    });
+    assert!(text.contains("shares a device with another pair"), "{text}");
+}

@@ -136,7 +136,8 @@ fn cm2cmos_with_its_input_legs_swapped_fails() {
     let root = project_copy("cm2cmos-swapped", false);
     let file = root.join("cells/CM2CMOS.cdl");
     let text = std::fs::read_to_string(&file).unwrap();
-    let swapped = text.replace("XSP LN AP TAIL", "XSP LN AN TAIL").replace("XSN LP AN TAIL", "XSN LP AP TAIL");
+    // the pre-stage's switches take each other's inputs
+    let swapped = text.replace(" PN AP PTAIL ", " PN AN_ PTAIL ").replace(" PP AN PTAIL ", " PP AP PTAIL ").replace(" AN_ ", " AN ");
     assert_ne!(swapped, text, "the switches were not found");
     std::fs::write(&file, swapped).unwrap();
     let printed = fails(&root, &["CM2CMOS"]);

@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
 
-from figures import InputError, _number as number_of, command, corners_of, finish, load, log_values, need, rerun, run_folder
+from figures import InputError, _number as number_of, command, corners_of, finish, load, log_values, need, rerun, run_folder, simulate
 
-# The tail's drain sits inside the biasref bench's sweep, so two units bound it.
-UNITS = 2
-SLACK = 0.01
+# Twenty units in the pre-stage's tail and twelve in the converter's. With AP high at ss the
+# converter's tail node sits under the biasref bench's sweep, so the units are simulated again at
+# each tail's own drain voltage. A bare unit device against BIASREF's extracted one agrees within
+# the tolerance of the unit check.
+UNITS = {"ptail": 20, "ctail": 12}
+NOMINAL_UA = 10 * sum(UNITS.values())
+TOLERANCE = 0.03
 
 # The rerun finds its crossings on a finer time step than the bench, by
 # interpolation of its own, so the two agree to a picosecond or two.
@@ -25,10 +29,36 @@ wrdata {file} v(ap) v(an) v(y) v(vdd)
 .endc"""
 
 
-def judge_tail(tail_err_pct, unit_min_ua, unit_max_ua):
-    tail_ua = 10 * UNITS * (1 + tail_err_pct / 100)
-    low, high = UNITS * unit_min_ua * (1 - SLACK), UNITS * unit_max_ua * (1 + SLACK)
-    return low <= tail_ua <= high, f"tail {tail_ua:.2f} uA, two units {low:.2f} to {high:.2f} uA"
+def judge_tail(tail_err_pct, expected_ua):
+    """The bench's ground current with AP high against the units at their drain voltages and the inverter."""
+    tail_ua = NOMINAL_UA * (1 + tail_err_pct / 100)
+    good = expected_ua > 0 and abs(tail_ua / expected_ua - 1) <= TOLERANCE
+    return good, f"ground {tail_ua:.1f} uA with AP high, units at their drains and the inverter {expected_ua:.1f} uA"
+
+
+def tail_levels(run):
+    """Each tail node's voltage and the inverter copy's current, 1.95 ns after AP rises, as the bench reads them."""
+    control = """.control
+tran 1p 2.2n 0 1p
+meas tran ptail find v(xdut.ptail) at=2.15n
+meas tran ctail find v(xdut.ctail) at=2.15n
+meas tran inverter find i(vcopy) at=2.15n
+.endc"""
+    work = rerun(run, control, "cm2cmos_tails")
+    return log_values(work / "run.log", "ptail", "ctail", "inverter")
+
+
+def unit_currents(run, voltages):
+    """Drain current of a unit device mirrored from a diode-connected unit fed 10 uA, at each drain voltage, in uA."""
+    lines = ["vsupply VDD 0 {vdd}", "iref VDD GATE 10u", "xdiode GATE GATE 0 0 sg13_lv_nmos w=2u l=2u ng=1"]
+    names = []
+    for index, volts in enumerate(voltages):
+        lines.append(f"vdrain{index} DRAIN{index} 0 {volts:.6f}")
+        lines.append(f"xunit{index} DRAIN{index} GATE 0 0 sg13_lv_nmos w=2u l=2u ng=1")
+        names.append(f"unit{index}_ua")
+    control = [".control", "op", *(f"let unit{i}_ua = -i(vdrain{i}) * 1e6" for i in range(len(voltages))),
+               f"print {' '.join(names)}", ".endc"]
+    return simulate(run, "\n".join(lines + control), "cm2cmos_units", *names)
 
 
 def judge_delay(printed, measured, delay_ps):
@@ -135,14 +165,16 @@ def main(paths):
     corners = corners_of(figures, "cm2cmos")
     failures, lines = [], []
     for corner in corners:
-        errors, delays, rates, lows, highs = need(figures, corner, "cm2cmos.tail_err_pct", "cm2cmos.delay_ps",
-                                                  "cm2cmos.toggle_ghz", "biasref.unit_min_ua", "biasref.unit_max_ua")
+        errors, delays, rates = need(figures, corner, "cm2cmos.tail_err_pct", "cm2cmos.delay_ps", "cm2cmos.toggle_ghz")
         run = run_folder(folders, "cm2cmos", corner)
         printed = log_values(run / "run.log", "delay_rise_ps", "delay_fall_ps")
 
+        ptail, ctail, inverter = tail_levels(run)
+        units = unit_currents(run, [ptail, ctail])
+        expected_ua = UNITS["ptail"] * units[0] + UNITS["ctail"] * units[1] + inverter * 1e6
         for tail_err_pct in errors:
-            good, text = judge_tail(tail_err_pct, min(lows), max(highs))
-            (lines if good else failures).append(f"{corner}: {text}")
+            good, text = judge_tail(tail_err_pct, expected_ua)
+            (lines if good else failures).append(f"{corner}: {text} (tails at {ptail:.3f} and {ctail:.3f} V)")
 
         measured = rerun_edges(run)
         text = (f"rise {printed[0]:.1f} ps (rerun {measured[0]:.1f}), "

@@ -102,15 +102,15 @@ class Judges(unittest.TestCase):
         self.assertFalse(tail.judge(low - 0.01, 9.5, 10.5)[0])
 
     def test_cm2cmos_tail(self):
-        high = (2 * 10.5 * (1 + cm2cmos.SLACK) / 20 - 1) * 100
-        low = (2 * 9.5 * (1 - cm2cmos.SLACK) / 20 - 1) * 100
-        self.assertTrue(cm2cmos.judge_tail(high - 0.01, 9.5, 10.5)[0])
-        self.assertFalse(cm2cmos.judge_tail(high + 0.01, 9.5, 10.5)[0])
-        self.assertTrue(cm2cmos.judge_tail(low + 0.01, 9.5, 10.5)[0])
-        self.assertFalse(cm2cmos.judge_tail(low - 0.01, 9.5, 10.5)[0])
-        # a tail of four units, or one, read against two
-        self.assertFalse(cm2cmos.judge_tail(100, 9.5, 10.5)[0])
-        self.assertFalse(cm2cmos.judge_tail(-50, 9.5, 10.5)[0])
+        expected = 295.0
+        for sign in (1, -1):
+            inside = (expected * (1 + sign * cm2cmos.TOLERANCE * 0.99) / cm2cmos.NOMINAL_UA - 1) * 100
+            past = (expected * (1 + sign * cm2cmos.TOLERANCE * 1.01) / cm2cmos.NOMINAL_UA - 1) * 100
+            self.assertTrue(cm2cmos.judge_tail(inside, expected)[0])
+            self.assertFalse(cm2cmos.judge_tail(past, expected)[0])
+        # a tail of half its units, or one read against nothing
+        self.assertFalse(cm2cmos.judge_tail(-50, expected)[0])
+        self.assertFalse(cm2cmos.judge_tail(0, 0.0)[0])
 
     def test_cm2cmos_delay(self):
         for printed in ((245.0, 340.0), (340.0, 245.0)):

@@ -592,11 +592,17 @@ def subckt_ports(path, name):
     raise SpotError(f"{path}: no .subckt {name}")
 
 
-def fixture(bias_ports):
-    nodes = {"IREF": "iref", BIAS: "bias", SUPPLY: "fixture", GROUND: "0"}
+def fixture(bias_ports, bias="bias"):
+    nodes = {"IREF": "iref", BIAS: bias, SUPPLY: "fixture", GROUND: "0"}
     if set(bias_ports) != set(nodes):
         raise SpotError(f"{BIAS_CELL} has the ports {' '.join(bias_ports)}, not {' '.join(nodes)}")
     return f"xbias {' '.join(nodes[p] for p in bias_ports)} {BIAS_CELL}\nibias fixture iref {FIXTURE_CURRENT}\n"
+
+
+def held_fixture(bias_ports):
+    """The bias reference on a node of its own, copied onto the cell's VBN by a buffer, so that an
+    edge's kick through the tails' gates does not reach it."""
+    return fixture(bias_ports, "biasset") + "ebias bias 0 biasset 0 1\n"
 
 
 def instance(plan, ports):
@@ -643,7 +649,7 @@ def timeline(slew_ns):
 def edge_deck(plan, corner, state, slew_ns, load_pf, models, netlists, cell_ports, bias_ports):
     ramp, up, down, end = timeline(slew_ns)
     text = head(f"spot {plan.cell} edges at {corner.name}", corner, models, netlists)
-    text += fixture(bias_ports)
+    text += held_fixture(bias_ports)
     switching = plan.pairs[plan.arc.pair]
     for index, (pair, bit) in enumerate(zip(plan.pairs, state)):
         if index != plan.arc.pair:

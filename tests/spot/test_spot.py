@@ -434,7 +434,8 @@ class Decks(unittest.TestCase):
         ports = spot.subckt_ports(CASES / "extracted" / "BUF.spice", "BUF")
         bias = spot.subckt_ports(CASES / "extracted" / "BIASREF.spice", "BIASREF")
         deck = spot.edge_deck(plans[0], corner, (False,), 0.5, 0.04, Path("models"), [Path("BUF.spice")], ports, bias)
-        for line in ("xbias iref bias fixture 0 BIASREF", "ibias fixture iref 10u", "vcell cell 0 1.2", "vfixture fixture 0 1.2",
+        for line in ("xbias iref biasset fixture 0 BIASREF", "ebias bias 0 biasset 0 1", "ibias fixture iref 10u", "vcell cell 0 1.2",
+                     "vfixture fixture 0 1.2",
                      "xdut AP AN YP YN bias cell 0 BUF", "cloadYP YP 0 0.04p", "cloadYN YN 0 0.04p", "set num_threads=1",
                      ".lib models/cornerMOSlv.lib mos_tt", ".lib models/cornerRES.lib res_typ", ".temp 25"):
             self.assertIn(line + "\n", deck)

@@ -21,7 +21,7 @@ The library so far:
 | BIASREF | IREF, VBN, VDD, VSS | unit tail device, diode-connected through an rppd, dummies on each side; 10 uA into IREF sets VBN |
 | DLY1 | AP AN, YP YN, VBN, VDD, VSS | one CML buffer stage, YP follows AP, 40 uA tail, rppd loads |
 | CM42_COUT | X0P X0N, X1P X1N, X2P X2N, CP CN, VBN, VDD, VSS | majority of three: three 50 uA input pairs into summing loads, restoring stages of 80 and 60 uA (`doc/cm42_cout.md`) |
-| CM2CMOS | AP AN, Y, VBN, VDD, VSS | CML to CMOS: a pair into a PMOS latch, then two inverters; Y is rail to rail and follows AP (`doc/cm2cmos.md`) |
+| CM2CMOS | AP AN, Y, VBN, VDD, VSS | CML to CMOS: a 20I pre-stage at half swing into a 12I pair with a PMOS mirror load, then one inverter; Y is rail to rail and follows AP (`doc/cm2cmos.md`) |
 | FILL_PAIR | | DLY1, FILL, FILL, DLY1 abutted, to check the edges |
 | ROWS2 | | two mirrored rows whose cells are staggered, to check the edges |
 | CENTRAL4 | | BIASREF, DLY1, CM42_COUT and CM2CMOS abutted in one row; VBN reaches the three from BIASREF along the bias line |
@@ -146,6 +146,7 @@ order in each band. The `[symmetry]` table says what is mirrored:
 | `crossed` | one net pair whose trunks swap tracks at the cell's axis |
 | `crossed_at` | `"axis"` (the default) or `"span"`, where the crossed pair swaps at the centre of its own span |
 | `crossed_between` | the only nets whose trunks may run between the crossed pair's tracks along its span (any net when absent) |
+| `matched` | device pairs of one type and size side by side in their band, the second drawn as the mirror image of its own device with its own nets, such as a current mirror's diode and output (`tests/cases/matched`) |
 
 A local pair is written `{ pair = ["SP0", "SN0"], about = "T0", centred_nets = ["TAIL0"] }`. Its second
 device is drawn as the mirror of the first with the `nets` and `crossed` pairs swapped, and the nets

@@ -25,8 +25,13 @@ check compares the committed Liberty and models with the ones just built.
 
 ## How the cells are driven
 
-Each cell sits in the fixture that signoff uses: a BIASREF fed with 10 uA sets VBN. The cell has a
-supply source of its own, so its power is read apart from the fixture's. A 1 on an input pair is
+Each cell sits in the fixture that signoff uses: a BIASREF fed with 10 uA sets VBN. In the runs of
+the tables the BIASREF sits on a node of its own and an ideal buffer copies its level onto the cell's
+VBN. Each edge kicks the bias line through the gates of the tails, and a lone BIASREF takes tens of
+nanoseconds to recover from that, which a block's bias line, loaded by every cell of the block, does
+not feel. In CM2CMOS's 32 units the recovery moved the supply current by about 3 uA over 40 ns and
+landed in the energy of each edge, by an amount that depended on the window. The cell has a supply
+source of its own, so its power is read apart from the fixture's. A 1 on an input pair is
 P at vdd and N at vdd - 0.3 V. The switching pair moves as two complementary straight ramps that
 cross at the same instant, and the table's input slew is the 20 to 80 % time of that ramp, so the
 full ramp lasts slew / 0.6. Every output pin carries the table's load, both legs of a differential
@@ -90,18 +95,18 @@ at ss, so the model takes 733 ps.
 signoff's `liberty` check reads the files with OpenSTA and Yosys and compares pins, area, senses and
 specify delays. Its `arcs` check simulates each table again at slew index 0 and load index 1, at the
 bends it finds and at other points, and compares pin capacitance, leakage and energy within a
-factor of 1.35. Two of its items cannot judge these cells as the Liberty defines them.
+factor of 1.35. Two of its items cannot judge these cells fully as the Liberty defines them.
 
 - The leakage item sums every source of its deck, so it counts the BIASREF fixture and its 10 uA
-  reference, about 12 uW at tt, with the cell's own power. DLY1 and CM42_COUT draw enough for that to
-  stay inside the factor. CM2CMOS draws 24 to 26 uW and misses, so its leakage items stand in
-  `signoff/pending` with a reason that starts with 'tool:', and the spot check below measures the
-  cell's own power again.
+  reference, about 12 uW at tt, with the cell's own power. Every cell draws enough for that to stay
+  inside the factor now (CM2CMOS 380 uW), but the first CM2CMOS, at 24 to 26 uW, missed, and its
+  items stood in `signoff/pending` with a reason that started with 'tool:'. The spot check below
+  measures the cell's own power again.
 - The energy item gives each leg of a differential output the whole energy of an edge in which
   both legs switch. It passed DLY1's tables at half its own figure (-2.89 fJ against -5.79 fJ at
-  tt, slew 20 ps, load 2 fF), so it does not tell the shared energy from the whole. CM2CMOS, with a
-  single output, agreed within 0.2 % (17.74 against 17.72 fJ). The spot check compares the energy
-  of one point of every cell against a second deck.
+  tt, slew 20 ps, load 2 fF), so it does not tell the shared energy from the whole. The first
+  CM2CMOS, with a single output, agreed within 0.2 % (17.74 against 17.72 fJ). The spot check
+  compares the energy of one point of every cell against a second deck.
 
 The bias pins' capacitances are not simulated by signoff at all. `tests/hand/bias_pin.py` (run by
 `make hand`) takes charge over a 20 mV step on VBN in a second simulation. On the run of this change

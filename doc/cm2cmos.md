@@ -1,9 +1,10 @@
 # CM2CMOS
 
 CM2CMOS turns a CML pair into a rail-to-rail CMOS level, so that the compressor's outputs can drive
-static logic. An NMOS pair on a 2I tail (20 uA) steers the current into one of two latch nodes, LN and
-LP, each loaded by a diode-connected PMOS and by a PMOS whose gate is the other node. This is the output
-latch of Section IV of the reference paper. Two inverters then take LP to Y, so Y follows AP.
+static logic. A pre-stage on a 20I tail (200 uA) takes the input pair to half the standard swing on
+low-value rppd loads. Its outputs PN and PP drive a pair on a 12I tail (120 uA) whose loads are a PMOS
+current mirror: the diode side D on the switch driven by PN, the output side OUT on the switch driven
+by PP. One inverter takes OUT to Y, so Y follows AP.
 
 | Port | Direction | Level |
 |---|---|---|
@@ -12,152 +13,185 @@ latch of Section IV of the reference paper. Two inverters then take LP to Y, so 
 | VBN | input | tail bias from a BIASREF fed 10 uA |
 | VDD, VSS | supply | |
 
-With AP high the tail current flows through LN's diode, which holds LN one PMOS Vsg below VDD, while
-LP's cross-coupled PMOS (gate at LN) pulls LP up to VDD. The cross-coupled devices are weaker than the
-diodes (0.5 um against 0.7 um), so the tail can still pull the high node down when the input turns. The
-first inverter drives YB from LP and the second drives Y from YB.
+With AP high, PN is low and PP high, so most of the converter's tail flows through the output-side
+switch and pulls OUT down while the mirror, whose diode now carries little, lets it go. With AP low the
+diode side carries the tail and the mirror's copy lifts OUT to VDD. The pre-stage is what makes the
+cell fast. Its 200 uA into 1 kOhm loads moves PN and PP in about 25 ps, where DLY1's 40 uA into 7.6 kOhm
+took 73 to 98 ps to move a wide pair directly, and the converter's switches see a sharp edge.
 
 | Group | Devices | Fingers, w / l | Gate | Drain |
 |---|---|---|---|---|
-| tail | XT1, XT2 | one each, 2.0 / 2.0 um | VBN | TAIL |
-| switches | XSP, XSN | one each, 1.0 / 0.13 um | AP, AN | LN, LP |
-| diode loads | XDN, XDP | one each, 0.7 / 0.13 um | LN, LP | LN, LP |
-| cross-coupled loads | XCN, XCP | one each, 0.5 / 0.13 um | LP, LN | LN, LP |
-| first inverter, NMOS | XI1N | one, 0.3 / 0.13 um | LP | YB |
-| first inverter, PMOS | XI1P1 to XI1P4 | four, 0.3 / 0.13 um | LP | YB |
-| second inverter, NMOS | XI2N | one, 0.3 / 0.13 um | YB | Y |
-| second inverter, PMOS | XI2P1 to XI2P3 | three, 0.3 / 0.13 um | YB | Y |
+| pre-stage tail | PT | 20, 2.0 / 2.0 um | VBN | PTAIL |
+| pre-stage switches | PSP, PSN | 2 each, 2.0 / 0.13 um | AP, AN | PN, PP |
+| pre-stage loads | RPN, RPP | one rppd segment each, 0.5 x 1.7 um | | PN, PP |
+| converter tail | CT | 12, 2.0 / 2.0 um | VBN | CTAIL |
+| converter switches | CSD, CSO | 4 each, 1.0 / 0.13 um | PN, PP | D, OUT |
+| mirror | MD (diode), MC (output) | 4 each, 1.0 / 0.13 um | D | D, OUT |
+| inverter | IN, IP | 1 and 2, 1.0 / 0.13 um | OUT | Y |
 
-The sources of the tail are on VSS, those of the switches on TAIL and those of every PMOS on VDD. NMOS
-bodies are on VSS and PMOS bodies on VDD. The cell has 17 fingers.
+The pre-stage's switches are mirrored about PT and the converter's about CT, each pair with its gate
+and drain nets. The mirror's two PMOS are a matched pair (`matched` in the description): MC stands
+right of MD and is drawn as its mirror image, so the two share their surroundings. NMOS bodies are on
+VSS and PMOS bodies on VDD. The cell is 227 sites wide and has 57 fingers and two rppd segments.
 
 ## Figures
 
-From `signoff sim signoff/odlay.toml cm2cmos biasref --schematic` at commit b5c3551, on the schematic
-with no wiring. `benches/cm2cmos.sp` drives AP and AN from a DLY1 and loads Y with one sg13g2_inv_1.
+From the sign-off run of the merge of this change, on the extracted layout. `benches/cm2cmos.sp` drives
+AP and AN from a DLY1 and loads Y with one sg13g2_inv_1. It reads the tail row as the cell's ground
+current with AP high, 1.95 ns after the edge, against 32 units, and also prints it with AP low. A copy
+of the cell's inverter on the level of the cell's own OUT gives the inverter's static current in both
+states, which the ground current cannot tell apart from the tails'.
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
-| delay, AP rising to Y rising | 282.9 ps | 395.7 ps | |
-| delay, AP falling to Y falling | 366.6 ps | 379.5 ps | |
-| cm2cmos_delay, the slower edge | 366.6 ps | 395.7 ps | at most 200 ps |
-| cm2cmos_tail | -0.7 % | -5.3 % | within 10 % |
-| cm2cmos_toggle | 2.02 GHz | 1.46 GHz | at least 1 GHz |
-| duty cycle of Y at the toggle limit | 62 % | 33 % | |
-| static current of the first inverter, AP low | 2.0 uA | 0.14 uA | |
+| delay, AP rising to Y rising | 246.2 ps | 264.8 ps | |
+| delay, AP falling to Y falling | 184.6 ps | 263.6 ps | |
+| cm2cmos_delay, the slower edge | 246.2 ps | 264.8 ps | at most 200 ps |
+| cm2cmos_tail, AP high | -1.8 % | -8.0 % | within 10 % |
+| ground current against 32 units, AP low | -0.5 % | -4.7 % | |
+| cm2cmos_toggle | 2.54 GHz | 1.81 GHz | at least 1 GHz |
+| inverter's static current, AP high / low | 1.09 / 0.00 uA | 0.11 / 0.00 uA | |
+| tail nodes with AP high, PTAIL / CTAIL | 0.449 / 0.363 V | 0.325 / 0.245 V | |
 
-The delay row is missed by nearly a factor of two at both corners, before any wiring, and it stays open
-in `signoff/pending`. The tail and toggle rows are met. `python3 tests/hand/cm2cmos.py` on that run's
-`values.csv` found the tail within two units of the biasref bench, each edge within 0.1 ps of a rerun
-that reads the crossings from the waveform, and Y rail to rail at 0.98 of each toggle rate and not at
-1.25 times it.
-
-The bench reads the tail current as the DUT's ground current with AP high. LP then sits at VDD and YB at
-VSS, so neither inverter conducts. The static current is the extra ground current with AP low. The
-toggle rate is the highest input rate at which Y comes within 10 % of each rail over the last two of 16
-periods. Near the limit Y takes about ten periods to settle. With the last two of six periods, the hand
-check found Y still rail to rail at 1.25 times the printed rate at tt. The kit's sg13g2_inv_1 needs no
-include, because signoff takes it from the kit's standard-cell SPICE like any other cell that a deck
-names (the run lists it among the schematics it used).
-
-## Levels and the first inverter
-
-LP never reaches VSS, so the first inverter's threshold must lie between LP's low level and VDD at every
-corner, and with AP low its NMOS conducts. The first inverter has four times the PMOS width of its NMOS
-to lift its threshold above the low level. The levels come from a rerun of the tt and ss decks of
-the run above with a control section that prints them, and the thresholds from a DC sweep of the first
-inverter alone with the same models. The fast corner is the kit's (ff, 1.32 V, -40 C), from ngspice on a
-copy of the tt deck with mos_ff, res_bcs, -40 C and 1.32 V. It is no sign-off corner, but it is where
-the margin is least.
-
-| | tt | ss | fast |
-|---|---|---|---|
-| LP low level | 0.508 V | 0.370 V | 0.667 V |
-| first inverter's threshold | 0.644 V | 0.580 V | 0.719 V |
-| threshold less low level | 0.136 V | 0.210 V | 0.052 V |
-| YB with AP low | 1.19 V | 1.08 V | 1.23 V |
-| static current, AP low | 2.0 uA | 0.14 uA | 16.9 uA |
-| TAIL with AP high | 0.442 V | 0.308 V | 0.590 V |
-
-The low level is VDD less one PMOS Vsg, so it rises with the supply one for one, while the threshold
-rises more slowly. At the fast corner the margin is 52 mV and the first inverter draws almost as much as
-the tail. The slower edge there is 437 ps and the toggle rate 1.10 GHz. A swing with more room below the
-threshold is not to be had at ss, because TAIL sits only 8 mV above the 0.3 V where the unit current row
-starts, and a smaller diode would pull LP and TAIL lower.
+The delay row is missed by 46 ps at tt and 65 ps at ss and stays open in `signoff/pending`. The tail and
+toggle rows are met. With AP high at ss the converter's tail node sits at 0.245 V, under the unit
+device's Vdsat of 0.302 V, because the diode-side switch keeps its gate at PN's low level and still
+carries part of the tail. That costs the 8 % of the tail row. `python3 tests/hand/cm2cmos.py` on the
+run found the ground current with AP high within 1.6 % of twenty units at PTAIL's voltage, twelve at
+CTAIL's and the inverter copy's current, each edge within 0.1 ps of a rerun, and Y rail to rail at 0.98
+of each toggle rate and not at 1.25 times it.
 
 ## Where the time goes
 
-The crossings of each stage in the same reruns, with LP taken at the first inverter's threshold and YB
-and Y at half the supply:
+At ss with the study's wiring load the pre-stage's outputs cross 24 ps after the input, OUT reaches
+half the supply 125 to 150 ps after that, and the inverter and its sg13g2_inv_1 load take the rest.
+OUT slews with the converter's tail alone, 120 uA against the mirror's gates, the inverter and the
+wiring, and a larger tail or wider mirror slows the other edge as much as it speeds this one. The
+extracted cell is about 12 ps slower than the schematic with the wiring load at both corners.
 
-| Stage | Y rising, tt | Y rising, ss | Y falling, tt | Y falling, ss |
-|---|---|---|---|---|
-| input crossing to LP at the threshold | 109 ps | 152 ps | 152 ps | 126 ps |
-| first inverter | 117 ps | 162 ps | 124 ps | 144 ps |
-| second inverter | 58 ps | 82 ps | 90 ps | 110 ps |
+## Forms tried on the extracted layout
 
-LP is moved by at most the tail current, and near each end of its swing only by a PMOS with little
-overdrive, so its edges are slow and they end close to the first inverter's threshold. The first
-inverter therefore switches slowly and hands a slow edge on to the second. A larger first inverter loads
-LP more than it gains.
+Three forms from the schematic search below were drawn, extracted and run through
+`signoff sim signoff/odlay.toml cm2cmos` on the same DLY1 and BIASREF. The chosen form, the third, is as
+fast as the first and keeps two points more of the tail row.
 
-## How the sizes were chosen
-
-Each row below is a run of the same command with the CDL edited to the sizes given, and the fast column
-is the run at the kit's fast corner described above. Sizes not named are those of the row before.
-
-| Step | Sizes | tt rise / fall | ss rise / fall | toggle tt / ss | fast corner |
+| Form | Pre-stage loads | Extra | Delay, tt / ss | Tail with AP high, tt / ss | Toggle, tt / ss |
 |---|---|---|---|---|---|
-| S1 | switches 1.0 um, diodes 0.5 um, cross-coupled 0.3 um, first inverter NMOS 0.3 um and PMOS 2 x 1.0 um, second inverter NMOS 0.74 um and PMOS 1.0 um | 381 / 285 ps | 562 / 281 ps | 1.40 / 0.92 GHz | works, 12.0 uA static |
-| S2 | first inverter NMOS 0.15 / 0.5 um and PMOS 0.6 um, second inverter NMOS 0.4 um and PMOS 0.6 um | 300 / 315 ps | 469 / 312 ps | 2.04 / 1.14 GHz | works, 11.2 uA |
-| S3 | switches 1.0 / 0.15 um, diodes 0.6 um, first inverter NMOS 0.4 um and PMOS 0.5 um, second inverter NMOS 0.3 um and PMOS 2 x 0.3 um | 225 / 358 ps | 353 / 354 ps | 1.63 / 1.58 GHz | fails, Y stays at 0.89 V with AP low |
-| S4 | tail of four units, switches 1.0 / 0.13 um, diodes 2 x 0.6 um, cross-coupled 0.8 um, first inverter NMOS 0.5 um and PMOS 3 x 0.6 um, second inverter NMOS 0.5 um and PMOS 2 x 0.75 um | 247 / 295 ps | 345 / 308 ps | 2.80 / 1.66 GHz | works, 23.1 uA |
-| S5 | the cell as committed | 283 / 367 ps | 396 / 380 ps | 2.02 / 1.46 GHz | works, 16.9 uA |
+| p20c12_inv1020 | rppd 0.5 x 2.0 um | | 244.3 / 265.2 ps | -2.3 / -9.4 % | 2.65 / 1.96 GHz |
+| p20c12_inv1020_l17_yanchor1x05 | rppd 0.5 x 1.7 um | NMOS 0.5 um from D to CTAIL, gate on Y | 278.5 / 305.6 ps | -0.7 / -6.3 % | 1.76 / 1.59 GHz |
+| p20c12_inv1020_l17 (chosen) | rppd 0.5 x 1.7 um | | 246.2 / 264.8 ps | -1.8 / -8.0 % | 2.54 / 1.81 GHz |
 
-S1 gave the second inverter the kit inverter's sizes and the first a wide PMOS. The first inverter
-loaded LP, and at ss the rising edge took 562 ps and the toggle rate fell under 1 GHz. A
-smaller first inverter (S2) helped both. A local search over every group's widths, finger counts and
-lengths, using a copy of the bench outside the repository at tt and ss, found nothing under about 350 ps
-at ss. S3 is its best, but its first inverter's threshold falls below LP's low level at the fast
-corner, where Y no longer goes low. The same search with Y also required right at the fast corner gave
-387 ps at ss with 0.8 um switches, but with TAIL at 0.293 V. S5 takes 1.0 um switches instead, which
-keep TAIL above 0.3 V at ss for 9 ps more. S4 doubles the tail, with larger loads and inverters, and
-gains only about 50 ps at ss.
-We take this to mean that the loads' speed at a given swing is set by their overdrive rather than by
-their current. Sizing alone will not bring a 2I tail with these loads to the 200 ps row, so the row
-needs a change of circuit or of its limit, which is left open here.
+The anchor on Y, which held the tail best on the schematic, loads Y and D with its wiring once drawn
+and costs 41 ps at ss.
 
-## On the extracted layout
+## Forms tried on the schematic
 
-ODLAY draws the cell in 40 sites (`cells/CM2CMOS.toml`): the pair is mirrored about its tail, and the
-latch loads and the inverters' PMOS stand in the NWell band in the order diode, cross-coupled,
-cross-coupled, diode. It passes drc, lvs, pex, lef, abutment and logic at tt and ss in the sign-off run,
-and sits in CENTRAL4 and in the routed block. Its extracted netlist carries about 5 fF of wiring on LP
-and 1.2 fF between LN and LP, against a few femtofarads of gates, and 20 uA moves that charge slowly.
-These figures are from `signoff sim signoff/odlay.toml cm2cmos biasref` on the extracted netlist at
-commit c9d1738.
+`benches/study_cm2cmos_forms.py` builds each form as a schematic with the kit's models, driven by
+copies of the extracted DLY1 and BIASREF of commit 04352da and loading one sg13g2_inv_1, with a wiring
+load of 5 fF on each high-impedance node, 2 fF on each inverter output and Y and 3 fF on each tail
+node. One run of `python3 benches/study_cm2cmos_forms.py all --workers 8` at that commit gave the table
+below (364 runs at tt and ss, about ten minutes). A form holds when its ground current is within 10 %
+of its units in both states at both corners, its toggle rate is at least 1.25 GHz, Y is within 10 % of
+its rail and the inverter draws at most 1 % of the tails. Every switch, load and inverter has L
+0.13 um, every tail is of unit devices and sizes are fingers times W in um.
 
-| Figure | tt | ss | Limit |
-|---|---|---|---|
-| delay, Y rising / falling | 540.0 / 719.1 ps | 777.2 / 754.2 ps | |
-| cm2cmos_delay | 719.1 ps | 777.2 ps | at most 200 ps |
-| cm2cmos_tail | -0.6 % | -5.2 % | within 10 % |
-| cm2cmos_toggle | 0.95 GHz | 0.78 GHz | at least 1 GHz |
-| duty cycle of Y at the toggle limit | 69 % | 31 % | |
-| static current, AP low | 2.0 uA | 0.11 uA | |
+The search covered what the earlier schematic studies of the plan left open. A source-degenerated
+mirror diode (an rppd or a second PMOS under it) raises the tail node but lets the copy side lift OUT's
+low level, so the inverter conducts and Y rises late. A cascode on the diode side starves that branch
+with AP low, and cascodes on both sides exceed 240 sites. Moving tail units from the converter to the
+pre-stage, so that the pre-stage runs on low-value loads, is what paid, and an inverter of 1.0 / 2.0 um
+took the last few picoseconds.
 
-The bench first read its levels and currents 0.95 ns after each edge, in a 0.5 GHz period. The
-extracted cell had not settled there at ss, and the tail read +28.6 % (sign-off run of adc887a). The
-first period is now 4 ns long and the reads come 1.95 ns after each edge; the delays are taken from
-the same edges as before. The schematic figures above are from the older bench. `tests/hand/cm2cmos.py`
-passes on this run.
-
-The delay and toggle rows stay open in `signoff/pending`. A second search, with the same bench on the
-schematic outside the repository, tried other forms at 4I and 8I: a PMOS current mirror with one or two
-inverters, and a push-pull output from three mirrors, with and without weak cross-coupling. The best
-was the push-pull form at 8I (27 fingers), at 142 and 147 ps on the schematic at tt and ss, but with the
-tail node at 0.22 V at ss, below the unit current's range, and 36 to 60 uA of static current with AP
-low. Given that the extracted layout about doubles the delay of this cell, none of them would meet
-200 ps either. Its input capacitance matters too: with three 2 um switches the DLY1 that drives the
-bench took 92 ps at ss to move its differential 0.15 V past the crossing, against about 30 ps with one
-1.6 um finger.
+| Form | Sizes | Worse edge, ss / tt, with wiring | Toggle, tt / ss | Ground with AP high, tt / ss | Holds |
+|---|---|---|---|---|---|
+| pre8_half_mirror24 | the best form of the study of tapered forms: pre-stage 8I, switches 2 x 0.8, rppd 1 x l 3.43; 24I pair, switches 8 x 1.0; PMOS mirror 8 x 1.0; inverter 1.0 / 1.5 | 285 / 259 ps | 1.87 / 1.65 GHz | -1.6 / -7.9 % | yes |
+| degen_rppd05 | baseline, diode sources on one rppd l 0.5 to VDD | 299 / 292 ps | 1.46 / 1.58 GHz | -0.5 / -6.8 % | no, inverters 4.2 uA with AP high at tt |
+| degen_rppd10 | baseline, diode sources on one rppd l 1.0 to VDD | 316 / 312 ps | 1.31 / 1.41 GHz | +0.1 / -6.2 % | no, inverters 5.2 uA with AP high at tt |
+| degen_rppd20 | baseline, diode sources on one rppd l 2.0 to VDD | 346 / 354 ps | 1.10 / 1.22 GHz | +1.2 / -5.3 % | no, toggle 1.10 GHz at tt; inverters 7.1 uA with AP high at tt; toggle 1.22 GHz at ss |
+| degen_pmos8 | baseline, diode sources on a PMOS 8 x 1.0 with its gate on the diode (a stack) | 349 / 355 ps | 1.10 / 1.22 GHz | +1.0 / -5.5 % | no, toggle 1.10 GHz at tt; inverters 6.8 uA with AP high at tt; toggle 1.22 GHz at ss |
+| degen_pmos4 | baseline, diode sources on a PMOS 4 x 1.0 with its gate on the diode (a stack) | 406 / 452 ps | 0.75 / 0.96 GHz | +3.0 / -4.2 % | no, toggle 0.75 GHz at tt; inverters 11.1 uA with AP high at tt; toggle 0.96 GHz at ss |
+| cascode_diode8 | baseline, NMOS cascode 8 x 1.0 (gate VDD) between the diode and its switch | 499 / 284 ps | 1.49 / 0.77 GHz | -1.9 / -8.7 % | no, toggle 0.77 GHz at ss |
+| cascode_diode4 | baseline, NMOS cascode 4 x 1.0 (gate VDD) between the diode and its switch | no delay | < 0.50 / not run GHz | -2.3 / -9.9 % | no, toggle < 0.50 GHz at tt; inverters 15.1 uA with AP low at tt; Y does not follow AP at ss |
+| cascode_both8 | baseline, NMOS cascodes 8 x 1.0 (gate VDD) above both switches | 381 / 318 ps | 1.61 / 1.24 GHz | -1.0 / -8.4 % | no, inverters 4.2 uA with AP high at tt; toggle 1.24 GHz at ss |
+| ratio_d4c8 | baseline, mirror diode 4 x 1.0, copy 8 x 1.0 | 330 / 327 ps | 1.22 / 1.30 GHz | +0.4 / -5.9 % | no, toggle 1.22 GHz at tt; inverters 5.8 uA with AP high at tt |
+| ratio_d6c8 | baseline, mirror diode 6 x 1.0, copy 8 x 1.0 | 293 / 282 ps | 1.54 / 1.65 GHz | -0.9 / -7.1 % | no, inverters 3.8 uA with AP high at tt |
+| ratio_d8c12 | baseline, mirror diode 8 x 1.0, copy 12 x 1.0 | 353 / 335 ps | 1.24 / 1.24 GHz | -0.3 / -6.4 % | no, toggle 1.24 GHz at tt; inverters 5.0 uA with AP high at tt; toggle 1.24 GHz at ss |
+| asym_s12 | baseline, diode-side switch 12 x 1.0, output-side 8 x 1.0 | 325 / 312 ps | 1.33 / 1.38 GHz | -0.2 / -6.1 % | no, inverters 5.0 uA with AP high at tt |
+| anchor2 | baseline, NMOS 2 x 1.0 from the diode to the converter's tail, gate VDD | 339 / 342 ps | 1.11 / 1.26 GHz | +1.1 / -5.2 % | no, toggle 1.11 GHz at tt; inverters 7.2 uA with AP high at tt |
+| anchor4 | baseline, NMOS 4 x 1.0 from the diode to the converter's tail, gate VDD | 416 / 462 ps | 0.68 / 0.91 GHz | +3.5 / -3.8 % | no, toggle 0.68 GHz at tt; inverters 12.3 uA with AP high at tt; toggle 0.91 GHz at ss |
+| stack_inv | baseline, inverter NMOS two 1.0 in series | 368 / 267 ps | 2.13 / 1.26 GHz | -2.3 / -7.9 % | yes |
+| stack_inv2 | baseline, inverter NMOS two 2.0 in series | 321 / 297 ps | 1.68 / 1.54 GHz | -2.1 / -7.9 % | yes |
+| sw15 | baseline, converter switches 8 x 1.5 | 338 / 289 ps | 1.70 / 1.34 GHz | -0.5 / -6.1 % | no, inverters 4.2 uA with AP high at tt |
+| sw20 | baseline, converter switches 8 x 2.0 | 404 / 317 ps | 1.56 / 1.08 GHz | +0.3 / -5.2 % | no, inverters 5.4 uA with AP high at tt; toggle 1.08 GHz at ss |
+| sw20_m6 | sw20, mirror 6 x 1.0 | 613 / 301 ps | 1.48 / 0.62 GHz | +0.1 / -5.5 % | no, inverters 4.8 uA with AP high at tt; toggle 0.62 GHz at ss |
+| sw20_m8x07 | sw20, mirror 8 x 0.7 | 810 / 333 ps | 1.28 / < 0.50 GHz | +0.0 / -5.6 % | no, inverters 4.6 uA with AP high at tt; toggle < 0.50 GHz at ss; inverters 3.7 uA with AP low at ss |
+| sw20_pre16 | sw20, pre-stage switches 2 x 1.6 | 384 / 315 ps | 1.59 / 1.16 GHz | +0.5 / -4.8 % | no, inverters 4.9 uA with AP high at tt; toggle 1.16 GHz at ss |
+| inv074 | baseline, inverter 0.74 / 1.5 | 308 / 252 ps | 2.00 / 1.49 GHz | -1.9 / -7.9 % | yes |
+| inv_p3 | baseline, inverter 1.0 / 2 x 1.5 | 312 / 234 ps | 2.40 / 1.48 GHz | -1.6 / -7.9 % | yes |
+| m6 | baseline, mirror 6 x 1.0 | 340 / 237 ps | 2.28 / 1.26 GHz | -1.7 / -8.2 % | yes |
+| pre_l29 | baseline, pre-stage rppd l 2.9 | 299 / 260 ps | 1.76 / 1.48 GHz | -0.8 / -6.9 % | no, inverters 3.9 uA with AP high at tt |
+| pre_l40 | baseline, pre-stage rppd l 4.0 | 277 / 259 ps | 1.98 / 1.79 GHz | -2.4 / -9.1 % | yes |
+| degen05_pre45 | degen_rppd05, pre-stage rppd l 4.5 | 302 / 286 ps | 1.65 / 1.68 GHz | -2.0 / -9.0 % | yes |
+| degen10_pre45 | degen_rppd10, pre-stage rppd l 4.5 | 316 / 303 ps | 1.51 / 1.53 GHz | -1.5 / -8.2 % | yes |
+| ratio68_pre45 | ratio_d6c8, pre-stage rppd l 4.5 | 297 / 278 ps | 1.74 / 1.74 GHz | -2.4 / -9.4 % | yes |
+| sw15_pre45 | sw15, pre-stage rppd l 4.5 | 320 / 293 ps | 1.89 / 1.56 GHz | -2.0 / -7.8 % | yes |
+| anchor2_pre45 | anchor2, pre-stage rppd l 4.5 | 348 / 341 ps | 1.22 / 1.28 GHz | +0.1 / -6.0 % | no, toggle 1.22 GHz at tt; inverters 5.1 uA with AP high at tt |
+| degen05_pre55 | degen_rppd05, pre-stage rppd l 5.5 | 306 / 285 ps | 1.78 / 1.76 GHz | -3.2 / -11.8 % | no, ground -11.8 % with AP high at ss; ground at DC -10.3 % with AP high at ss |
+| degen10_pre55 | degen_rppd10, pre-stage rppd l 5.5 | 319 / 301 ps | 1.65 / 1.61 GHz | -2.7 / -10.8 % | no, ground -10.8 % with AP high at ss |
+| ratio68_pre55 | ratio_d6c8, pre-stage rppd l 5.5 | 300 / 277 ps | 1.87 / 1.81 GHz | -3.5 / -12.2 % | no, ground -12.2 % with AP high at ss; ground at DC -10.5 % with AP high at ss |
+| sw15_pre55 | sw15, pre-stage rppd l 5.5 | 318 / 298 ps | 2.04 / 1.72 GHz | -3.2 / -10.1 % | no, ground -10.1 % with AP high at ss |
+| anchor2_pre55 | anchor2, pre-stage rppd l 5.5 | 358 / 347 ps | 1.26 / 1.30 GHz | -0.7 / -6.8 % | no, inverters 3.8 uA with AP high at tt |
+| p12c20 | pre-stage 12I, switches 2 x 1.2, rppd l 3.43; 20I pair, switches 8 x 1.0; mirror 8 x 1.0 | 280 / 256 ps | 2.00 / 1.96 GHz | -3.1 / -10.4 % | no, ground -10.4 % with AP high at ss |
+| p12c20_d6 | p12c20, mirror diode 6 x 1.0, copy 8 x 1.0 | 295 / 272 ps | 1.76 / 1.68 GHz | -2.6 / -9.4 % | yes |
+| p12c20_rppd05 | p12c20, diode sources on one rppd l 0.5 | 298 / 278 ps | 1.72 / 1.66 GHz | -2.3 / -9.3 % | yes |
+| p12c20_l26 | p12c20, pre-stage rppd l 2.6 | 279 / 261 ps | 1.79 / 1.85 GHz | -1.7 / -7.6 % | yes |
+| p16c16 | pre-stage 16I, switches 2 x 1.6, rppd l 2.6; 16I pair, switches 6 x 1.0; mirror 6 x 1.0 | 265 / 243 ps | 2.02 / 2.02 GHz | -2.8 / -10.2 % | no, ground -10.2 % with AP high at ss |
+| p16c16_d4 | p16c16, mirror diode 4 x 1.0, copy 6 x 1.0 | 285 / 264 ps | 1.74 / 1.66 GHz | -2.1 / -8.9 % | yes |
+| p16c16_l20 | p16c16, pre-stage rppd l 2.0 | 267 / 248 ps | 1.83 / 1.92 GHz | -1.7 / -7.6 % | yes |
+| p16c16_l23 | p16c16, pre-stage rppd l 2.3 | 265 / 245 ps | 1.94 / 1.96 GHz | -2.3 / -8.8 % | yes |
+| p16c16_sw15 | p16c16, converter switches 6 x 1.5 | 283 / 264 ps | 1.85 / 1.92 GHz | -2.1 / -8.0 % | yes |
+| p16c16_sw8 | p16c16, converter switches 8 x 1.0 | 278 / 257 ps | 1.94 / 1.96 GHz | -2.4 / -8.8 % | yes |
+| p16c16_m8 | p16c16, mirror 8 x 1.0 | 284 / 258 ps | 1.87 / 1.79 GHz | -2.8 / -10.0 % | no, ground -10.0 % with AP high at ss |
+| p20c12 | pre-stage 20I, switches 2 x 2.0, rppd l 2.0; 12I pair, switches 4 x 1.0; mirror 4 x 1.0 | 260 / 240 ps | 2.04 / 2.11 GHz | -2.2 / -9.4 % | yes |
+| p20c12_l17 | p20c12, pre-stage rppd l 1.7 | 262 / 244 ps | 1.94 / 1.94 GHz | -1.7 / -7.9 % | yes |
+| p20c12_sw15 | p20c12, converter switches 4 x 1.5 | 269 / 253 ps | 1.89 / 1.98 GHz | -1.7 / -7.4 % | yes |
+| p20c12_d3 | p20c12, mirror diode 3 x 1.0, copy 4 x 1.0 | 273 / 254 ps | 1.78 / 1.74 GHz | -1.9 / -8.6 % | yes |
+| p20c12_rppd05 | p20c12, diode sources on one rppd l 0.5 | 268 / 250 ps | 1.83 / 1.81 GHz | -2.0 / -8.8 % | yes |
+| p20c12_inv | p20c12, inverter 0.74 / 1.12 | 268 / 245 ps | 1.81 / 1.79 GHz | -2.3 / -9.4 % | yes |
+| p24c8 | pre-stage 24I, switches 3 x 1.6, rppd l 1.6; 8I pair, switches 3 x 1.0; mirror 3 x 1.0; inverter 0.74 / 1.12 | 302 / 278 ps | 1.59 / 1.59 GHz | -1.7 / -7.5 % | yes |
+| p16c16_l20_d5 | p16c16, pre-stage rppd l 2.0, mirror diode 5 x 1.0, copy 6 x 1.0 | 277 / 259 ps | 1.68 / 1.70 GHz | -1.4 / -7.2 % | yes |
+| p16c16_l20_inv | p16c16, pre-stage rppd l 2.0, inverter 0.74 / 1.12 | 278 / 257 ps | 1.65 / 1.63 GHz | -1.9 / -7.7 % | yes |
+| base_yanchor1x05 | pre8_half_mirror24, NMOS 1 x 0.5 from the diode to the converter's tail, gate Y | 281 / 265 ps | 1.76 / 1.65 GHz | -1.0 / -7.0 % | no, inverters 3.6 uA with AP high at tt |
+| base_yanchor1x10 | pre8_half_mirror24, NMOS 1 x 1.0 from the diode to the converter's tail, gate Y | 287 / 272 ps | 1.66 / 1.65 GHz | -0.3 / -6.2 % | no, inverters 4.7 uA with AP high at tt |
+| base_yanchor2x10 | pre8_half_mirror24, NMOS 2 x 1.0 from the diode to the converter's tail, gate Y | 301 / 284 ps | 1.51 / 1.61 GHz | +0.8 / -5.1 % | no, inverters 6.5 uA with AP high at tt |
+| base_oanchor1x05 | pre8_half_mirror24, NMOS 1 x 0.5 from the diode to the converter's tail, gate OUT | 287 / 262 ps | 1.87 / 1.65 GHz | -1.6 / -7.9 % | yes |
+| p16c16_l20_yanchor1x05 | p16c16_l20, NMOS 1 x 0.5 from the diode to the converter's tail, gate Y | 274 / 254 ps | 1.76 / 1.78 GHz | -0.9 / -6.5 % | yes |
+| p16c16_l20_yanchor1x10 | p16c16_l20, NMOS 1 x 1.0 from the diode to the converter's tail, gate Y | 281 / 260 ps | 1.66 / 1.68 GHz | -0.0 / -5.6 % | no, inverters 4.2 uA with AP high at tt |
+| p16c16_l20_yanchor2x10 | p16c16_l20, NMOS 2 x 1.0 from the diode to the converter's tail, gate Y | 294 / 272 ps | 1.54 / 1.51 GHz | +1.3 / -4.5 % | no, inverters 6.7 uA with AP high at tt |
+| p16c16_l20_oanchor1x05 | p16c16_l20, NMOS 1 x 0.5 from the diode to the converter's tail, gate OUT | 272 / 253 ps | 1.83 / 1.92 GHz | -1.7 / -7.7 % | yes |
+| p20c12_yanchor1x05 | p20c12, NMOS 1 x 0.5 from the diode to the converter's tail, gate Y | 266 / 245 ps | 1.94 / 1.96 GHz | -1.2 / -7.1 % | yes |
+| p20c12_yanchor1x10 | p20c12, NMOS 1 x 1.0 from the diode to the converter's tail, gate Y | 272 / 251 ps | 1.83 / 1.81 GHz | -0.0 / -5.5 % | no, inverters 3.5 uA with AP high at tt |
+| p20c12_yanchor2x10 | p20c12, NMOS 2 x 1.0 from the diode to the converter's tail, gate Y | 285 / 261 ps | 1.70 / 1.63 GHz | +1.6 / -4.1 % | no, inverters 7.0 uA with AP high at tt |
+| p20c12_oanchor1x05 | p20c12, NMOS 1 x 0.5 from the diode to the converter's tail, gate OUT | 267 / 247 ps | 2.02 / 2.07 GHz | -2.3 / -9.4 % | yes |
+| p20c12_inv1020 | p20c12, inverter 1.0 / 2.0 | 249 / 231 ps | 2.43 / 1.98 GHz | -2.2 / -9.4 % | yes |
+| p20c12_inv1520 | p20c12, inverter 1.5 / 2.0 | 260 / 243 ps | 2.18 / 2.16 GHz | -2.1 / -9.4 % | yes |
+| p20c12_pre16 | p20c12, pre-stage switches 2 x 1.6 | 259 / 239 ps | 2.04 / 2.11 GHz | -2.6 / -9.8 % | yes |
+| p20c12_sw5 | p20c12, converter switches 5 x 1.0 | 265 / 247 ps | 1.98 / 2.07 GHz | -2.0 / -8.4 % | yes |
+| p20c12_m5 | p20c12, mirror 5 x 1.0 | 275 / 252 ps | 1.89 / 1.87 GHz | -2.2 / -9.2 % | yes |
+| p18c14 | pre-stage 18I, switches 2 x 1.8, rppd l 2.2; 14I pair, switches 5 x 1.0; mirror 5 x 1.0 | 261 / 241 ps | 2.00 / 2.04 GHz | -2.4 / -9.4 % | yes |
+| p20c12_l17_yanchor1x05 | p20c12, pre-stage rppd l 1.7, NMOS 1 x 0.5 from the diode to the converter's tail, gate Y | 269 / 250 ps | 1.83 / 1.94 GHz | -0.8 / -6.3 % | yes |
+| p20c12_sw15_yanchor1x05 | p20c12, converter switches 4 x 1.5, NMOS 1 x 0.5 from the diode to the converter's tail, gate Y | 276 / 259 ps | 1.79 / 1.96 GHz | -1.0 / -6.3 % | yes |
+| p20c12_inv1020_yanchor1x05 | p20c12, inverter 1.0 / 2.0, NMOS 1 x 0.5 from the diode to the converter's tail, gate Y | 254 / 236 ps | 2.30 / 2.02 GHz | -1.2 / -7.1 % | yes |
+| p20c12_inv1020_l17 | p20c12, inverter 1.0 / 2.0, pre-stage rppd l 1.7 | 253 / 235 ps | 2.33 / 1.81 GHz | -1.7 / -7.9 % | yes |
+| p20c12_inv1020_l17_yanchor1x05 | p20c12, inverter 1.0 / 2.0, pre-stage rppd l 1.7, NMOS 1 x 0.5 from the diode to the converter's tail, gate Y | 256 / 239 ps | 2.18 / 1.85 GHz | -0.7 / -6.3 % | yes |
+| p20c12_inv0720 | p20c12, inverter 0.74 / 2.0 | 258 / 225 ps | 2.68 / 1.83 GHz | -2.3 / -9.4 % | yes |
+| p20c12_inv1030 | p20c12, inverter 1.0 / 2 x 1.5 | 260 / 226 ps | 2.65 / 1.81 GHz | -2.2 / -9.4 % | yes |
+| p16c16_l20_inv1020_yanchor1x05 | p16c16, pre-stage rppd l 2.0, inverter 1.0 / 2.0, NMOS 1 x 0.5 from the diode to the converter's tail, gate Y | 259 / 242 ps | 2.07 / 1.96 GHz | -0.9 / -6.5 % | yes |
+| p20c12_inv1020_stack | p20c12, inverter NMOS two 2.0 in series, PMOS 2.0 | 295 / 278 ps | 2.16 / 1.79 GHz | -2.3 / -9.4 % | yes |
+| p20c12_inv1020_l17_yanchor1x05_stack | p20c12_inv1020_l17_yanchor1x05 with the inverter's NMOS two 2.0 in series | 304 / 288 ps | 1.96 / 1.68 GHz | -1.1 / -6.4 % | yes |
+| p16c16_l20_kick2 | p16c16_l20, PMOS capacitor 2 x 2.0 from PP to the diode | 270 / 251 ps | 1.83 / 1.92 GHz | -1.7 / -7.6 % | yes |
+| p16c16_l20_kick4 | p16c16_l20, PMOS capacitor 4 x 2.0 from PP to the diode | 273 / 253 ps | 1.83 / 1.89 GHz | -1.7 / -7.6 % | yes |
+| p16c16_l20_kick8 | p16c16_l20, PMOS capacitor 8 x 2.0 from PP to the diode | 279 / 257 ps | 1.83 / 1.89 GHz | -1.7 / -7.6 % | yes |
+| p20c12_kick2 | p20c12, PMOS capacitor 2 x 2.0 from PP to the diode | 263 / 243 ps | 2.02 / 2.11 GHz | -2.2 / -9.4 % | yes |
+| p20c12_kick4 | p20c12, PMOS capacitor 4 x 2.0 from PP to the diode | 266 / 245 ps | 2.02 / 2.11 GHz | -2.2 / -9.4 % | yes |
+| p20c12_kick8 | p20c12, PMOS capacitor 8 x 2.0 from PP to the diode | 271 / 248 ps | 2.02 / 2.09 GHz | -2.2 / -9.4 % | yes |
