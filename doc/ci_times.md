@@ -1,48 +1,49 @@
 # CI stage times
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 3f82b18 (the pins' leads,
-the dense routed block of 67 cells, the lone-cell access blocks and the kit's views), with an empty
-HOME and an empty cargo home, restricted to two cores by `taskset -c 0,1` on a machine of this
-project's kind (2026-12-23). The run ended with `SIGNOFF OPEN` and took 781 s in all.
+All figures below come from one run of `.ci/run` on a clean clone of commit a0fdfa9 (CM2CMOS on its
+pre-stage form, in the dense routed block of 67 cells), with an empty HOME and an empty cargo home,
+restricted to two cores by `taskset -c 0,1` on a machine of this project's kind (2026-12-23). The run
+ended with `SIGNOFF OPEN` and took 849 s in all.
 
 | Stage | Wall time | Budget in the plan |
 |---|---|---|
 | apt install | about 8 s (the rest of the total) | |
-| `make test`: crates fetched and built, `cargo test --release`, the Python tests | 115 s | 8 min with install |
-| `make sense`: the schematics of DLY1, CM42_COUT and CM2CMOS over their codes | 1 s | |
-| `make cells`: layout of every cell and slice, and the kit-form schematics | 0 s | 4 min |
-| `make extract` | 3 s | 16 min with characterisation |
-| `make lib`: `odlay characterise --jobs 2` at tt and ss | 223 s | (with extraction) |
-| `make spot`: the Liberty spot check | 27 s | |
-| `make access`: BIASREF, DLY1, CM42_COUT and CM2CMOS each routed alone | 7 s | |
-| `make block`: the dense block, floorplan 0.1 s, place 0.2 s, route 7.7 s, GDS 1.9 s | 11 s | 4 min |
-| `make signoff`: `signoff run` whole, faults included | 353 s | 25 min |
-| `make hand`: bench figures against hand calculations and second simulations | 38 s | |
+| `make test`: crates fetched and built, `cargo test --release`, the Python tests | 109 s | 8 min with install |
+| `make sense`: the schematics of DLY1, CM42_COUT and CM2CMOS over their codes | 0 s | |
+| `make cells`: layout of every cell and slice, and the kit-form schematics | 1 s | 4 min |
+| `make extract` | 4 s | 16 min with characterisation |
+| `make lib`: `odlay characterise --jobs 2` at tt and ss | 250 s | (with extraction) |
+| `make spot`: the Liberty spot check | 29 s | |
+| `make access`: BIASREF, DLY1, CM42_COUT and CM2CMOS each routed alone | 8 s | |
+| `make block`: the dense block, floorplan 0.1 s, place 0.5 s, route 6.8 s, GDS 1.7 s | 10 s | 4 min |
+| `make signoff`: `signoff run` whole, faults included | 391 s | 25 min |
+| `make hand`: bench figures against hand calculations and second simulations | 45 s | |
 
-Inside the sign-off run the checks ran in parallel: drc 13 s, abutment 36 s, lvs 7 s, pex 7 s,
-routed 46 s, liberty 1 s, arcs 124 s, logic 126 s, spec 334 s, faults 16 s. The run of commit 964556f,
-with the block of ten cells, took 834 s with 377 s of sign-off, and the run of dd514ee, without the
-Liberty, 459 s with 341 s.
+Inside the sign-off run the checks ran in parallel: drc 20 s, abutment 20 s, lvs 13 s, pex 13 s,
+routed 76 s, liberty 1 s, arcs 120 s, logic 144 s, spec 372 s, faults 16 s. The run of commit 3f82b18,
+with the 2I latch form of CM2CMOS, took 781 s with 353 s of sign-off, and the run of 964556f, with the
+block of ten cells, 834 s with 377 s.
 
 ## Characterisation time of each cell
 
 `odlay characterise` prints, and writes to `build/characterise/times.txt`, the number of ngspice runs
 of each cell at each corner and the sum of their wall times. In the run above, two runs went at once on
-the two cores, so the corners took 110 and 109 s of wall time.
+the two cores, so the corners took 122 and 125 s of wall time.
 
 | Cell | Runs at tt | Time at tt | Runs at ss | Time at ss |
 |---|---|---|---|---|
 | TAP | 2 | 0.2 s | 2 | 0.2 s |
 | FILL | 2 | 0.2 s | 2 | 0.2 s |
 | BIASREF | 3 | 0.3 s | 3 | 0.3 s |
-| DLY1 | 8 | 14.7 s | 8 | 13.6 s |
-| CM2CMOS | 8 | 19.6 s | 8 | 19.7 s |
-| CM42_COUT | 23 | 184.4 s | 23 | 181.1 s |
+| DLY1 | 8 | 13.3 s | 8 | 13.9 s |
+| CM2CMOS | 8 | 48.6 s | 8 | 49.4 s |
+| CM42_COUT | 23 | 179.6 s | 23 | 184.2 s |
 
 A logic cell takes one run a side state at the reference point, one for leakage, one for VBN and five
 for the tables of each chosen state (five loads and both edges a run). CM42_COUT has six side states
 and three chosen ones, and its extracted netlist of 464 lines makes each run about ten times as long
-as DLY1's.
+as DLY1's. CM2CMOS's pre-stage form has 57 fingers against the latch form's 17 and takes about 2.5
+times as long.
 
 ## DRC time per cell and per abutment junction
 

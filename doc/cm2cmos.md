@@ -36,11 +36,11 @@ VSS and PMOS bodies on VDD. The cell is 227 sites wide and has 57 fingers and tw
 
 ## Figures
 
-From the sign-off run of the merge of this change, on the extracted layout. `benches/cm2cmos.sp` drives
-AP and AN from a DLY1 and loads Y with one sg13g2_inv_1. It reads the tail row as the cell's ground
-current with AP high, 1.95 ns after the edge, against 32 units, and also prints it with AP low. A copy
-of the cell's inverter on the level of the cell's own OUT gives the inverter's static current in both
-states, which the ground current cannot tell apart from the tails'.
+From the sign-off run of commit a0fdfa9 (`.ci/run` on a clean clone), on the extracted layout.
+`benches/cm2cmos.sp` drives AP and AN from a DLY1 and loads Y with one sg13g2_inv_1. It reads the tail
+row as the cell's ground current with AP high, 1.95 ns after the edge, against 32 units, and also prints
+it with AP low. A copy of the cell's inverter on the level of the cell's own OUT gives the inverter's
+static current in both states, which the ground current cannot tell apart from the tails'.
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
@@ -56,10 +56,10 @@ states, which the ground current cannot tell apart from the tails'.
 The delay row is missed by 46 ps at tt and 65 ps at ss and stays open in `signoff/pending`. The tail and
 toggle rows are met. With AP high at ss the converter's tail node sits at 0.245 V, under the unit
 device's Vdsat of 0.302 V, because the diode-side switch keeps its gate at PN's low level and still
-carries part of the tail. That costs the 8 % of the tail row. `python3 tests/hand/cm2cmos.py` on the
-run found the ground current with AP high within 1.6 % of twenty units at PTAIL's voltage, twelve at
-CTAIL's and the inverter copy's current, each edge within 0.1 ps of a rerun, and Y rail to rail at 0.98
-of each toggle rate and not at 1.25 times it.
+carries part of the tail. That costs the 8 % of the tail row. `make hand` in the same run found the
+ground current with AP high within 1.6 % of twenty units at PTAIL's voltage, twelve at CTAIL's and the
+inverter copy's current, each edge within 0.1 ps of a rerun, and Y rail to rail at 0.98 of each toggle
+rate and not at 1.25 times it.
 
 ## Where the time goes
 

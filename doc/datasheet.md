@@ -18,7 +18,7 @@ Cells stand in rows 7.56 um high on a 0.48 um site. Every figure is given at two
 | BIASREF | sets VBN from 10 uA into IREF | 19 | 68.95 | 10 uA through IREF |
 | DLY1 | buffer, YP follows AP | 41 | 148.8 | 40 uA |
 | CM42_COUT | majority of three, CP high when two of X0P, X1P and X2P are | 231 | 838.3 | 290 uA |
-| CM2CMOS | CML to CMOS, Y follows AP | 40 | 145.2 | 20 uA |
+| CM2CMOS | CML to CMOS, Y follows AP | 227 | 823.7 | 320 uA |
 
 CM42_COUT's tail current is the sum of three input pairs of 50 uA and restoring stages of 80 and 60 uA. Areas are those of the Liberty.
 
@@ -91,10 +91,10 @@ From the Liberty, at 50 ps input slew (20 to 80 %). The plot draws each arc's ce
 
 | Corner, edge | 2 fF | 5 fF | 10 fF | 20 fF | 40 fF |
 |---|---|---|---|---|---|
-| tt, rise | 30.7 | 45.6 | 69.2 | 119 | 222 |
-| tt, fall | 36.0 | 45.6 | 64.3 | 113 | 217 |
-| ss, rise | 34.8 | 50.7 | 77.2 | 133 | 246 |
-| ss, fall | 39.4 | 50.1 | 71.8 | 125 | 239 |
+| tt, rise | 30.2 | 45.3 | 68.9 | 119 | 222 |
+| tt, fall | 36.2 | 45.6 | 63.7 | 111 | 216 |
+| ss, rise | 34.3 | 50.3 | 76.8 | 132 | 245 |
+| ss, fall | 39.8 | 50.3 | 71.3 | 123 | 238 |
 
 ## CM42_COUT
 
@@ -106,8 +106,8 @@ A majority of three. Three input pairs of 50 uA steer into two summing nodes, an
 | X0N | input | 6.79 | 6.66 | CML input, N side of pair X0 |
 | X1P | input | 6.82 | 6.68 | CML input, P side of pair X1 |
 | X1N | input | 6.79 | 6.66 | CML input, N side of pair X1 |
-| X2P | input | 6.83 | 6.69 | CML input, P side of pair X2 |
-| X2N | input | 6.80 | 6.67 | CML input, N side of pair X2 |
+| X2P | input | 6.83 | 6.70 | CML input, P side of pair X2 |
+| X2N | input | 6.80 | 6.66 | CML input, N side of pair X2 |
 | CP | output | drives up to 40.0 | drives up to 40.0 | CML output, P side of pair C |
 | CN | output | drives up to 40.0 | drives up to 40.0 | CML output, N side of pair C |
 | VBN | bias | 972 | 946 | tail bias from the row's bias line |
@@ -134,8 +134,8 @@ From the Liberty, at 50 ps input slew (20 to 80 %). The plot draws each arc's ce
 |---|---|---|---|---|---|
 | tt, rise | 185 | 198 | 219 | 257 | 327 |
 | tt, fall | 201 | 213 | 232 | 267 | 332 |
-| ss, rise | 203 | 217 | 240 | 283 | 361 |
-| ss, fall | 222 | 235 | 256 | 295 | 367 |
+| ss, rise | 203 | 217 | 241 | 283 | 361 |
+| ss, fall | 222 | 236 | 257 | 295 | 367 |
 
 ## CM2CMOS
 
@@ -143,10 +143,10 @@ A CML to CMOS converter. A pair on a 20 uA tail steers into a PMOS latch, and tw
 
 | Port | Direction | Capacitance tt, fF | Capacitance ss, fF | Role |
 |---|---|---|---|---|
-| AP | input | 3.28 | 3.21 | CML input, P side of pair A |
-| AN | input | 3.28 | 3.21 | CML input, N side of pair A |
+| AP | input | 7.16 | 6.98 | CML input, P side of pair A |
+| AN | input | 7.12 | 6.94 | CML input, N side of pair A |
 | Y | output | drives up to 40.0 | drives up to 40.0 | CMOS output, rail to rail, high when AP is high |
-| VBN | bias | 68.8 | 70.6 | tail bias from the row's bias line |
+| VBN | bias | 1080 | 1100 | tail bias from the row's bias line |
 | VDD | supply | rail | rail | supply |
 | VSS | ground | rail | rail | ground |
 
@@ -156,11 +156,11 @@ From the sign-off run, at fanout of one. A figure that misses its limit is marke
 
 | Corner | Swing, mV | Tail current against its units, % | Delay, ps | Toggle rate, GHz |
 |---|---|---|---|---|
-| tt | rail to rail, no row | -0.61 | **724.4, missed** | **0.958, missed** |
-| ss | rail to rail, no row | -5.2 | **785.9, missed** | **0.771, missed** |
+| tt | rail to rail, no row | -1.8 | **246.2, missed** | 2.54 |
+| ss | rail to rail, no row | -8.0 | **264.8, missed** | 1.81 |
 | limit | none | -10 to 10 | at most 200 | at least 1 |
 
-Y is a CMOS output from rail to rail, so the specification has no swing row. Delay runs from the input's differential crossing to Y at VDD / 2 with one sg13g2_inv_1 as load, and toggle rate is the highest input rate with a full rail-to-rail output. In this run CM2CMOS misses its limit of delay at tt and ss, and of toggle rate at tt and ss.
+Y is a CMOS output from rail to rail, so the specification has no swing row. Delay runs from the input's differential crossing to Y at VDD / 2 with one sg13g2_inv_1 as load, and toggle rate is the highest input rate with a full rail-to-rail output. In this run CM2CMOS misses its limit of delay at tt and ss.
 
 ![CM2CMOS delay against load](datasheet/cm2cmos_delay.svg)
 
@@ -168,10 +168,10 @@ From the Liberty, at 50 ps input slew (20 to 80 %). The plot draws each arc's ce
 
 | Corner, edge | 2 fF | 5 fF | 10 fF | 20 fF | 40 fF |
 |---|---|---|---|---|---|
-| tt, rise | 534 | 555 | 581 | 621 | 690 |
-| tt, fall | 711 | 745 | 788 | 854 | 969 |
-| ss, rise | 778 | 807 | 844 | 904 | 1010 |
-| ss, fall | 746 | 786 | 840 | 937 | 1130 |
+| tt, rise | 223 | 243 | 273 | 327 | 432 |
+| tt, fall | 156 | 170 | 190 | 220 | 267 |
+| ss, rise | 240 | 265 | 302 | 370 | 497 |
+| ss, fall | 226 | 247 | 275 | 320 | 395 |
 
 ## Against the kit's cells
 
@@ -184,26 +184,26 @@ Each of our cells stands beside the kit's nearest standard cell. TAP and BIASREF
 | BIASREF | 68.95 | 0, no path from VDD | 0, no path from VDD | no counterpart | none | none | none |
 | DLY1 | 148.8 | 48200 | 41800 | sg13g2_buf_1 | 7.258 | 0.0960 | 0.525 |
 | CM42_COUT | 838.3 | 353000 | 306000 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | 23.59 | 0.231 | 1.32 |
-| CM2CMOS | 145.2 | 25000 | 20600 | sg13g2_buf_1 | 7.258 | 0.0960 | 0.525 |
+| CM2CMOS | 823.7 | 381000 | 326000 | sg13g2_buf_1 | 7.258 | 0.0960 | 0.525 |
 
 Our areas and static powers are those of the Liberty, the static power as the mean over every input code. The kit's areas are the sizes in its LEF, on rows 3.78 um high against our 7.56 um. The kit's static powers come from the bench, as the mean supply current over every input state times VDD. TAP, FILL and BIASREF draw nothing from VDD in their extracted netlists. The wells' junction is not in them, and BIASREF's 10 uA arrives through IREF. The document "Well leakage of the TAP and FILL cells" puts that junction at 0.1 nA or less per cell at ss.
 
-A CML gate spends its tail current all the time, so our logic cells draw 39 000 to 1 500 000 times the static power of the kit's counterparts. That is what a steady supply current and a small swing cost. The bench measures our static power as well, and the generator stops when it strays from the Liberty's by more than 2 %.
+A CML gate spends its tail current all the time, so our logic cells draw 80 000 to 4 000 000 times the static power of the kit's counterparts. That is what a steady supply current and a small swing cost. The bench measures our static power as well, and the generator stops when it strays from the Liberty's by more than 2 %.
 
 | Cell | Corner | Load, fF | Our delay, ps | Our Liberty, ps | Kit's delay, ps | Kit's nearest |
 |---|---|---|---|---|---|---|
-| DLY1 | tt | 3.52 | 38.7 / 41.1 | 38.3 / 40.8 | 67.2 / 70.4 | sg13g2_buf_1 |
-| DLY1 | ss | 3.48 | 43.1 / 44.5 | 42.6 / 44.7 | 95.3 / 99.7 | sg13g2_buf_1 |
-| CM42_COUT | tt | 3.52 | 178 / 185 | 177 / 185 | 112 / 162 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 |
+| DLY1 | tt | 3.52 | 38.7 / 41.1 | 37.8 / 41.0 | 67.2 / 70.4 | sg13g2_buf_1 |
+| DLY1 | ss | 3.48 | 43.1 / 44.5 | 42.2 / 45.0 | 95.4 / 99.7 | sg13g2_buf_1 |
+| CM42_COUT | tt | 3.52 | 178 / 185 | 178 / 185 | 112 / 162 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 |
 | CM42_COUT | ss | 3.48 | 194 / 205 | 194 / 205 | 172 / 245 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 |
-| CM2CMOS | tt | 2.87 | 540 / 722 | 540 / 721 | 65.1 / 68.5 | sg13g2_buf_1 |
-| CM2CMOS | ss | 2.70 | 786 / 756 | 785 / 756 | 91.5 / 96.1 | sg13g2_buf_1 |
+| CM2CMOS | tt | 2.87 | 230 / 162 | 229 / 160 | 65.1 / 68.5 | sg13g2_buf_1 |
+| CM2CMOS | ss | 2.70 | 247 / 235 | 245 / 231 | 91.5 / 96.1 | sg13g2_buf_1 |
 
 From the bench, except the column of our Liberty. Each delay is rise / fall, from the middle of the input ramp to the 50 % point of the output, at 50 ps input slew (20 to 80 %), on the arcs DLY1 AP to YP, CM42_COUT X0P to CP, CM2CMOS AP to Y and the kit's A to its output. Our inputs are complementary ramps between VDD - 0.3 V and VDD, and the kit's are ramps between the rails. A CML output's 50 % point lies halfway between its two levels and a CMOS output's at VDD / 2, as the Liberty files of both libraries measure them. Both sides of a row run in the same ngspice deck. Ours are the extracted netlists, each biased by its own BIASREF fed 10 uA. The kit's are its schematic netlists with no wiring, which favours the kit.
 
 The load on DLY1, CM42_COUT and their counterparts is one DLY1 input, the AP capacitance of our Liberty at that corner. The load on CM2CMOS and its buffer is one sg13g2_inv_1 input, the A capacitance of the kit's Liberty, as in signoff's bench. CM42_COUT switches X0 with X1 and X2 apart, and the kit's majority switches A with B and C apart. Each runs with both side states, and each edge is given from the slower one. The column of our Liberty interpolates between its loads at the same slew and takes the slowest side state, and the generator stops when the bench strays from it by more than 5 %. These delays are of one output of a pair, so they differ from signoff's differential figures above.
 
-On the worse edge, DLY1's delay is 0.58 times its counterpart's at tt and 0.45 times at ss, CM42_COUT's 1.1 and 0.84 times, and CM2CMOS's 11 and 8.2 times.
+On the worse edge, DLY1's delay is 0.58 times its counterpart's at tt and 0.45 times at ss, CM42_COUT's 1.1 and 0.84 times, and CM2CMOS's 3.4 and 2.6 times.
 
 ## Check of the bench
 
@@ -213,15 +213,15 @@ The bench's delays of sg13g2_buf_1 are compared with the kit's own Liberty, inte
 |---|---|---|---|---|
 | tt | 50 | 3.52 | 67.2 / 70.4 | 70.5 / 72.2 |
 | tt | 96.6 | 108 | 376 / 321 | 385 / 331 |
-| ss | 50 | 3.48 | 95.3 / 99.7 | 102 / 104 |
+| ss | 50 | 3.48 | 95.4 / 99.7 | 102 / 104 |
 | ss | 96.6 | 108 | 571 / 508 | 587 / 522 |
 
 ## Runs
 
 | Run | Figures | Identity |
 |---|---|---|
-| sign-off | swing, tail current, delay and toggle rate at fanout of one | build/signoff/odlay/spec/values.csv (sha256 959489c2a49c), read at commit 3f82b18 on a tree with uncommitted changes. Its rows were simulated on the layout netlists. |
-| Liberty | areas, pin capacitances, our static power, delay against load | odlay_tt_1p20V_25C (sha256 5bd0e09fdcf9) and odlay_ss_1p08V_125C (sha256 b718cdf74cff), both as committed at 3f82b18, written by odlay characterise. |
-| bench | the kit's static power, both sides of the delay comparison and the checks | ngspice-45 at commit 3f82b18 on a tree with uncommitted changes, 12 decks in 7 s, kept in build/datasheet. |
+| sign-off | swing, tail current, delay and toggle rate at fanout of one | build/signoff/odlay/spec/values.csv (sha256 735aacaf6405), read at commit a0fdfa9 on a tree with uncommitted changes. Its rows were simulated on the layout netlists. |
+| Liberty | areas, pin capacitances, our static power, delay against load | odlay_tt_1p20V_25C (sha256 05b8f161b9b7) and odlay_ss_1p08V_125C (sha256 73732cdbeafe), both as committed at a0fdfa9, written by odlay characterise. |
+| bench | the kit's static power, both sides of the delay comparison and the checks | ngspice-45 at commit a0fdfa9 on a tree with uncommitted changes, 12 decks in 6 s, kept in build/datasheet. |
 
 The kit's areas come from its standard-cell LEF, and the tables of sg13g2_buf_1 and the input capacitance of sg13g2_inv_1 from its Liberty at typ 1.2 V 25 C and slow 1.08 V 125 C.
