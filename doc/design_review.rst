@@ -9,8 +9,8 @@ plan then moved to tapped cells, reviewed as T1 to T4, and building them found C
 CM42_COUT found G1 to G6, its review H1 to H9, sizing it against mismatch G7, and the review of that
 J1 to J7. PMOS devices, CM2CMOS, the slice CENTRAL4 and the routed block found K1 to K8, and their
 review L1 to L11. Characterising the central cells found M1 to M9, the pins, the dense block and the views for the
-kit's LVS deck N1 to N10, and CM2CMOS's new form O1 to O8. Each row names the test or run that covers it; a row whose part is not built yet names its
-row in ``signoff/pending``.
+kit's LVS deck N1 to N10, and CM2CMOS's new form O1 to O8. Each row names the test or run that
+covers it; a row whose part is not built yet names its row in ``signoff/pending``.
 
 Figures quoted from a run name it. "Sign-off run" is ``signoff run signoff/odlay.toml`` on the
 extracted layouts, as CI runs it.

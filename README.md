@@ -45,7 +45,7 @@ extraction, LEF, logic, Liberty and its arcs, the specification rows at the tt a
 `signoff/pending`, which is where every unbuilt cell, row and fault of the plan stands.
 
 `make block` places and routes `block/central.v` (written by `block/central.py`), a dense block of
-67 row cells at 83 % of its core that uses every row cell, with OpenROAD on ODLAY's LEF, and writes
+67 row cells at 80.5 % of its core that uses every row cell, with OpenROAD on ODLAY's LEF, and writes
 its GDS from the cells' own GDS (`doc/block.md`). It fails on any routing violation or pin without
 access, and `make access` routes each row cell alone with every signal pin wired in the same way.
 

@@ -14,7 +14,7 @@ cell of the library is in the block. The netlist `block/central.v` is written by
 | CM42_COUT | 12: majority0 to majority7 from the chains; majority8 from 0, 1, 2; majority9 from 3, 4, 5; majority10 from 6, 7, 8; majority11 from 9, 10 and 0 |
 | CM2CMOS | 6, on the outputs of majority6 to majority11 |
 | BIASREF | 1 |
-| TAP, FILL | 30 endcaps and 911 fillers in the run below |
+| TAP, FILL | 38 endcaps and 1365 fillers in the run below |
 
 | Port | Direction | Use |
 |---|---|---|
@@ -30,10 +30,11 @@ outputs of majority6 to majority10 feed a later majority and a CM2CMOS each.
 
 ## Floorplan
 
-The core holds fifteen rows of 400 `odlay_site` sites (192 um) from (4.8, 7.56), 21,773 um2, so the
-core's y origin is one row height. The netlist's cells take 18,140 um2, and OpenROAD reports an
-effective utilisation of 0.833. The rows alternate R0 and MX, so neighbouring rows share a rail. A
-row holds one CM42_COUT (231 sites) between its two end TAPs with 163 sites beside it.
+The core holds nineteen rows of 400 `odlay_site` sites (192 um) from (4.8, 7.56), 27,579 um2, so the
+core's y origin is one row height. The netlist's cells take 22,212 um2, and OpenROAD reports an
+effective utilisation of 0.805. The rows alternate R0 and MX, so neighbouring rows share a rail. A
+row holds one CM42_COUT (231 sites) or one CM2CMOS (227 sites) between its two end TAPs, with room
+for three or four DLY1 beside it.
 `tapcell -endcap_master TAP` puts a TAP at both ends of every row and nowhere else, because every
 cell ties its own wells. Global placement aims at a density of 0.9, above the netlist's share of the
 core, and FILL takes every gap that legalisation leaves.
@@ -108,27 +109,28 @@ threads, each reading the last stage's database from `build/block/` and writing 
 
 ## Figures
 
-These figures come from one run of `make block` and then `signoff run signoff/odlay.toml` on the
-cells of commit 5947510, with the leads up to 2.52 um, from an empty `build/block/`, on
-this project's machine.
+These figures come from `make block` and the sign-off run of `.ci/run` on a clean clone of commit
+a0fdfa9, with CM2CMOS on its pre-stage form, on two cores of this project's machine.
 
 | Figure | Value |
 |---|---|
-| Instances | 1008: 67 of the netlist, 30 TAP, 911 FILL |
+| Instances | 1470: 67 of the netlist, 38 TAP, 1365 FILL |
 | Nets | 175 signal nets, 307 pins |
-| Global route | 10,634 um estimated, no overflow, 9 % of Metal3 and 6 % of Metal4 used |
-| Detailed route | 7,958 um (5,518 um Metal3, about 2,440 um Metal4), 825 vias |
-| Detailed-routing violations | 44 after the 0th iteration, 1 after the 1st, 0 after the 2nd and at the end |
-| Stage times | floorplan 0.4 s, place 0.3 s, route 8.4 s, GDS 1.9 s |
-| `routed` | PASS, 8 of 8 items: uses of BIASREF, CM2CMOS, CM42_COUT, DLY1, FILL and TAP as now drawn, `lvs: 1750 devices match`, `drc/KLayout: no violation` |
+| Global route | 10,432 um estimated, no overflow, 6 % of Metal3 and 5 % of Metal4 used |
+| Detailed route | 7,746 um (4,841 um Metal3, 2,905 um Metal4), 818 vias |
+| Detailed-routing violations | 36 after the 0th iteration, 0 after the 1st and at the end |
+| Stage times | floorplan 0.1 s, place 0.5 s, route 6.8 s, GDS 1.7 s |
+| `routed` | PASS, 8 of 8 items: uses of BIASREF, CM2CMOS, CM42_COUT, DLY1, FILL and TAP as now drawn, `lvs: 1990 devices match`, `drc/KLayout: no violation` |
 | `make access` | 0 violations and every pin accessed for each of the four cells |
-| Loads and slews (`block/loads.tcl`, tt Liberty) | 1.2 to 32.5 fF on 126 output pins, 100 to 318 ps at 180 input pins |
+| Loads and slews (`block/loads.tcl`, tt Liberty) | 0.7 to 31.0 fF on 126 output pins, 100 to 316 ps at 180 input pins |
 
-The first block of ten cells (commit efeda0e) gave 417 instances, 752 um of wire and 103 vias with no
-violation. We checked then that `routed` is not blind with two edited copies of its GDS, each judged by
-a copy of the configuration. A Metal3 wire copied 0.1 um above itself failed `drc/KLayout` with M3.b,
-and a Via2 removed from an access stack failed `lvs` and `drc/KLayout` with M2.d. That check was not
-repeated on the dense block.
+The block of commit 5947510, with fifteen rows at 83 % and the 2I latch form of CM2CMOS, gave 1008
+instances, 7,958 um of wire and 825 vias, with 44 violations after the 0th iteration and 0 after the
+2nd. The first block of ten cells (commit efeda0e) gave 417 instances, 752 um of wire and 103 vias
+with no violation. We checked then that `routed` is not blind with two edited copies of its GDS, each
+judged by a copy of the configuration. A Metal3 wire copied 0.1 um above itself failed `drc/KLayout`
+with M3.b, and a Via2 removed from an access stack failed `lvs` and `drc/KLayout` with M2.d. That check
+was not repeated on the dense block.
 
 ## The kit's LVS deck
 

@@ -50,9 +50,10 @@ output alike. One run holds the input's rising edge and then its falling edge, e
 
 The tables are 5 by 5, over input slews of 20, 50, 120, 250 and 500 ps and loads of 2, 5, 10, 20
 and 40 fF. Run on the routed block (`openroad -exit block/loads.tcl` after `make block`, with the
-kit's RC rules for the wires and the tt Liberty), the row cells of the dense block of 67 cells meet
-loads of 1.2 to 32.5 fF and input slews of 100 to 318 ps, so the grid spans them. The first block of
-ten cells met 1.9 to 10.1 fF and 101 to 204 ps. The delay of a CML stage
+kit's RC rules for the wires and the tt Liberty), the row cells of the dense block of 67 cells met
+loads of 0.7 to 31.0 fF and input slews of 100 to 316 ps on commit a0fdfa9. The grid spans them
+but for a CM2CMOS whose Y drives only a port of the block (0.7 fF), under the least load, where a
+timing analysis extrapolates. The first block of ten cells met 1.9 to 10.1 fF and 101 to 204 ps. The delay of a CML stage
 against its input slew bends where the slew reaches the output's own time constant, which lies
 between the second and third slews. signoff's arcs check found bends there too and judged the
 tables at them.
