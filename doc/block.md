@@ -160,25 +160,25 @@ first run the script checks that the committed kit-form files equal the ones jus
 fails when the deck cannot run or prints no verdict. A mismatch is a result, and it is printed with
 the errors and warnings of the deck's report in its own words.
 
-These are the results of one run of `make kit-lvs` on commit 04352da (the dense block of 67
-cells), with KLayout 0.30.8 on this project's machine. The wall time includes KLayout's start-up;
-the deck's own figure is the "LVS Total Run time" it prints.
+These are the results of one run of `make kit-lvs` on commit 31f0168 (the dense block of 67 cells,
+with CM2CMOS on its pre-stage form), with KLayout 0.30.8 on this project's machine. The wall time
+includes KLayout's start-up; the deck's own figure is the "LVS Total Run time" it prints.
 
 | Run | Result | Errors and warnings in the report | Wall time | Deck's run time |
 |---|---|---|---|---|
-| TAP | no match | none | 3.1 s | 1.1 s |
-| FILL | no match | none | 3.0 s | 1.1 s |
-| BIASREF | match | none | 2.9 s | 1.1 s |
-| DLY1 | match | none | 3.0 s | 1.1 s |
-| CM42_COUT | match | none | 3.0 s | 1.1 s |
-| CM2CMOS | match | none | 3.1 s | 1.1 s |
-| FILL_PAIR | match | none | 3.0 s | 1.1 s |
-| ROWS2 | no match | "Net VBN is not matching any net from reference netlist", twice | 3.2 s | 1.2 s |
-| CENTRAL4 | match | none | 3.2 s | 1.3 s |
-| `central` | match | none | 4.7 s | 2.8 s |
+| TAP | no match | none | 2.7 s | 1.0 s |
+| FILL | no match | none | 2.8 s | 1.1 s |
+| BIASREF | match | none | 3.0 s | 1.2 s |
+| DLY1 | match | none | 3.0 s | 1.3 s |
+| CM42_COUT | match | none | 3.1 s | 1.3 s |
+| CM2CMOS | match | none | 3.2 s | 1.4 s |
+| FILL_PAIR | match | none | 3.2 s | 1.4 s |
+| ROWS2 | no match | "Net VBN is not matching any net from reference netlist", twice | 3.3 s | 1.3 s |
+| CENTRAL4 | match | none | 3.3 s | 1.5 s |
+| `central` | match | none | 5.4 s | 3.5 s |
 
-The first run, on commit c9a6035 with the block of ten cells, gave the same verdicts and 5.1 s for
-the block.
+The runs on commit c9a6035 (the block of ten cells) and 04352da (the dense block with the 2I latch form
+of CM2CMOS) gave the same verdicts, with 5.1 and 4.7 s for the block.
 
 TAP and FILL cannot match alone. They hold no device, and the deck's extraction gives no circuit
 for them at all, so its strict port check (on unless a run passes `ignore_top_ports_mismatch`)
