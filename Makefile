@@ -95,6 +95,7 @@ test:
 	$(PYTHON) -m unittest discover -s tests/datasheet -p "test_*.py"
 	$(PYTHON) -m unittest discover -s tests/block -p "test_*.py"
 	$(PYTHON) -m unittest discover -s tests/kitlvs -p "test_*.py"
+	$(PYTHON) -m unittest discover -s tests/legs -p "test_*.py"
 
 # each cell's CDL at tt over every input code against its function
 sense: odlay
