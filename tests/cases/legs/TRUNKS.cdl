@@ -1,0 +1,3 @@
+* two Metal1 trunks, no devices
+.subckt TRUNKS A B
+.ends TRUNKS
