@@ -45,6 +45,8 @@ def pairs_of(description, cell):
         text = description.read_text()
     except OSError as error:
         raise Refused(f"cannot read the description {description}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise Refused(f"the description {description} is not text")
     try:
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
