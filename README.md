@@ -227,4 +227,4 @@ mends those two things in the text lef21 returns. z3 0.22 links the system's lib
 | `benches/` | ngspice benches of the specification rows, and own studies |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | crate tests, cases, hand checks of the bench figures, the Liberty spot check, the kit LVS study, planted faults |
-| `doc/` | design review, stage times, characterisation, datasheet, well leakage |
+| `doc/` | design review, stage times, characterisation, datasheet, well leakage, mismatch (the leg figure) |
