@@ -95,7 +95,7 @@ class Trunks(unittest.TestCase):
         found = dict((name, float(value)) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", shown))
         short, long, percent = hand_calculation()
         report = (f"extracted A {found['a_ff']:.4f} fF, B {found['b_ff']:.4f} fF, {found['imbalance_pct']:.3f} %; "
-                  f"by hand A {short:.4f} fF, B {long:.4f} fF, {percent:.3f} %")
+                  f"hand calculation A {short:.4f} fF, B {long:.4f} fF, {percent:.3f} %")
         print(f"\n{report}", file=sys.stderr)
         for measured, expected in ((found["a_ff"], short), (found["b_ff"], long), (found["imbalance_pct"], percent)):
             self.assertLessEqual(abs(measured - expected), TOLERANCE * expected, report)

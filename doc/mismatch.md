@@ -40,7 +40,7 @@ shielded from the substrate where the trunks face each other.
 The imbalance is then 173.0 aF over the mean of 11840.6 aF, or 1.461 %. Signoff's extraction of the
 same trunks gives the following.
 
-| Quantity | Hand calculation | Extracted | Extracted against hand |
+| Quantity | Hand calculation | Extracted | Extracted against the hand calculation |
 |---|---|---|---|
 | A to B | 9.391 fF | 8.980 fF | −4.4 % |
 | A to substrate | 2.364 fF | 2.548 fF | +7.8 % |
