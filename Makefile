@@ -8,7 +8,7 @@ OPENROAD := openroad -no_init -no_splash -threads 2 -exit
 
 JOBS    ?= $(shell nproc)
 
-.PHONY: all odlay cells lef kit-cdl kit-lvs extract lib lib-copy spot datasheet block access signoff test sense hand check study-rppd study-leakage study-mismatch clean
+.PHONY: all odlay cells lef kit-cdl kit-lvs extract lib lib-copy spot power datasheet block access signoff test sense hand check study-rppd study-leakage study-mismatch clean
 
 all: cells extract lib
 
@@ -47,6 +47,10 @@ lib-copy: lib
 # one grid point a table of the committed Liberty, measured again by a deck of its own
 spot: extract
 	$(PYTHON) tests/spot/liberty_spot.py --jobs $(JOBS)
+
+# OpenSTA's power report of the block's netlist with each committed Liberty file
+power:
+	$(PYTHON) block/power.py lib/odlay_tt_1p20V_25C.lib lib/odlay_ss_1p08V_125C.lib
 
 # the datasheet from the last sign-off run and the committed Liberty
 datasheet:
@@ -106,7 +110,7 @@ hand:
 	for check in swing delay toggle tail bias_line unit margin cout_delay offset cm2cmos bias_pin; do $(PYTHON) tests/hand/$$check.py $(VALUES) || exit 1; done
 
 check:
-	@for stage in test sense cells extract lib spot access block signoff hand; do \
+	@for stage in test sense cells extract lib spot power access block signoff hand; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

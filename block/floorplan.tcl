@@ -13,8 +13,8 @@ read_verilog block/central.v
 link_design central
 
 # rows
-# Nineteen rows of 400 sites give a core of 27,579 um2, which the netlist's cells (22,212 um2)
-# fill to 80.5 %. A row holds one CM42_COUT (231 sites) or one CM2CMOS (227 sites) between its
+# Nineteen rows of 400 sites give a core of 27,579 um2, which the netlist's cells (22,081 um2)
+# fill to 80.1 %. A row holds one CM42_COUT (237 sites) or one CM2CMOS (209 sites) between its
 # end TAPs, with room for three or four DLY1 beside it. The core starts one row height above the
 # die so that its y origin is a multiple of 7.56 um.
 set row_height 7.56

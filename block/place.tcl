@@ -4,7 +4,7 @@ read_db $results/1_floorplan.odb
 
 # global placement
 # Placement is driven by wire length alone. The first pass leaves the pins out, and the pins
-# then go to the edges next to their cells. The target density lies above the netlist's 80.5 %
+# then go to the edges next to their cells. The target density lies above the netlist's 80.1 %
 # of the core.
 global_placement -skip_io -density 0.9
 place_pins -hor_layers Metal3 -ver_layers Metal4 -exclude top:* -exclude bottom:*

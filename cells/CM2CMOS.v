@@ -15,7 +15,7 @@ module CM2CMOS (AP, AN, Y, VBN, VDD, VSS);
 	// Timing
 
 	specify
-		(AP => Y) = (0.243, 0.214);
+		(AP => Y) = (0.230, 0.223);
 	endspecify
 
 endmodule

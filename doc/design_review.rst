@@ -9,7 +9,8 @@ plan then moved to tapped cells, reviewed as T1 to T4, and building them found C
 CM42_COUT found G1 to G6, its review H1 to H9, sizing it against mismatch G7, and the review of that
 J1 to J7. PMOS devices, CM2CMOS, the slice CENTRAL4 and the routed block found K1 to K8, and their
 review L1 to L11. Characterising the central cells found M1 to M9, the pins, the dense block and the views for the
-kit's LVS deck N1 to N10, and CM2CMOS's new form O1 to O8. Each row names the test or run that
+kit's LVS deck N1 to N10, and CM2CMOS's new form O1 to O8. A fresh review of those three changes
+found P1 to P9, and the leg-matched routing found Q1 to Q7. Each row names the test or run that
 covers it; a row whose part is not built yet names its row in ``signoff/pending``.
 
 Figures quoted from a run name it. "Sign-off run" is ``signoff run signoff/odlay.toml`` on the
@@ -752,7 +753,9 @@ it, who read commit 850ce25 and ran the sign-off benches on a copy, among them a
      - high
      - None in this issue. The leg-imbalance bench comes with the mismatch step, which must let the
        router take a second crossed pair or bind QN and QP to equal spans, within the 9 sites left.
-     - Open: ``odlay:spec:legs_cout``, ``plan:fault:symmetry_dropped``.
+       Later fixed without a second crossed pair by the router's leg rules (Q1).
+     - Row ``legs_cout`` (0.687 % in the sign-off run of the leg-matched routing change); the
+       ``symmetry_dropped`` fault.
    * - J2
      - The mismatch rows run at tt only. At ss over 200 samples the offset was 41.8 mV at 3 sigma
        (a 60-sample run read 36.0 mV), 3.2 mV from the limit; margin 120.1 mV, yield 1.0, DLY1 36.6 mV.
@@ -1233,3 +1236,181 @@ check.
      - The block takes 19 rows of 400 sites at 80.5 % of its core.
      - ``make block``: 0 violations.
 
+
+
+Review of the characterisation, pin and CM2CMOS changes
+-------------------------------------------------------
+
+A fresh reviewer, given the plan and the changes from commit 6655f26 to a0fdfa9 (the characteriser,
+the Liberty and its spot check, the pins that route in a dense block, the kit-form views and the new
+CM2CMOS), ran the library's tools on a copy of a0fdfa9 and on edited copies, and did not run a whole
+sign-off, the ff corner, Monte Carlo or the leg work that followed. Each case below names the run
+that found it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - P1
+     - No power analysis ran on the Liberty: ``report_power`` in OpenSTA 3.1.0 (two DLY1) and in
+       OpenROAD (the routed block) aborted with "Critical 226 … unsupported table axes", because the
+       energy template named its slew axis ``input_net_transition``; the kit's Liberty names it
+       ``input_transition_time``. OpenSTA still exits 0 after it, and signoff's liberty check runs
+       no power report.
+     - high
+     - Fixed: the energy template names ``input_transition_time``. ``make power``
+       (``block/power.py``) runs ``report_power`` on ``block/central.v`` with each committed Liberty
+       and fails on any error or critical line or a report without its total.
+     - ``tests/block/test_power.py``: the committed Liberty passes, a copy with the old axis fails,
+       the leakage equals the cells' ``cell_leakage_power`` summed by hand over the instances, and
+       twice the input rate gives twice the switching power; ``make power`` in ``make check``.
+   * - P2
+     - The tables are made with straight input ramps; a CML output's edge has a slow exponential
+       tail, and a cell driven by one is slower than its table. A chain DLY1, DLY1, CM42_COUT,
+       CM2CMOS of extracted cells gave AP to Y 737.2 / 673.1 ps (rise / fall) at tt and 809.9 /
+       830.0 ps at ss in ngspice, against 709.8 / 630.2 and 778.5 / 764.4 ps from OpenSTA with the
+       Liberty, 3.7 to 7.9 % faster. CM2CMOS alone at ss with an exponential edge of the table's
+       20 to 80 % slew took 314.3 ps against the table's 287.3 ps (+9.6 %), and 329.4 ps with AN
+       35 ps late; CM2CMOS has no arc from AN.
+     - medium
+     - None in this issue: characterising with an edge shaped like a CML output changes every
+       table and the spot check with them. ``doc/characterisation.md`` states that a timing analysis
+       with these tables reads up to 10 % fast on a cell driven by a CML output, and that CM2CMOS
+       has no AN arc. Open: named in the closing note of the leg-matched routing issue.
+     - The reviewer's chain bench and its OpenSTA run on the committed Liberty.
+   * - P3
+     - The generated specify delay could lie outside the range of the tables: CM2CMOS's fall delay
+       was 0.2143 ns, 0.95 of the ss table's least, and printing it at three decimals gave 0.214,
+       under that bound.
+     - low
+     - Fixed: each specify delay is taken in whole picoseconds rounded toward the inside of the
+       range, and a range that holds no whole picosecond is refused.
+     - Unit test ``specify_delays_lie_within_every_corner`` (0.95 of 0.2256 ns gives 0.215 ns);
+       signoff's liberty check.
+   * - P4
+     - A ``matched`` pair naming one device twice, ``[["MD", "MD"]]``, panicked the build on a
+       slice whose start passed its end.
+     - low
+     - Fixed: such a pair is refused with a message that names it.
+     - Test ``a_matched_pair_of_unlike_devices_or_apart_is_refused``.
+   * - P5
+     - ``doc/block.md`` called the router's seed the only random element; ten other seeds wrote a
+       DEF identical to the committed run's, so the seed shows nothing about how robust the block
+       is. Eight floorplan and cell variants (18 to 22 rows, 370 to 400 sites, density 0.85 to 0.95,
+       three edited DLY1) all routed with 0 violations.
+     - low
+     - Fixed in ``doc/block.md``, with the variants' results.
+     - The reviewer's route runs.
+   * - P6
+     - VBN's capacitance is measured with every input pair at 0 only. CM2CMOS with AP high reads
+       1.089 pF at tt and 1.203 pF at ss, against the Liberty's 1.079 and 1.101 pF (+0.9 and +9.3 %).
+     - low
+     - None: the Liberty holds one capacitance a pin, and VBN is a bias line that a block straps to
+       a BIASREF, whose timing no analysis follows. ``doc/characterisation.md`` gives the figures.
+     - The characteriser's AC deck with the input state changed.
+   * - P7
+     - At the spot check's point (slew 0.5 ns, load 40 fF) an edge's table energy is almost all the
+       subtracted C vdd^2 / 2: DLY1's own part was -0.17 fJ at tt against an allowance of 1.45 fJ,
+       CM42_COUT's -0.57 fJ against 1.47 fJ, so an energy error several times the cell's own would
+       pass.
+     - low
+     - None in this issue; ``doc/characterisation.md`` says so. signoff's arcs items judge the
+       energy at the least load, where the cell's part is larger.
+     - The reviewer's reading of the spot check's items.
+   * - P8
+     - The kit's LVS deck in its default flat mode fails on the routed block: 56 port mismatches
+       such as 'A0_0N,AN' against 'A0_0N' and ambiguous swaps such as Y6 and Y7, from cell pin labels
+       taking over the block's net names, with no device or net mismatch. Deep mode matches.
+     - low
+     - ``doc/block.md`` says that deep mode is needed and why; the kit's own cells carry the same
+       labels.
+     - The reviewer's flat-mode run of the kit's deck; ``make kit-lvs`` runs deep mode.
+   * - P9
+     - Part of CM2CMOS's tail row at ss is the fixture's: the DC ground current with AP high is
+       -6.76 % against the bench's -7.96 % at 2.15 ns; the lone BIASREF is still recovering from the
+       edge's kick (VBN 0.5194 V before the edge, 0.5166 V at 2.15 ns). ``doc/cm2cmos.md`` put the
+       whole 8 % on the converter's tail node.
+     - low
+     - No change to the row, which errs on the safe side; ``doc/cm2cmos.md`` now gives both parts.
+     - The reviewer's DC and transient runs of ``benches/cm2cmos.sp``.
+
+
+Found while matching the legs
+-----------------------------
+
+The router's three leg rules, the leg-imbalance bench and the dropped-symmetry fault were built and
+run on every cell with pairs. Each case below was found by one of those builds, by the sign-off run
+of the change, or by the Monte Carlo runs at ss that ``doc/mismatch.md`` records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - Q1
+     - CM42_COUT's legs were over the 2 % of legs_cout on the layout of commit 292b2b0: SP and SN
+       11.17 %, QN and QP 6.14 %, CP and CN 2.05 %, each leg having other trunks beside it than its
+       partner.
+     - high
+     - The router's three rules (``crossed_surroundings``, ``twin_surroundings``, ``gates_apart``),
+       taken from the description. CM42_COUT grows from 231 to 237 sites and its legs read 0.687,
+       0.123 and 0.438 %; its delay grows by 3.7 and 3.8 ps to 213.5 and 234.4 ps at tt and ss.
+     - Row ``legs_cout``; tests ``crossed_legs_have_equal_columns_of_trunks_beside_them``,
+       ``local_net_pairs_are_twins`` and ``no_trunk_runs_beside_the_trunk_that_drives_its_gate``.
+   * - Q2
+     - Under the rules CM2CMOS's description had no solution: its converter switches were a local
+       pair about CT whose net pairs included D and OUT, which cannot be twins.
+     - medium
+     - The converter switches are a ``matched`` pair and CT follows them; the cell narrows from 227
+       to 209 sites. The delay row, open before, moves from 246.2 and 264.8 ps to 239.2 and
+       272.6 ps; tail and toggle still pass (-2.1 and -8.1 %, 2.62 and 1.70 GHz).
+     - Rows ``cm2cmos_tail`` and ``cm2cmos_toggle``; ``odlay:spec:cm2cmos_delay`` in
+       ``signoff/pending`` with the new figures.
+   * - Q3
+     - Without the symmetry constraints the router still met every other constraint, so nothing but
+       a leg figure on the rebuilt layout would show that they had gone.
+     - medium
+     - ``tests/faults/symmetry_dropped.patch`` drops them in a copy and rebuilds CM42_COUT alone;
+       SP and SN then differ by 75.3 %.
+     - ``faults``: ``symmetry_dropped`` fails ``spec:legs_cout`` (3 of 3 in the sign-off run).
+   * - Q4
+     - The rules count columns of other trunks on the neighbouring tracks only. Spurs, vias and
+       trunks two tracks away are not counted, so two legs with equal counts can still differ;
+       CM2CMOS's PN and PP differ by 3.02 % with equal counts.
+     - low
+     - None: the extracted figure judges the result, and every leg row passes with the rules. No
+       row of the specification holds CM2CMOS's pairs; ``doc/mismatch.md`` lists its figures.
+     - ``benches/legs.py`` on every cell with pairs (``doc/mismatch.md``).
+   * - Q5
+     - At ss CM42_COUT's offset sits at its limit: 3 sigma of 45.1 mV with seeds 1 to 200, 45.5 mV
+       with seeds 10001 to 10200 and 42.7 mV with seeds 100010001 to 100010200 on the leg-matched
+       layout; the issue reported -43.8 mV at ss with seeds 10001 to 10200 before the rules. With
+       seeds 1 to 200 at ss the yield is 0.99, two samples wrong at the output.
+     - medium
+     - None: the rows are judged at tt (41.0 mV), as J2 says, and the leg rules cannot move a DC
+       offset. Recorded as a risk in ``doc/mismatch.md``; more first-stage gain would widen it.
+     - ``signoff sim signoff/odlay.toml cout_mc dly1_mc --corner ss --samples 200`` with the three
+       draws.
+   * - Q6
+     - The Liberty's energy template, changed to ``input_transition_time`` for P1, was refused by
+       the spot check's reader, which asked every template for ``input_net_transition``.
+     - low
+     - The spot check asks energy tables for ``input_transition_time`` and the others for
+       ``input_net_transition``.
+     - ``tests/spot/test_spot.py``: an energy table on ``input_net_transition`` fails; ``make spot``.
+   * - Q7
+     - The committed LEF of CM42_COUT, CM2CMOS and CENTRAL4 was copied before the rules' last
+       change, so a first sign-off run failed ``lef`` and ``rebuilt``, and the block built on it
+       failed ``routed`` (Metal2 area and spacing, and LVS at C11P and C11N).
+     - low
+     - ``make lef`` again before ``make block``; the second run passed all three.
+     - ``rebuilt`` and ``routed`` in the sign-off run.

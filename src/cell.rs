@@ -428,6 +428,9 @@ fn check_names(desc: &Desc) -> Result<()> {
         let (Some(first), Some(second)) = (desc.device.iter().find(|x| &x.name == a), desc.device.iter().find(|x| &x.name == b)) else {
             return Err(cell_error(name, format!("matched pair {a} {b} names an unknown device")));
         };
+        if a == b {
+            return Err(cell_error(name, format!("matched pair {a} {b} names one device twice")));
+        }
         if paired.contains(&a) || paired.contains(&b) {
             return Err(cell_error(name, format!("matched pair {a} {b} shares a device with another pair")));
         }
@@ -584,6 +587,8 @@ fn synthesise(desc: &Desc, dims: &Dims, rules: &Rules, template: &Template) -> R
         crossed_between: desc.symmetry.crossed_between.as_deref(),
         local_centred: desc.symmetry.local.iter().flat_map(|l| l.centred_nets.iter().map(|n| (n.clone(), l.about.clone()))).collect(),
         bounds: desc.bound.iter().map(|b| (b.nets.clone(), b.devices.clone())).collect(),
+        local_pairs: desc.symmetry.local.iter().flat_map(|l| l.nets.iter().map(|[a, b]| (a.clone(), b.clone()))).collect(),
+        gate_drains: desc.device.iter().filter_map(|d| Some((d.g.clone()?, d.d.clone()?))).collect(),
     };
     let routing = route::build(&mut model, &placement, &devices, &channel, dims, rules, &spec)?;
 

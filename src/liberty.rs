@@ -155,8 +155,12 @@ fn table(text: &mut String, kind: &str, template: &str, library: &Library, table
     *text += &format!(" \\\n{indent}  );\n{indent}}}\n");
 }
 
+/// A table template over input slew and load. Delay tables name the slew input_net_transition and
+/// energy tables input_transition_time, as the kit's Liberty does: OpenSTA 3.1.0 aborts report_power
+/// on an energy table whose first axis is input_net_transition.
 fn template(text: &mut String, group: &str, name: &str, library: &Library) {
-    *text += &format!("  {group} ({name}) {{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n");
+    let slew = if group == "power_lut_template" { "input_transition_time" } else { "input_net_transition" };
+    *text += &format!("  {group} ({name}) {{\n    variable_1 : {slew};\n    variable_2 : total_output_net_capacitance;\n");
     *text += &format!("    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}\n", list(&library.slews), list(&library.loads));
 }
 
@@ -243,7 +247,12 @@ pub fn specify_delay(tables: &[&Table]) -> std::result::Result<f64, String> {
     if low > high {
         return Err(format!("the corners' ranges do not overlap ({} to {} ns)", figure(high), figure(low)));
     }
-    Ok(first.values[REFERENCE.0][REFERENCE.1].clamp(low, high))
+    // whole picoseconds, as the model prints them, rounded toward the inside of the range
+    let (least, most) = ((low * 1e3 - 1e-6).ceil(), (high * 1e3 + 1e-6).floor());
+    if least > most {
+        return Err(format!("no whole picosecond lies between {} and {} ns", figure(low), figure(high)));
+    }
+    Ok((first.values[REFERENCE.0][REFERENCE.1] * 1e3).round().clamp(least, most) / 1e3)
 }
 
 fn arc_tables<'a>(libraries: &'a [Library], cell: &str, pin: &str, related: &str) -> std::result::Result<Vec<&'a Arc>, String> {
@@ -369,7 +378,16 @@ mod tests {
         let ss = ramp_table(0.065);
         assert!((specify_delay(&[&tt, &ss]).unwrap() - 0.07).abs() < 1e-12, "tt's reference point lies in both");
         let slow = ramp_table(0.09);
-        assert!((specify_delay(&[&tt, &slow]).unwrap() - 0.0855).abs() < 1e-12, "moved up to 0.95 of the slow corner's least");
+        assert!((specify_delay(&[&tt, &slow]).unwrap() - 0.086).abs() < 1e-12, "moved up to 0.95 of the slow corner's least, 0.0855 ns, in whole picoseconds");
+        // 0.95 x 0.2256 = 0.21432 ns: 0.214 would lie outside, so the delay rounds up
+        let (fast, slow) = (ramp_table(0.2), ramp_table(0.2256));
+        assert!((specify_delay(&[&fast, &slow]).unwrap() - 0.215).abs() < 1e-12);
+        assert!((specify_delay(&[&slow, &fast]).unwrap() - 0.236).abs() < 1e-12, "the slow corner's own 0.2356 ns lies within");
+        // 0.10051 to 0.10099 ns holds no whole picosecond
+        let (a, b) = (ramp_table(0.10), ramp_table(0.1058));
+        let mut c = ramp_table(0.0);
+        c.values = [[0.09618; 5]; 5];
+        assert!(specify_delay(&[&a, &b, &c]).unwrap_err().contains("no whole picosecond"));
         let (late, early) = (ramp_table(0.2), ramp_table(0.12));
         assert!((specify_delay(&[&late, &early]).unwrap() - 0.21).abs() < 1e-12, "the late corner's value lies under 1.05 of the early one's greatest");
         let (late, early) = (ramp_table(0.21), ramp_table(0.12));

@@ -114,6 +114,10 @@ pub struct Spec<'a> {
     pub local_centred: Vec<(String, String)>,
     /// nets whose trunks stay within the columns of devices
     pub bounds: Vec<(Vec<String>, Vec<String>)>,
+    /// the net pairs of local mirror pairs, which route as each other's twins
+    pub local_pairs: Vec<(String, String)>,
+    /// the gate and drain nets of each transistor
+    pub gate_drains: Vec<(String, String)>,
 }
 
 /// Tracks between a crossed pair's two tracks, so another net can run between them.
@@ -317,7 +321,10 @@ pub fn build(
         if let Some(allowed) = spec.crossed_between {
             between(model, &nets, x, allowed)?;
         }
+        crossed_surroundings(model, &nets, x)?;
     }
+    twin_surroundings(model, &nets, &index, crossing.as_ref(), &spec.local_pairs)?;
+    gates_apart(model, &nets, &index, &spec.gate_drains)?;
     centre_on_devices(model, &nets, &index, placement, devices, &spec.local_centred)?;
     bound(model, &nets, &index, placement, devices, &spec.bounds)?;
 
@@ -455,6 +462,87 @@ fn between(model: &mut Model, nets: &[NetVars], crossing: &Crossing, allowed: &[
         }
         for s in &n.segments {
             model.assert(&any(&[s.track.le(&crossing.lower), s.track.ge(&crossing.upper), s.hi.lt(&lo), s.lo.gt(&hi)]));
+        }
+    }
+    model.settle()
+}
+
+/// Whether two segments lie on neighbouring tracks over at least one common column.
+fn side_by_side(a: &Segment, b: &Segment) -> Bool {
+    let neighbours = any(&[(&a.track + 1).eq(&b.track), (&b.track + 1).eq(&a.track)]);
+    Bool::and(&[neighbours, a.lo.le(&b.hi), b.lo.le(&a.hi)])
+}
+
+/// Columns over which two segments lie on neighbouring tracks.
+fn beside(a: &Segment, b: &Segment) -> Int {
+    let lo = a.lo.ge(&b.lo).ite(&a.lo, &b.lo);
+    let hi = a.hi.le(&b.hi).ite(&a.hi, &b.hi);
+    side_by_side(a, b).ite(&(hi - lo + 1), &Int::from_i64(0))
+}
+
+/// Columns of other nets' trunks beside the trunk of net `i`, leaving out the nets of `apart`.
+fn surroundings(nets: &[NetVars], i: usize, apart: &[usize]) -> Int {
+    let mut terms = Vec::new();
+    for s in &nets[i].segments {
+        for (j, other) in nets.iter().enumerate() {
+            if j != i && !apart.contains(&j) {
+                terms.extend(other.segments.iter().map(|o| beside(s, o)));
+            }
+        }
+    }
+    if terms.is_empty() {
+        Int::from_i64(0)
+    } else {
+        Int::add(&terms)
+    }
+}
+
+/// The tracks beside the two legs of a crossed pair hold equal columns of other trunks, counted
+/// over both segments of each leg, so the legs see the same neighbours across the crossing.
+fn crossed_surroundings(model: &mut Model, nets: &[NetVars], crossing: &Crossing) -> Result<()> {
+    model.group("crossed pair's surroundings");
+    let [a, b] = crossing.nets;
+    model.assert(&surroundings(nets, a, &[b]).eq(&surroundings(nets, b, &[a])));
+    model.settle()
+}
+
+/// The two nets of a local net pair have trunks of equal length with equal columns of other
+/// trunks beside them.
+fn twin_surroundings(
+    model: &mut Model,
+    nets: &[NetVars],
+    index: &BTreeMap<&str, usize>,
+    crossing: Option<&Crossing>,
+    pairs: &[(String, String)],
+) -> Result<()> {
+    model.group("local pairs' surroundings");
+    for (a, b) in pairs {
+        let (Some(&ia), Some(&ib)) = (index.get(a.as_str()), index.get(b.as_str())) else { continue };
+        if crossing.is_some_and(|x| x.crossed(ia) || x.crossed(ib)) {
+            continue;
+        }
+        model.assert(&(nets[ia].hi() - nets[ia].lo()).eq(&(nets[ib].hi() - nets[ib].lo())));
+        model.assert(&surroundings(nets, ia, &[ib]).eq(&surroundings(nets, ib, &[ia])));
+    }
+    model.settle()
+}
+
+/// No trunk runs beside the trunk of a net that drives a gate whose drain is on it, because a
+/// stage's gain multiplies that coupling. Ends one column apart on neighbouring tracks couple too,
+/// so the two keep a column between them.
+fn gates_apart(model: &mut Model, nets: &[NetVars], index: &BTreeMap<&str, usize>, gate_drains: &[(String, String)]) -> Result<()> {
+    model.group("drains apart from their gates");
+    for (gate, drain) in gate_drains {
+        let (Some(&ig), Some(&id)) = (index.get(gate.as_str()), index.get(drain.as_str())) else { continue };
+        if ig == id {
+            continue;
+        }
+        for s in &nets[id].segments {
+            for o in &nets[ig].segments {
+                let neighbours = any(&[(&s.track + 1).eq(&o.track), (&o.track + 1).eq(&s.track)]);
+                let near = Bool::and(&[s.lo.le(&(&o.hi + 1)), o.lo.le(&(&s.hi + 1))]);
+                model.assert(&Bool::and(&[neighbours, near]).not());
+            }
         }
     }
     model.settle()

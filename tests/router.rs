@@ -403,8 +403,9 @@ fn nets_between(report: &Report, a: &str, b: &str) -> Vec<String> {
 
 #[test]
 fn only_the_listed_nets_run_between_the_crossed_pair() {
+    // with the legs' surroundings matched, the solver leaves one tail between the pair
     let free = Report::read(&built("cout_span", "COUTSPAN"), "COUTSPAN");
-    assert_eq!(nets_between(&free, "SP", "SN"), ["TAIL0", "TAIL3"]);
+    assert_eq!(nets_between(&free, "SP", "SN"), ["TAIL3"]);
 
     let tails = "crossed_at = \"span\"\ncrossed_between = [\"TAIL0\", \"TAIL1\", \"TAIL2\", \"TAIL3\"]";
     let listed = built_after("cout_span", "COUTSPAN", |t| t.replace("crossed_at = \"span\"", tails));
@@ -569,6 +570,98 @@ fn cout_input_pairs_and_first_stage_fit_the_channel() {
         &[("SP0", "SN0", "T0", "TAIL0"), ("SP1", "SN1", "T1", "TAIL1"), ("SP2", "SN2", "T2", "TAIL2"), ("RA", "RB", "T3", "TAIL3")],
     );
     refused_on("cout_stage", "COUTSTAGE", THREE_TRACKS);
+}
+
+// the legs' surroundings
+
+/// Columns over which two trunk segments lie on neighbouring tracks.
+fn beside(a: &Segment, b: &Segment) -> i64 {
+    if (a.0 - b.0).abs() == 1 { (a.2.min(b.2) - a.1.max(b.1) + 1).max(0) } else { 0 }
+}
+
+/// Columns of other nets' trunks beside the trunk of `net`, leaving out its partner.
+fn surroundings(report: &Report, net: &str, partner: &str) -> i64 {
+    let others = report.trunks.iter().filter(|(n, _)| *n != net && *n != partner).flat_map(|(_, s)| s.iter());
+    others.map(|o| report.trunks[net].iter().map(|s| beside(s, o)).sum::<i64>()).sum()
+}
+
+/// Columns spanned by a net's trunk, over all its segments.
+fn trunk_length(report: &Report, net: &str) -> i64 {
+    report.trunks[net].iter().map(|s| s.2 - s.1).sum()
+}
+
+#[test]
+fn surroundings_count_columns_on_neighbouring_tracks_only() {
+    let mut report = Report { width: 20, tracks: 4, devices: BTreeMap::new(), trunks: BTreeMap::new() };
+    report.trunks.insert("A".into(), vec![(1, 0, 9)]);
+    report.trunks.insert("B".into(), vec![(3, 0, 9)]);
+    report.trunks.insert("N".into(), vec![(0, 5, 14)]);
+    report.trunks.insert("M".into(), vec![(2, 8, 19)]);
+    report.trunks.insert("F".into(), vec![(3, 12, 19)]);
+    // A: N over 5..9 and M over 8..9; B: M over 8..9, F on its own track
+    assert_eq!((surroundings(&report, "A", "B"), surroundings(&report, "B", "A")), (7, 2));
+    assert_eq!(trunk_length(&report, "M"), 11);
+}
+
+#[test]
+fn crossed_legs_have_equal_columns_of_trunks_beside_them() {
+    // Built without the rule (the binary of 292b2b0), COUTSTAGE gave SP 87 and SN 83 columns,
+    // COUTSPAN 79 and 105, and SUM3 54 and 53.
+    for (folder, name, a, b) in [("cout_stage", "COUTSTAGE", "SP", "SN"), ("cout_span", "COUTSPAN", "SP", "SN"), ("sum3", "SUM3", "SUMP", "SUMN")] {
+        let report = Report::read(&built(folder, name), name);
+        let (sa, sb) = (surroundings(&report, a, b), surroundings(&report, b, a));
+        assert_eq!(sa, sb, "{name}: {a} {sa} columns beside it, {b} {sb}");
+        assert!(sa > 0, "{name}: nothing beside the legs");
+    }
+}
+
+#[test]
+fn local_net_pairs_are_twins() {
+    // Built without the rule (the binary of 292b2b0), CHAIN2's MN spanned 40 columns with 37
+    // beside it and MP 46 with 45, and MIRROR's D 25 with 26 and Y 8 with 9.
+    for (folder, name, a, b) in [("chain", "CHAIN2", "MN", "MP"), ("matched", "MIRROR", "D", "Y"), ("cout_span", "COUTSPAN", "QN", "QP")] {
+        let report = Report::read(&built(folder, name), name);
+        assert_eq!(trunk_length(&report, a), trunk_length(&report, b), "{name}: {a} {:?} {b} {:?}", report.trunks[a], report.trunks[b]);
+        assert_eq!(surroundings(&report, a, b), surroundings(&report, b, a), "{name}: {a} and {b}");
+    }
+}
+
+/// The gate and drain nets of each transistor of a case's description.
+fn gate_drains(folder: &str, name: &str) -> Vec<(String, String, String)> {
+    let text = std::fs::read_to_string(Path::new("tests/cases").join(folder).join(format!("{name}.toml"))).unwrap();
+    let desc: toml::Value = toml::from_str(&text).unwrap();
+    let field = |d: &toml::Value, k: &str| d.get(k).and_then(|v| v.as_str()).map(str::to_string);
+    desc["device"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .filter_map(|d| Some((field(d, "name")?, field(d, "g")?, field(d, "d")?)))
+        .collect()
+}
+
+#[test]
+fn no_trunk_runs_beside_the_trunk_that_drives_its_gate() {
+    // Built without the rule (the binary of 292b2b0): PCROSS ran Z beside X, the gate of P;
+    // TWO ran Y beside A, the gate of N1; COUTSTAGE QP beside SN, the gate of RB; COUTSPAN CP
+    // beside QN, the gate of RD.
+    for (folder, name) in [("pmos", "PCROSS"), ("ports", "TWO"), ("cout_stage", "COUTSTAGE"), ("cout_span", "COUTSPAN")] {
+        let report = Report::read(&built(folder, name), name);
+        let mut checked = 0;
+        for (device, gate, drain) in gate_drains(folder, name) {
+            let (Some(g), Some(d)) = (report.trunks.get(&gate), report.trunks.get(&drain)) else { continue };
+            if gate == drain {
+                continue;
+            }
+            checked += 1;
+            for s in d {
+                for o in g {
+                    let near = (s.0 - o.0).abs() == 1 && s.1 <= o.2 + 1 && o.1 <= s.2 + 1;
+                    assert!(!near, "{name}: {drain} {s:?} beside {gate} {o:?}, the gate of {device}");
+                }
+            }
+        }
+        assert!(checked > 0, "{name}: no device with trunks on both gate and drain");
+    }
 }
 
 // report
@@ -843,4 +936,6 @@ fn a_matched_pair_of_unlike_devices_or_apart_is_refused() {
         t.replace("matched = [[\"MD\", \"MC\"]]", "matched = [[\"SD\", \"SO\"]]")
     });
     assert!(text.contains("shares a device with another pair"), "{text}");
+    let text = refused_after("matched", "MIRROR", |t| t.replace("matched = [[\"MD\", \"MC\"]]", "matched = [[\"MD\", \"MD\"]]"));
+    assert!(text.contains("matched pair MD MD names one device twice"), "{text}");
 }

@@ -26,7 +26,10 @@ INPUT_SWING = 0.3
 DELAY_TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
 SLEW_TABLES = {"rise": "rise_transition", "fall": "fall_transition"}
 POWER_TABLES = {"rise": "rise_power", "fall": "fall_power"}
+# delay and slew tables index the input slew as input_net_transition, energy tables as
+# input_transition_time, as the kit's Liberty does and as OpenSTA's report_power needs
 SLEW_VARIABLE = "input_net_transition"
+ENERGY_SLEW_VARIABLE = "input_transition_time"
 LOAD_VARIABLE = "total_output_net_capacitance"
 
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
@@ -238,8 +241,9 @@ def read_table(group, templates, where):
     template = templates[group.args[0]]
     first = template.attributes.get("variable_1")
     second = template.attributes.get("variable_2")
-    if (first, second) != (SLEW_VARIABLE, LOAD_VARIABLE):
-        raise SpotError(f"{where}: template {template.args[0]} indexes {first} and {second}, not {SLEW_VARIABLE} and {LOAD_VARIABLE}")
+    slew = ENERGY_SLEW_VARIABLE if group.kind in POWER_TABLES.values() else SLEW_VARIABLE
+    if (first, second) != (slew, LOAD_VARIABLE):
+        raise SpotError(f"{where}: template {template.args[0]} indexes {first} and {second}, not {slew} and {LOAD_VARIABLE}")
 
     def index(name):
         found = group.complex.get(name) or template.complex.get(name)

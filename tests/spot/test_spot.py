@@ -180,6 +180,9 @@ class LibertyReading(unittest.TestCase):
             read_text(changed(TT, "cell_rise (delay_2x2)", "cell_rise (delay_5x5)"))
         with self.assertRaisesRegex(spot.SpotError, "indexes"):
             read_text(changed(TT, "variable_2 : total_output_net_capacitance;", "variable_2 : input_net_transition;"))
+        # an energy table on the delay tables' slew variable, which OpenSTA's report_power refuses
+        with self.assertRaisesRegex(spot.SpotError, "indexes input_net_transition and total_output_net_capacitance, not input_transition_time"):
+            read_text(changed(TT, "variable_1 : input_transition_time;", "variable_1 : input_net_transition;"))
 
     def test_missing_arcs_fail(self):
         text = TT.read_text()

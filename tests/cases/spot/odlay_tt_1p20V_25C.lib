@@ -27,7 +27,7 @@ library (odlay_tt_1p20V_25C) {
     index_2 ("0.002, 0.04");
   }
   power_lut_template (energy_2x2) {
-    variable_1 : input_net_transition;
+    variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.5");
     index_2 ("0.002, 0.04");

@@ -31,9 +31,9 @@ outputs of majority6 to majority10 feed a later majority and a CM2CMOS each.
 ## Floorplan
 
 The core holds nineteen rows of 400 `odlay_site` sites (192 um) from (4.8, 7.56), 27,579 um2, so the
-core's y origin is one row height. The netlist's cells take 22,212 um2, and OpenROAD reports an
-effective utilisation of 0.805. The rows alternate R0 and MX, so neighbouring rows share a rail. A
-row holds one CM42_COUT (231 sites) or one CM2CMOS (227 sites) between its two end TAPs, with room
+core's y origin is one row height. The netlist's cells take 22,081 um2, and OpenROAD reports an
+effective utilisation of 0.801. The rows alternate R0 and MX, so neighbouring rows share a rail. A
+row holds one CM42_COUT (237 sites) or one CM2CMOS (209 sites) between its two end TAPs, with room
 for three or four DLY1 beside it.
 `tapcell -endcap_master TAP` puts a TAP at both ends of every row and nowhere else, because every
 cell ties its own wells. Global placement aims at a density of 0.9, above the netlist's share of the
@@ -86,8 +86,13 @@ without access. Both it and `make block` judge the router's log with `block/rout
 
 ## Routing
 
-Detailed routing runs `detailed_route -or_seed 42 -droute_end_iter 20`. The seed is the only random
-element and the iteration count is fixed, so the result is a function of the inputs. Metal1 and
+Detailed routing runs `detailed_route -or_seed 42 -droute_end_iter 20`, with a fixed seed and a
+fixed iteration count, so the result is a function of the inputs. The seed does not vary the result
+here: a review of commit a0fdfa9 ran the route stage with ten other seeds (1 to 31337), and each wrote
+a DEF identical to the committed run's, so routing with other seeds shows nothing about how robust the
+block is. The same review varied the floorplan instead (18, 19, 20 and 22 rows, 370 to 400 sites a
+row, placement density 0.85 to 0.95) and three edited DLY1 layouts, and every variant routed with
+0 violations; 16 rows of 430 sites and 17 of 400 failed legal placement (DPL-0036). Metal1 and
 Metal2 are the cells' own wiring and are mostly under OBS in their LEF. A wire passing over a cell's
 Metal2 trunks would load one leg of a symmetric pair more than the other, and no Metal2 wire can cross
 a row anyway, because the bias line spans every cell. Metal2 therefore only carries the stack from
@@ -146,7 +151,13 @@ from the hand-written CDL and the GDS, with MOS on M lines and each rppd with th
 extraction drops one.
 
 `make kit-lvs` runs the deck once on each cell alone and once on the routed block, in deep mode and
-with every other switch at the deck's default:
+with every other switch at the deck's default. Deep mode is needed for the block. The deck's default
+is flat mode (the `--run_mode` default of the kit's `run_lvs.py`, and the deck's own when `run_mode`
+is unset), and in flat mode the pin labels of the cells take over the names of the block's nets: a
+review of commit a0fdfa9 found `central` "Netlists don't match" with 56 port mismatches such as
+'A0_0N,AN' against 'A0_0N' and ambiguous swaps such as Y6 and Y7, and no device or net mismatch
+(97.7 s flat against 5.7 s deep). The kit's own sg13g2_inv_1 carries labels on the same text layers,
+so a block of kit cells meets the same in flat mode.
 
     klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/sg13g2.lvs \
         -rd input=build/gds/DLY1.gds -rd topcell=DLY1 -rd schematic=cells/DLY1.kit.cdl \

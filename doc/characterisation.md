@@ -83,13 +83,17 @@ we write.
 | TAP, FILL and BIASREF as Liberty cells with pins and capacitances, VBN inout as in their LEF | every cell of the library must be in each corner's Liberty; their benches stand in for arcs |
 | no `when` on the arcs | each table already holds the slowest side state, which is what signoff asks an arc without `when` to be |
 | `max_capacitance` 0.04 pF on outputs and `max_transition` 0.5 ns on signal inputs | a timing analysis flags a load or slew beyond the tables instead of extrapolating |
+| energy tables on a template whose slew axis is `input_transition_time`, as the kit's Liberty has it; the delay and slew tables keep `input_net_transition` | OpenSTA 3.1.0 and OpenROAD abort `report_power` with "unsupported table axes" on an energy table over `input_net_transition`, and signoff's liberty check runs no power report (design review P1) |
 
 The Verilog models `cells/DLY1.v`, `cells/CM42_COUT.v` and `cells/CM2CMOS.v` are generated from the
 description's function and the Liberty's tables (`build/verilog/`, committed by `make lib-copy`).
 Each specify delay is the tt table's value at the reference point, moved where needed into the range
 that signoff's liberty check accepts at both corners (0.95 of the least to 1.05 of the greatest
-table value). CM2CMOS needs that: its rising delay runs from 499 to 738 ps at tt and from 771 ps up
-at ss, so the model takes 733 ps.
+table value), in whole picoseconds rounded toward the inside of that range, as the model prints
+three decimals of a nanosecond. CM2CMOS's falling delay needed the range on the Liberty of commit
+a0fdfa9: its tt value lay under 0.95 of the ss table's least, 0.2143 ns, and printed at three
+decimals as 0.214 ns it lay outside, which a review found (design review P3). On the Liberty of the
+leg-matched routing change its falling delay is 0.223 ns, against 0.95 of the ss least, 0.2229 ns.
 
 ## What signoff judges, and what stands in
 
@@ -129,6 +133,36 @@ as the static power, C vdd^2 at the rail), so an error in a definition would pas
 one arc a cell, so the N legs and CM42_COUT's X1 and X2 arcs rest on signoff's own points. CM2CMOS's
 energy at ss still creeps by about 0.05 fJ for each further nanosecond of window, which is why the
 spot check's longer window reads 2.4 % more than the characteriser's 3 ns.
+
+`make power` (`block/power.py`) runs OpenSTA's `report_power` on the block's netlist,
+`block/central.v`, with each committed Liberty file, every signal input switching once a
+nanosecond and IREF and VBN held. It fails on an error or critical line, on a report without its
+total line, and on a missing tool or file, because OpenSTA exits 0 after such a critical error. Its
+tests compare the leakage of the report with the cells' `cell_leakage_power` summed by hand over the
+instances, and the switching power at twice the input rate with the power at once the rate. On the
+Liberty of the leg-matched routing change it gave 8.880 mW at tt (8.840 mW leakage, -0.654 mW
+internal, 0.696 mW switching) and 7.670 mW at ss; the internal and switching parts nearly cancel,
+as the section on energy above says they should.
+
+## What the tables do not show
+
+- **An input driven by a CML output.** The tables are made with straight input ramps. A CML output's
+  edge ends in a slow exponential tail, and a cell driven by one is slower than its table. A review of
+  commit a0fdfa9 (design review P2) ran a chain of DLY1, DLY1, CM42_COUT and CM2CMOS, extracted, with
+  10 fF on each CML leg: ngspice gave AP to Y 737.2 and 673.1 ps (rise and fall) at tt and 809.9 and
+  830.0 ps at ss, and OpenSTA with the committed Liberty 709.8 and 630.2, 778.5 and 764.4 ps, 3.7 to
+  7.9 % less. CM2CMOS alone at ss, driven by an exponential edge with the table's 20 to 80 % slew,
+  took 314.3 ps against the table's 287.3 ps (+9.6 %). Until the tables are made with such edges, a
+  timing analysis with them reads up to 10 % fast on a cell driven by another of the library's cells.
+  CM2CMOS has an arc from AP only, so an analysis does not see AN arriving late (329.4 ps with AN
+  35 ps behind AP in the same review).
+- **VBN in other input states.** VBN's capacitance is taken with every input pair at 0. CM2CMOS with
+  AP high reads 1.089 pF at tt and 1.203 pF at ss in the same review, against the Liberty's 1.079 and
+  1.101 pF. VBN is a bias line that a block straps to a BIASREF, and no timing path runs through it.
+- **The spot check's energy.** At the spot check's point, slew 0.5 ns and load 40 fF, an edge's table
+  energy is almost all the subtracted C vdd^2 / 2, so its 5 % or 0.2 fJ allows an error several times
+  the cell's own part (DLY1's -0.17 fJ and CM42_COUT's -0.57 fJ at tt against allowances of 1.45 and
+  1.47 fJ, design review P7). signoff's arcs items judge the energy at the least load too.
 
 The datasheet (`make datasheet`, `benches/datasheet.py`) measures DLY1, CM42_COUT and CM2CMOS once
 more in its own bench beside the kit's cells, and stops when its delays stray from the Liberty's by

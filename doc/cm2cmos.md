@@ -29,14 +29,25 @@ took 73 to 98 ps to move a wide pair directly, and the converter's switches see 
 | mirror | MD (diode), MC (output) | 4 each, 1.0 / 0.13 um | D | D, OUT |
 | inverter | IN, IP | 1 and 2, 1.0 / 0.13 um | OUT | Y |
 
-The pre-stage's switches are mirrored about PT and the converter's about CT, each pair with its gate
-and drain nets. The mirror's two PMOS are a matched pair (`matched` in the description): MC stands
-right of MD and is drawn as its mirror image, so the two share their surroundings. NMOS bodies are on
-VSS and PMOS bodies on VDD. The cell is 227 sites wide and has 57 fingers and two rppd segments.
+The pre-stage's switches are mirrored about PT with their gate and drain nets. The converter's
+switches and the mirror's two PMOS are matched pairs (`matched` in the description): CSO stands right
+of CSD and MC right of MD, each drawn as the mirror image of its partner, so the two of a pair share
+their surroundings. NMOS bodies are on VSS and PMOS bodies on VDD. The cell is 209 sites wide and has
+57 fingers and two rppd segments.
+
+The converter's switches were a pair mirrored about CT, with PN and PP and D and OUT as its net
+pairs, until the router's leg rules (`doc/mismatch.md`). D and OUT cannot be twins: D joins the
+mirror's two gates and OUT the inverter, so their trunks differ in length, and with the rules the
+description had no solution. As a matched pair the switches stand side by side, CT moves after them,
+and the cell narrowed from 227 to 209 sites. PN and PP, the pre-stage's pair, now differ by 3.02 % in
+their extracted capacitance (16.81 and 16.31 fF); no row of the specification holds that figure.
 
 ## Figures
 
-From the sign-off run of commit a0fdfa9 (`.ci/run` on a clean clone), on the extracted layout.
+From the sign-off run of the leg-matched layout (`signoff run signoff/odlay.toml` on the tree of the
+leg-matched routing change), on the extracted layout. The pre-stage form's first layout, with the
+converter's switches mirrored about CT, gave 246.2 and 264.8 ps, 2.54 and 1.81 GHz and a tail of -1.8
+and -8.0 % in the sign-off run of commit a0fdfa9.
 `benches/cm2cmos.sp` drives AP and AN from a DLY1 and loads Y with one sg13g2_inv_1. It reads the tail
 row as the cell's ground current with AP high, 1.95 ns after the edge, against 32 units, and also prints
 it with AP low. A copy of the cell's inverter on the level of the cell's own OUT gives the inverter's
@@ -44,20 +55,25 @@ static current in both states, which the ground current cannot tell apart from t
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
-| delay, AP rising to Y rising | 246.2 ps | 264.8 ps | |
-| delay, AP falling to Y falling | 184.6 ps | 263.6 ps | |
-| cm2cmos_delay, the slower edge | 246.2 ps | 264.8 ps | at most 200 ps |
-| cm2cmos_tail, AP high | -1.8 % | -8.0 % | within 10 % |
+| delay, AP rising to Y rising | 239.2 ps | 260.6 ps | |
+| delay, AP falling to Y falling | 187.2 ps | 272.6 ps | |
+| cm2cmos_delay, the slower edge | 239.2 ps | 272.6 ps | at most 200 ps |
+| cm2cmos_tail, AP high | -2.1 % | -8.1 % | within 10 % |
 | ground current against 32 units, AP low | -0.5 % | -4.7 % | |
-| cm2cmos_toggle | 2.54 GHz | 1.81 GHz | at least 1 GHz |
-| inverter's static current, AP high / low | 1.09 / 0.00 uA | 0.11 / 0.00 uA | |
-| tail nodes with AP high, PTAIL / CTAIL | 0.449 / 0.363 V | 0.325 / 0.245 V | |
+| cm2cmos_toggle | 2.62 GHz | 1.70 GHz | at least 1 GHz |
+| inverter's static current, AP high / low | 1.12 / 0.00 uA | 0.11 / 0.00 uA | |
+| tail nodes with AP high, PTAIL / CTAIL | 0.449 / 0.364 V | 0.325 / 0.246 V | |
 
-The delay row is missed by 46 ps at tt and 65 ps at ss and stays open in `signoff/pending`. The tail and
-toggle rows are met. With AP high at ss the converter's tail node sits at 0.245 V, under the unit
+The delay row is missed by 39 ps at tt and 73 ps at ss and stays open in `signoff/pending`; the
+matched converter pair gained 7 ps at tt and lost 8 ps at ss against the first layout. The tail and
+toggle rows are met. With AP high at ss the converter's tail node sits at 0.246 V, under the unit
 device's Vdsat of 0.302 V, because the diode-side switch keeps its gate at PN's low level and still
-carries part of the tail. That costs the 8 % of the tail row. `make hand` in the same run found the
-ground current with AP high within 1.6 % of twenty units at PTAIL's voltage, twelve at CTAIL's and the
+carries part of the tail. That costs most of the 8 % of the tail row, not all of it: a review of
+commit a0fdfa9 found the DC ground current with AP high at -6.76 % at ss against the bench's -7.96 %
+2.15 ns after the edge (-1.07 against -1.78 % at tt). The rest is the fixture's lone BIASREF, still
+recovering from the edge's kick (VBN 0.5194 V before the edge, 0.5166 V at 2.15 ns), and the row
+errs on the safe side by it (design review P9). `make hand` on the same run found the
+ground current with AP high within 1.9 % of twenty units at PTAIL's voltage, twelve at CTAIL's and the
 inverter copy's current, each edge within 0.1 ps of a rerun, and Y rail to rail at 0.98 of each toggle
 rate and not at 1.25 times it.
 
@@ -80,6 +96,7 @@ fast as the first and keeps two points more of the tail row.
 | p20c12_inv1020 | rppd 0.5 x 2.0 um | | 244.3 / 265.2 ps | -2.3 / -9.4 % | 2.65 / 1.96 GHz |
 | p20c12_inv1020_l17_yanchor1x05 | rppd 0.5 x 1.7 um | NMOS 0.5 um from D to CTAIL, gate on Y | 278.5 / 305.6 ps | -0.7 / -6.3 % | 1.76 / 1.59 GHz |
 | p20c12_inv1020_l17 (chosen) | rppd 0.5 x 1.7 um | | 246.2 / 264.8 ps | -1.8 / -8.0 % | 2.54 / 1.81 GHz |
+| the same, converter switches a matched pair (the leg rules) | rppd 0.5 x 1.7 um | | 239.2 / 272.6 ps | -2.1 / -8.1 % | 2.62 / 1.70 GHz |
 
 The anchor on Y, which held the tail best on the schematic, loads Y and D with its wiring once drawn
 and costs 41 ps at ss.

@@ -27,16 +27,16 @@ second restoring stage to their right. SP and SN are a crossed pair: they swap t
 Metal2 bridge at the centre of their own span (`crossed_at = "span"`), so their trunks have mirrored
 extents, and a `[[bound]]` keeps both within the input pairs and the first stage. Only the tails may
 run on the track between them (`crossed_between`). Each stage's loads sit above it in the rppd rows
-and are mirrored about its tail. The cell is 231 sites wide (110.9 x 7.56 um, 838 um2) and uses the
-four channel tracks.
+and are mirrored about its tail. The router's leg rules (`doc/mismatch.md`) give each leg the same
+neighbours as its partner. The cell is 237 sites wide (113.8 x 7.56 um, 860 um2) and uses the four
+channel tracks.
 
-In the extracted netlist of the sign-off run below, SP and SN carry 22.0 and 24.7 fF of wiring, QN and
-QP 8.8 and 8.3 fF, and CP and CN 1.36 and 1.39 fF. Most of the summing nodes' wiring is coupling to
-the trunks beside them, and the two summing nodes differ by 11 % because the trunks beside their
-halves differ (SN couples 4.5 fF to QN, SP only 0.4 fF to QP). All three pairs are over the 2 % of
-the leg-imbalance row, which is not built yet. A second crossed pair for QN and QP is refused
-today, since a cell has one crossed pair, and the cell has 9 sites left under the 240-site bound for
-whatever fix is chosen.
+In the extracted netlist of the sign-off run of the leg-matched routing change, SP and SN carry 22.86
+and 22.70 fF of wiring (0.687 %), QN and QP 8.85 and 8.84 fF (0.123 %), and CP and CN 1.400 and
+1.394 fF (0.438 %), all under the 2 % of legs_cout. Before the rules, in the sign-off run below, SP and
+SN carried 22.0 and 24.7 fF, 11 % apart, because the trunks beside their halves differed (SN coupled
+4.5 fF to QN, SP only 0.4 fF to QP). Most of the summing nodes' wiring is coupling to the trunks beside
+them.
 
 ## Figures
 
@@ -56,6 +56,11 @@ sources at DLY1's levels, 200 samples with mismatch at tt.
 | cout_mc_yield, every code right by 240 mV | 1.0 | | at least 0.99 |
 | cout_mc_offset, 3 sigma | 38.1 mV | | within 45 mV |
 | dly1_mc_offset, 3 sigma | 36.4 mV | | within 45 mV |
+
+The sign-off run of the leg-matched routing change, on the 237-site layout, gave: swing 283.1 to
+304.8 and 280.4 to 322.5 mV, tail +1.9 and -2.4 %, delay 213.5 and 234.4 ps, toggle 1.53 and 1.31 GHz,
+margin 127.9 and 131.3 mV at tt and ss; at tt cout_mc_margin 115.7 mV, cout_mc_yield 1.0,
+cout_mc_offset 41.0 mV and dly1_mc_offset 36.4 mV. `doc/mismatch.md` gives three draws at ss.
 
 The mismatch rows are judged at tt only. A review of commit 850ce25 ran the same bench at ss with 200
 samples: the offset was 41.8 mV at 3 sigma, the margin 120.1 mV and the yield 1.0, and DLY1's offset
