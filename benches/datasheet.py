@@ -945,17 +945,19 @@ CELL_TEXT = {
     "DLY1": "One CML buffer stage. A pair of switches steers a 40 uA tail into two rppd loads, and YP follows AP.",
     "CM42_COUT": "A majority of three. Three input pairs of 50 uA steer into two summing nodes, and two restoring "
                  "stages of 80 and 60 uA bring the decision back to the standard swing.",
-    "CM2CMOS": "A CML to CMOS converter. A pair on a 20 uA tail steers into a PMOS latch, and two inverters drive "
-               "Y from rail to rail. Y follows AP.",
+    "CM2CMOS": "A CML to CMOS converter. A pre-stage on a 200 uA tail takes the input to half the standard swing, "
+               "and drives a pair on a 120 uA tail whose loads are a PMOS current mirror. One inverter takes the "
+               "mirror's output to Y from rail to rail. Y follows AP.",
 }
 
 SPEC_NOTES = {
     "DLY1": "Swing covers YP and YN, as the least and the greatest where they differ. Tail current is the worst "
             "deviation from 40 uA over both input states. Delay is the worse of the two edges, between the "
             "differential crossings of input and output, and toggle rate the highest input rate at which the "
-            "output keeps 80 % of its DC swing.",
-    "CM42_COUT": "Swing is the least and the greatest over both outputs and every code. Tail current is the worst "
-                 "deviation of any tail from its count of units. Delay is the worse edge over the codes that "
+            "output keeps 80 % of its DC swing when the input comes from one DLY1 driven by 10 ps edges. A DLY1 "
+            "whose input comes through a further DLY1 sees smaller input swings at that rate and fails 3 GHz at ss.",
+    "CM42_COUT": "Swing is the least and the greatest over both outputs and every code. Tail current is the cell's "
+                 "ground current against its 29 units, the worst over the codes. Delay is the worse edge over the codes that "
                  "signoff's bench switches, and toggle rate the highest input rate that keeps 80 % of the DC swing.",
     "CM2CMOS": "Y is a CMOS output from rail to rail, so the specification has no swing row. Delay runs from the "
                "input's differential crossing to Y at VDD / 2 with one sg13g2_inv_1 as load, and toggle rate is the "
@@ -1088,14 +1090,15 @@ def introduction(sources):
         "# ODLAY row cells",
         "",
         "ODLAY's row cells are current-mode differential (CML) cells for the IHP SG13G2 kit, drawn with sg13_lv "
-        "devices on a 1.2 V supply. A logic level is a pair of wires, P and N, one at VDD and the other about 0.3 V "
+        "devices. A logic level is a pair of wires, P and N, one at VDD and the other about 0.3 V "
         "below it. Each gate steers a tail current, a whole number of 10 uA units, through a pair of switches into "
         "rppd loads, so its supply current hardly changes when it switches. The tails take their gate voltage from "
         "the bias line VBN, which runs along the row on a fixed track and which one BIASREF sets from 10 uA fed into "
         "its IREF pin. Every cell ties its own wells, so a row needs TAP only at its ends.",
         "",
         f"Cells stand in rows {number_text(ROW[1], 3)} um high on a {number_text(ROW[0], 2)} um site. Every figure "
-        "is given at two corners.",
+        "is given at two corners. The cells are specified on a supply from 1.08 to 1.2 V, the supplies of the ss "
+        "and tt corners; at 1.32 V with fast devices at 125 C, CM2CMOS's Y does not reach the rail with AP high.",
         "",
         "| Corner | Devices | Resistors | Supply | Temperature |",
         "|---|---|---|---|---|",

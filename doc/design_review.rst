@@ -1414,3 +1414,24 @@ of the change, or by the Monte Carlo runs at ss that ``doc/mismatch.md`` records
      - low
      - ``make lef`` again before ``make block``; the second run passed all three.
      - ``rebuilt`` and ``routed`` in the sign-off run.
+
+Statements in the documents
+---------------------------
+
+Reported against the shipped cells; the documents were corrected and no view changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - R1
+     - Documents left the supply range open, named no toggle source, bounded CML-driven error by
+       10 %, misdefined CM42_COUT's tail, and described the first CM2CMOS.
+     - medium
+     - Corrected; datasheet regenerated.
+     - ``make datasheet`` on a sign-off run of the shipped layouts.

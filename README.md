@@ -1,12 +1,14 @@
 # ODLAY
 
 ODLAY synthesises the layout of current-mode differential (CML) cells for the IHP SG13G2 kit, with
-sg13_lv devices at 1.2 V. Each cell is described once in `cells/NAME.toml` as devices, nets and
-symmetry. ODLAY poses its placement and routing as a z3 model, solves it with a fixed seed and a
-resource limit, and writes the cell's GDS (gds21) and LEF (lef21). Every width, spacing, enclosure,
-grid and area value is read by name from the kit's KLayout deck values, and the row template lives
-in `tech/template.toml`. The schematic of each cell, `cells/NAME.cdl`, is written apart from the
-layout and never derived from it.
+sg13_lv devices. The cells are specified on a supply from 1.08 to 1.2 V, the supplies of the ss and
+tt corners; at 1.32 V with fast devices at 125 C, CM2CMOS's Y does not reach the rail with AP high.
+Each cell is described once in `cells/NAME.toml` as devices, nets and symmetry. ODLAY poses its
+placement and routing as a z3 model, solves it with a fixed seed and a resource limit, and writes
+the cell's GDS (gds21) and LEF (lef21). Every width, spacing, enclosure, grid and area value is read
+by name from the kit's KLayout deck values, and the row template lives in `tech/template.toml`. The
+schematic of each cell, `cells/NAME.cdl`, is written apart from the layout and never derived from
+it.
 
 Every cell ties its own wells, as the kit's standard cells do: a p-tap strip runs under the VSS rail
 and an n-tap strip under the VDD rail, each centred on its edge along the whole width. A row cell is

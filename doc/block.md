@@ -14,7 +14,7 @@ cell of the library is in the block. The netlist `block/central.v` is written by
 | CM42_COUT | 12: majority0 to majority7 from the chains; majority8 from 0, 1, 2; majority9 from 3, 4, 5; majority10 from 6, 7, 8; majority11 from 9, 10 and 0 |
 | CM2CMOS | 6, on the outputs of majority6 to majority11 |
 | BIASREF | 1 |
-| TAP, FILL | 38 endcaps and 1365 fillers in the run below |
+| TAP, FILL | 38 endcaps and 1401 fillers in the run below |
 
 | Port | Direction | Use |
 |---|---|---|
@@ -114,20 +114,23 @@ threads, each reading the last stage's database from `build/block/` and writing 
 
 ## Figures
 
-These figures come from `make block` and the sign-off run of `.ci/run` on a clean clone of commit
-a0fdfa9, with CM2CMOS on its pre-stage form, on two cores of this project's machine.
+These figures come from `make block`, `make access`, `block/loads.tcl` and `signoff run` on the tree
+of commit 2ad18e6 (the leg-matched CM42_COUT and CM2CMOS, with documents changed only), on this
+project's eight-core machine. The layout of commit a0fdfa9, before the leg rules, gave 1470
+instances, 7,746 um of wire and 818 vias, with 36 violations after the 0th iteration and 0 after the
+1st.
 
 | Figure | Value |
 |---|---|
-| Instances | 1470: 67 of the netlist, 38 TAP, 1365 FILL |
+| Instances | 1506: 67 of the netlist, 38 TAP, 1401 FILL |
 | Nets | 175 signal nets, 307 pins |
-| Global route | 10,432 um estimated, no overflow, 6 % of Metal3 and 5 % of Metal4 used |
-| Detailed route | 7,746 um (4,841 um Metal3, 2,905 um Metal4), 818 vias |
-| Detailed-routing violations | 36 after the 0th iteration, 0 after the 1st and at the end |
-| Stage times | floorplan 0.1 s, place 0.5 s, route 6.8 s, GDS 1.7 s |
+| Global route | 10,144 um estimated, no overflow, 6 % of Metal3 and 4 % of Metal4 used |
+| Detailed route | 7,516 um (5,002 um Metal3, 2,513 um Metal4), 810 vias |
+| Detailed-routing violations | 27 after the 0th iteration, 1 after the 1st, 0 after the 2nd and at the end |
+| Stage times | floorplan 0.5 s, place 0.3 s, route 13.2 s, GDS 2.7 s |
 | `routed` | PASS, 8 of 8 items: uses of BIASREF, CM2CMOS, CM42_COUT, DLY1, FILL and TAP as now drawn, `lvs: 1990 devices match`, `drc/KLayout: no violation` |
 | `make access` | 0 violations and every pin accessed for each of the four cells |
-| Loads and slews (`block/loads.tcl`, tt Liberty) | 0.7 to 31.0 fF on 126 output pins, 100 to 316 ps at 180 input pins |
+| Loads and slews (`block/loads.tcl`, tt Liberty) | 0.8 to 30.8 fF on 126 output pins, 100 to 319 ps at 180 input pins |
 
 The block of commit 5947510, with fifteen rows at 83 % and the 2I latch form of CM2CMOS, gave 1008
 instances, 7,958 um of wire and 825 vias, with 44 violations after the 0th iteration and 0 after the
@@ -171,25 +174,26 @@ first run the script checks that the committed kit-form files equal the ones jus
 fails when the deck cannot run or prints no verdict. A mismatch is a result, and it is printed with
 the errors and warnings of the deck's report in its own words.
 
-These are the results of one run of `make kit-lvs` on commit 31f0168 (the dense block of 67 cells,
-with CM2CMOS on its pre-stage form), with KLayout 0.30.8 on this project's machine. The wall time
-includes KLayout's start-up; the deck's own figure is the "LVS Total Run time" it prints.
+These are the results of one run of `make kit-lvs` on commit 2ad18e6 (the dense block of 67 cells,
+with the leg-matched CM42_COUT and CM2CMOS), with KLayout 0.30.8 on this project's machine. The wall
+time includes KLayout's start-up; the deck's own figure is the "LVS Total Run time" it prints.
 
 | Run | Result | Errors and warnings in the report | Wall time | Deck's run time |
 |---|---|---|---|---|
-| TAP | no match | none | 2.7 s | 1.0 s |
-| FILL | no match | none | 2.8 s | 1.1 s |
-| BIASREF | match | none | 3.0 s | 1.2 s |
-| DLY1 | match | none | 3.0 s | 1.3 s |
-| CM42_COUT | match | none | 3.1 s | 1.3 s |
-| CM2CMOS | match | none | 3.2 s | 1.4 s |
-| FILL_PAIR | match | none | 3.2 s | 1.4 s |
-| ROWS2 | no match | "Net VBN is not matching any net from reference netlist", twice | 3.3 s | 1.3 s |
-| CENTRAL4 | match | none | 3.3 s | 1.5 s |
-| `central` | match | none | 5.4 s | 3.5 s |
+| TAP | no match | none | 3.1 s | 1.1 s |
+| FILL | no match | none | 3.0 s | 1.0 s |
+| BIASREF | match | none | 3.2 s | 1.2 s |
+| DLY1 | match | none | 3.1 s | 1.1 s |
+| CM42_COUT | match | none | 3.1 s | 1.1 s |
+| CM2CMOS | match | none | 3.2 s | 1.1 s |
+| FILL_PAIR | match | none | 3.4 s | 1.3 s |
+| ROWS2 | no match | "Net VBN is not matching any net from reference netlist", twice | 3.9 s | 1.4 s |
+| CENTRAL4 | match | none | 4.1 s | 2.0 s |
+| `central` | match | none | 6.5 s | 4.3 s |
 
-The runs on commit c9a6035 (the block of ten cells) and 04352da (the dense block with the 2I latch form
-of CM2CMOS) gave the same verdicts, with 5.1 and 4.7 s for the block.
+The runs on commit c9a6035 (the block of ten cells), 04352da (the dense block with the 2I latch form
+of CM2CMOS) and 31f0168 (CM2CMOS on its pre-stage form, before the leg rules) gave the same verdicts,
+with 5.1, 4.7 and 5.4 s for the block.
 
 TAP and FILL cannot match alone. They hold no device, and the deck's extraction gives no circuit
 for them at all, so its strict port check (on unless a run passes `ignore_top_ports_mismatch`)

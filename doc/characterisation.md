@@ -153,7 +153,11 @@ as the section on energy above says they should.
   830.0 ps at ss, and OpenSTA with the committed Liberty 709.8 and 630.2, 778.5 and 764.4 ps, 3.7 to
   7.9 % less. CM2CMOS alone at ss, driven by an exponential edge with the table's 20 to 80 % slew,
   took 314.3 ps against the table's 287.3 ps (+9.6 %). Until the tables are made with such edges, a
-  timing analysis with them reads up to 10 % fast on a cell driven by another of the library's cells.
+  timing analysis with them reads fast on a cell driven by another of the library's cells: by up to
+  10 % on the arcs that review ran, and by more than that on DLY1's falling arcs (AP to YP, AN to YN)
+  when a DLY1 drives them. The tables ramp both legs of an input alike, while a CML output's falling
+  leg moves faster than its rising one, so that leg passes its own 50 % point before the pair
+  crosses. A chain of DLY1 timed on its falling edge, as a delay line is, reads fast by as much.
   CM2CMOS has an arc from AP only, so an analysis does not see AN arriving late (329.4 ps with AN
   35 ps behind AP in the same review).
 - **VBN in other input states.** VBN's capacitance is taken with every input pair at 0. CM2CMOS with
