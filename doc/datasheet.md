@@ -2,9 +2,9 @@
 
 # ODLAY row cells
 
-ODLAY's row cells are current-mode differential (CML) cells for the IHP SG13G2 kit, drawn with sg13_lv devices on a 1.2 V supply. A logic level is a pair of wires, P and N, one at VDD and the other about 0.3 V below it. Each gate steers a tail current, a whole number of 10 uA units, through a pair of switches into rppd loads, so its supply current hardly changes when it switches. The tails take their gate voltage from the bias line VBN, which runs along the row on a fixed track and which one BIASREF sets from 10 uA fed into its IREF pin. Every cell ties its own wells, so a row needs TAP only at its ends.
+ODLAY's row cells are current-mode differential (CML) cells for the IHP SG13G2 kit, drawn with sg13_lv devices. A logic level is a pair of wires, P and N, one at VDD and the other about 0.3 V below it. Each gate steers a tail current, a whole number of 10 uA units, through a pair of switches into rppd loads, so its supply current hardly changes when it switches. The tails take their gate voltage from the bias line VBN, which runs along the row on a fixed track and which one BIASREF sets from 10 uA fed into its IREF pin. Every cell ties its own wells, so a row needs TAP only at its ends.
 
-Cells stand in rows 7.56 um high on a 0.48 um site. Every figure is given at two corners.
+Cells stand in rows 7.56 um high on a 0.48 um site. Every figure is given at two corners. The cells are specified on a supply from 1.08 to 1.2 V, the supplies of the ss and tt corners; at 1.32 V with fast devices at 125 C, CM2CMOS's Y does not reach the rail with AP high.
 
 | Corner | Devices | Resistors | Supply | Temperature |
 |---|---|---|---|---|
@@ -17,8 +17,8 @@ Cells stand in rows 7.56 um high on a 0.48 um site. Every figure is given at two
 | FILL | one site of rails, tap strips, bias line and well bands | 1 | 3.629 | none |
 | BIASREF | sets VBN from 10 uA into IREF | 19 | 68.95 | 10 uA through IREF |
 | DLY1 | buffer, YP follows AP | 41 | 148.8 | 40 uA |
-| CM42_COUT | majority of three, CP high when two of X0P, X1P and X2P are | 231 | 838.3 | 290 uA |
-| CM2CMOS | CML to CMOS, Y follows AP | 227 | 823.7 | 320 uA |
+| CM42_COUT | majority of three, CP high when two of X0P, X1P and X2P are | 237 | 860.0 | 290 uA |
+| CM2CMOS | CML to CMOS, Y follows AP | 209 | 758.4 | 320 uA |
 
 CM42_COUT's tail current is the sum of three input pairs of 50 uA and restoring stages of 80 and 60 uA. Areas are those of the Liberty.
 
@@ -83,7 +83,7 @@ From the sign-off run, at fanout of one. A figure that misses its limit is marke
 | ss | 311.6 to 311.6 | -3.3 | 51.77 | 3.07 |
 | limit | 240 to 380 | -10 to 10 | at most 70 | at least 3 |
 
-Swing covers YP and YN, as the least and the greatest where they differ. Tail current is the worst deviation from 40 uA over both input states. Delay is the worse of the two edges, between the differential crossings of input and output, and toggle rate the highest input rate at which the output keeps 80 % of its DC swing.
+Swing covers YP and YN, as the least and the greatest where they differ. Tail current is the worst deviation from 40 uA over both input states. Delay is the worse of the two edges, between the differential crossings of input and output, and toggle rate the highest input rate at which the output keeps 80 % of its DC swing when the input comes from one DLY1 driven by 10 ps edges. A DLY1 whose input comes through a further DLY1 sees smaller input swings at that rate and fails 3 GHz at ss.
 
 ![DLY1 delay against load](datasheet/dly1_delay.svg)
 
@@ -104,10 +104,10 @@ A majority of three. Three input pairs of 50 uA steer into two summing nodes, an
 |---|---|---|---|---|
 | X0P | input | 6.83 | 6.70 | CML input, P side of pair X0 |
 | X0N | input | 6.79 | 6.66 | CML input, N side of pair X0 |
-| X1P | input | 6.82 | 6.68 | CML input, P side of pair X1 |
+| X1P | input | 6.83 | 6.70 | CML input, P side of pair X1 |
 | X1N | input | 6.79 | 6.66 | CML input, N side of pair X1 |
 | X2P | input | 6.83 | 6.70 | CML input, P side of pair X2 |
-| X2N | input | 6.80 | 6.66 | CML input, N side of pair X2 |
+| X2N | input | 6.80 | 6.67 | CML input, N side of pair X2 |
 | CP | output | drives up to 40.0 | drives up to 40.0 | CML output, P side of pair C |
 | CN | output | drives up to 40.0 | drives up to 40.0 | CML output, N side of pair C |
 | VBN | bias | 972 | 946 | tail bias from the row's bias line |
@@ -120,11 +120,11 @@ From the sign-off run, at fanout of one. A figure that misses its limit is marke
 
 | Corner | Swing, mV | Tail current against its units, % | Delay, ps | Toggle rate, GHz |
 |---|---|---|---|---|
-| tt | 283.1 to 304.8 | +1.9 | 209.8 | 1.57 |
-| ss | 280.4 to 322.5 | -2.4 | 230.6 | 1.33 |
+| tt | 283.1 to 304.8 | +1.9 | 213.5 | 1.53 |
+| ss | 280.4 to 322.5 | -2.4 | 234.4 | 1.31 |
 | limit | 240 to 380 | -10 to 10 | at most 250 | at least 1 |
 
-Swing is the least and the greatest over both outputs and every code. Tail current is the worst deviation of any tail from its count of units. Delay is the worse edge over the codes that signoff's bench switches, and toggle rate the highest input rate that keeps 80 % of the DC swing.
+Swing is the least and the greatest over both outputs and every code. Tail current is the cell's ground current against its 29 units, the worst over the codes. Delay is the worse edge over the codes that signoff's bench switches, and toggle rate the highest input rate that keeps 80 % of the DC swing.
 
 ![CM42_COUT delay against load](datasheet/cm42_cout_delay.svg)
 
@@ -132,14 +132,14 @@ From the Liberty, at 50 ps input slew (20 to 80 %). The plot draws each arc's ce
 
 | Corner, edge | 2 fF | 5 fF | 10 fF | 20 fF | 40 fF |
 |---|---|---|---|---|---|
-| tt, rise | 185 | 198 | 219 | 257 | 327 |
-| tt, fall | 201 | 213 | 232 | 267 | 332 |
-| ss, rise | 203 | 217 | 241 | 283 | 361 |
-| ss, fall | 222 | 236 | 257 | 295 | 367 |
+| tt, rise | 185 | 198 | 218 | 256 | 326 |
+| tt, fall | 205 | 217 | 237 | 272 | 337 |
+| ss, rise | 202 | 217 | 240 | 283 | 360 |
+| ss, fall | 227 | 240 | 261 | 300 | 372 |
 
 ## CM2CMOS
 
-A CML to CMOS converter. A pair on a 20 uA tail steers into a PMOS latch, and two inverters drive Y from rail to rail. Y follows AP.
+A CML to CMOS converter. A pre-stage on a 200 uA tail takes the input to half the standard swing, and drives a pair on a 120 uA tail whose loads are a PMOS current mirror. One inverter takes the mirror's output to Y from rail to rail. Y follows AP.
 
 | Port | Direction | Capacitance tt, fF | Capacitance ss, fF | Role |
 |---|---|---|---|---|
@@ -156,8 +156,8 @@ From the sign-off run, at fanout of one. A figure that misses its limit is marke
 
 | Corner | Swing, mV | Tail current against its units, % | Delay, ps | Toggle rate, GHz |
 |---|---|---|---|---|
-| tt | rail to rail, no row | -1.8 | **246.2, missed** | 2.54 |
-| ss | rail to rail, no row | -8.0 | **264.8, missed** | 1.81 |
+| tt | rail to rail, no row | -2.1 | **239.2, missed** | 2.62 |
+| ss | rail to rail, no row | -8.1 | **272.6, missed** | 1.70 |
 | limit | none | -10 to 10 | at most 200 | at least 1 |
 
 Y is a CMOS output from rail to rail, so the specification has no swing row. Delay runs from the input's differential crossing to Y at VDD / 2 with one sg13g2_inv_1 as load, and toggle rate is the highest input rate with a full rail-to-rail output. In this run CM2CMOS misses its limit of delay at tt and ss.
@@ -168,10 +168,10 @@ From the Liberty, at 50 ps input slew (20 to 80 %). The plot draws each arc's ce
 
 | Corner, edge | 2 fF | 5 fF | 10 fF | 20 fF | 40 fF |
 |---|---|---|---|---|---|
-| tt, rise | 223 | 243 | 273 | 327 | 432 |
-| tt, fall | 156 | 170 | 190 | 220 | 267 |
-| ss, rise | 240 | 265 | 302 | 370 | 497 |
-| ss, fall | 226 | 247 | 275 | 320 | 395 |
+| tt, rise | 211 | 230 | 259 | 310 | 412 |
+| tt, fall | 159 | 176 | 197 | 231 | 283 |
+| ss, rise | 231 | 255 | 291 | 356 | 481 |
+| ss, fall | 235 | 258 | 289 | 339 | 418 |
 
 ## Against the kit's cells
 
@@ -183,8 +183,8 @@ Each of our cells stands beside the kit's nearest standard cell. TAP and BIASREF
 | FILL | 3.629 | 0, no path from VDD | 0, no path from VDD | sg13g2_fill_1 | 1.814 | 0, no devices | 0, no devices |
 | BIASREF | 68.95 | 0, no path from VDD | 0, no path from VDD | no counterpart | none | none | none |
 | DLY1 | 148.8 | 48200 | 41800 | sg13g2_buf_1 | 7.258 | 0.0960 | 0.525 |
-| CM42_COUT | 838.3 | 353000 | 306000 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | 23.59 | 0.231 | 1.32 |
-| CM2CMOS | 823.7 | 381000 | 326000 | sg13g2_buf_1 | 7.258 | 0.0960 | 0.525 |
+| CM42_COUT | 860.0 | 353000 | 306000 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | 23.59 | 0.231 | 1.32 |
+| CM2CMOS | 758.4 | 381000 | 326000 | sg13g2_buf_1 | 7.258 | 0.0960 | 0.525 |
 
 Our areas and static powers are those of the Liberty, the static power as the mean over every input code. The kit's areas are the sizes in its LEF, on rows 3.78 um high against our 7.56 um. The kit's static powers come from the bench, as the mean supply current over every input state times VDD. TAP, FILL and BIASREF draw nothing from VDD in their extracted netlists. The wells' junction is not in them, and BIASREF's 10 uA arrives through IREF. The document "Well leakage of the TAP and FILL cells" puts that junction at 0.1 nA or less per cell at ss.
 
@@ -194,16 +194,16 @@ A CML gate spends its tail current all the time, so our logic cells draw 80 000 
 |---|---|---|---|---|---|---|
 | DLY1 | tt | 3.52 | 38.7 / 41.1 | 37.8 / 41.0 | 67.2 / 70.4 | sg13g2_buf_1 |
 | DLY1 | ss | 3.48 | 43.1 / 44.5 | 42.2 / 45.0 | 95.4 / 99.7 | sg13g2_buf_1 |
-| CM42_COUT | tt | 3.52 | 178 / 185 | 178 / 185 | 112 / 162 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 |
-| CM42_COUT | ss | 3.48 | 194 / 205 | 194 / 205 | 172 / 245 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 |
-| CM2CMOS | tt | 2.87 | 230 / 162 | 229 / 160 | 65.1 / 68.5 | sg13g2_buf_1 |
-| CM2CMOS | ss | 2.70 | 247 / 235 | 245 / 231 | 91.5 / 96.1 | sg13g2_buf_1 |
+| CM42_COUT | tt | 3.52 | 181 / 189 | 181 / 189 | 112 / 162 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 |
+| CM42_COUT | ss | 3.48 | 197 / 209 | 197 / 209 | 172 / 245 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 |
+| CM2CMOS | tt | 2.87 | 218 / 166 | 217 / 164 | 65.1 / 68.5 | sg13g2_buf_1 |
+| CM2CMOS | ss | 2.70 | 238 / 245 | 237 / 240 | 91.5 / 96.1 | sg13g2_buf_1 |
 
 From the bench, except the column of our Liberty. Each delay is rise / fall, from the middle of the input ramp to the 50 % point of the output, at 50 ps input slew (20 to 80 %), on the arcs DLY1 AP to YP, CM42_COUT X0P to CP, CM2CMOS AP to Y and the kit's A to its output. Our inputs are complementary ramps between VDD - 0.3 V and VDD, and the kit's are ramps between the rails. A CML output's 50 % point lies halfway between its two levels and a CMOS output's at VDD / 2, as the Liberty files of both libraries measure them. Both sides of a row run in the same ngspice deck. Ours are the extracted netlists, each biased by its own BIASREF fed 10 uA. The kit's are its schematic netlists with no wiring, which favours the kit.
 
 The load on DLY1, CM42_COUT and their counterparts is one DLY1 input, the AP capacitance of our Liberty at that corner. The load on CM2CMOS and its buffer is one sg13g2_inv_1 input, the A capacitance of the kit's Liberty, as in signoff's bench. CM42_COUT switches X0 with X1 and X2 apart, and the kit's majority switches A with B and C apart. Each runs with both side states, and each edge is given from the slower one. The column of our Liberty interpolates between its loads at the same slew and takes the slowest side state, and the generator stops when the bench strays from it by more than 5 %. These delays are of one output of a pair, so they differ from signoff's differential figures above.
 
-On the worse edge, DLY1's delay is 0.58 times its counterpart's at tt and 0.45 times at ss, CM42_COUT's 1.1 and 0.84 times, and CM2CMOS's 3.4 and 2.6 times.
+On the worse edge, DLY1's delay is 0.58 times its counterpart's at tt and 0.45 times at ss, CM42_COUT's 1.2 and 0.85 times, and CM2CMOS's 3.2 and 2.6 times.
 
 ## Check of the bench
 
@@ -220,8 +220,8 @@ The bench's delays of sg13g2_buf_1 are compared with the kit's own Liberty, inte
 
 | Run | Figures | Identity |
 |---|---|---|
-| sign-off | swing, tail current, delay and toggle rate at fanout of one | build/signoff/odlay/spec/values.csv (sha256 735aacaf6405), read at commit a0fdfa9 on a tree with uncommitted changes. Its rows were simulated on the layout netlists. |
-| Liberty | areas, pin capacitances, our static power, delay against load | odlay_tt_1p20V_25C (sha256 05b8f161b9b7) and odlay_ss_1p08V_125C (sha256 73732cdbeafe), both as committed at a0fdfa9, written by odlay characterise. |
-| bench | the kit's static power, both sides of the delay comparison and the checks | ngspice-45 at commit a0fdfa9 on a tree with uncommitted changes, 12 decks in 6 s, kept in build/datasheet. |
+| sign-off | swing, tail current, delay and toggle rate at fanout of one | build/signoff/odlay/spec/values.csv (sha256 a120389163b6), read at commit 7c78295 on a tree with uncommitted changes. Its rows were simulated on the layout netlists. |
+| Liberty | areas, pin capacitances, our static power, delay against load | odlay_tt_1p20V_25C (sha256 a54e8c4dda9e) and odlay_ss_1p08V_125C (sha256 c4944900bb77), both as committed at 7c78295, written by odlay characterise. |
+| bench | the kit's static power, both sides of the delay comparison and the checks | ngspice-45 at commit 7c78295 on a tree with uncommitted changes, 12 decks in 10 s, kept in build/datasheet. |
 
 The kit's areas come from its standard-cell LEF, and the tables of sg13g2_buf_1 and the input capacitance of sg13g2_inv_1 from its Liberty at typ 1.2 V 25 C and slow 1.08 V 125 C.
