@@ -220,8 +220,8 @@ The bench's delays of sg13g2_buf_1 are compared with the kit's own Liberty, inte
 
 | Run | Figures | Identity |
 |---|---|---|
-| sign-off | swing, tail current, delay and toggle rate at fanout of one | build/signoff/odlay/spec/values.csv (sha256 a120389163b6), read at commit 7c78295 on a tree with uncommitted changes. Its rows were simulated on the layout netlists. |
-| Liberty | areas, pin capacitances, our static power, delay against load | odlay_tt_1p20V_25C (sha256 a54e8c4dda9e) and odlay_ss_1p08V_125C (sha256 c4944900bb77), both as committed at 7c78295, written by odlay characterise. |
-| bench | the kit's static power, both sides of the delay comparison and the checks | ngspice-45 at commit 7c78295 on a tree with uncommitted changes, 12 decks in 10 s, kept in build/datasheet. |
+| sign-off | swing, tail current, delay and toggle rate at fanout of one | build/signoff/odlay/spec/values.csv (sha256 a120389163b6), read at commit 03c0f5c on a clean tree. Its rows were simulated on the layout netlists. |
+| Liberty | areas, pin capacitances, our static power, delay against load | odlay_tt_1p20V_25C (sha256 a54e8c4dda9e) and odlay_ss_1p08V_125C (sha256 c4944900bb77), both as committed at 03c0f5c, written by odlay characterise. |
+| bench | the kit's static power, both sides of the delay comparison and the checks | ngspice-45 at commit 03c0f5c on a clean tree, 12 decks in 11 s, kept in build/datasheet. |
 
 The kit's areas come from its standard-cell LEF, and the tables of sg13g2_buf_1 and the input capacitance of sg13g2_inv_1 from its Liberty at typ 1.2 V 25 C and slow 1.08 V 125 C.
