@@ -957,8 +957,9 @@ SPEC_NOTES = {
             "output keeps 80 % of its DC swing when the input comes from one DLY1 driven by 10 ps edges. A DLY1 "
             "whose input comes through a further DLY1 sees smaller input swings at that rate and fails 3 GHz at ss.",
     "CM42_COUT": "Swing is the least and the greatest over both outputs and every code. Tail current is the cell's "
-                 "ground current against its 29 units, the worst over the codes. Delay is the worse edge over the codes that "
-                 "signoff's bench switches, and toggle rate the highest input rate that keeps 80 % of the DC swing.",
+                 "ground current against its 29 units, the worst over the codes. Delay is the worse edge over the "
+                 "codes that signoff's bench switches, and toggle rate the highest input rate that keeps 80 % of the "
+                 "DC swing.",
     "CM2CMOS": "Y is a CMOS output from rail to rail, so the specification has no swing row. Delay runs from the "
                "input's differential crossing to Y at VDD / 2 with one sg13g2_inv_1 as load, and toggle rate is the "
                "highest input rate with a full rail-to-rail output.",

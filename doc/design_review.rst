@@ -1281,7 +1281,8 @@ that found it.
      - None in this issue: characterising with an edge shaped like a CML output changes every
        table and the spot check with them. ``doc/characterisation.md`` states that a timing analysis
        with these tables reads fast on a cell driven by a CML output, by more than 10 % on DLY1's
-       falling arcs (R1), and that CM2CMOS has no AN arc. Open: named in the closing note of the leg-matched routing issue.
+       falling arcs (R1), and that CM2CMOS has no AN arc. Open: named in the closing note of the
+       leg-matched routing issue.
      - The reviewer's chain bench and its OpenSTA run on the committed Liberty.
    * - P3
      - The generated specify delay could lie outside the range of the tables: CM2CMOS's fall delay

@@ -3,10 +3,10 @@
 All figures below come from one run of `.ci/run` on a clean clone of commit a61b69d (the
 leg-matched CM42_COUT and CM2CMOS, in the dense routed block of 67 cells), with an empty HOME and an
 empty cargo home, restricted to two cores by `taskset -c 0,1` on a machine of this project's kind
-(2026-12-23). The run ended with `SIGNOFF OPEN` and took 1,648 s in all. A run of commit
-2ad18e6 earlier on the same day, whose tree differs from this one in its documents only, took 182 s
-for `make test`, 248 s for `make lib` and 399 s for sign-off, about 950 s in all, on a machine of the
-same kind: these times vary by up to 1.8 times from one run to another on machines of this kind.
+(2026-12-23). The run ended with `SIGNOFF OPEN` and took 1,648 s in all. A run of commit 2ad18e6
+earlier on the same day, whose tree differs from this one in its documents only, took 182 s for
+`make test`, 248 s for `make lib` and 399 s for sign-off, about 950 s in all, on a machine of the
+same kind: these times vary by up to 1.8 times from one run to another.
 
 | Stage | Wall time | Budget in the plan |
 |---|---|---|
@@ -25,8 +25,9 @@ same kind: these times vary by up to 1.8 times from one run to another on machin
 
 Inside the sign-off run the checks ran in parallel: drc 63 s, abutment 70 s, lvs 54 s, pex 54 s,
 routed 73 s, liberty 3 s, arcs 282 s, logic 279 s, spec 657 s, faults 40 s. The run of commit
-a0fdfa9 took 849 s in all with 391 s of sign-off, the run of 3f82b18, with the 2I latch form of CM2CMOS, 781 s in all
-with 353 s of sign-off, and the run of 964556f, with the block of ten cells, 834 s with 377 s.
+a0fdfa9 took 849 s in all with 391 s of sign-off, the run of 3f82b18, with the 2I latch form of
+CM2CMOS, 781 s in all with 353 s of sign-off, and the run of 964556f, with the block of ten cells,
+834 s with 377 s.
 
 ## Characterisation time of each cell
 
@@ -52,10 +53,11 @@ tt against DLY1's 3.3 s (134 lines). CM2CMOS, 57 fingers in 129 lines, took 10.1
 ## DRC time per cell and per abutment junction
 
 signoff runs the kit's KLayout deck once over all cells, each judged alone now that every cell ties
-its wells: 63 s for the six cells in the run above, while the other checks ran beside it. On the tapless cells of commit 93db307 the same
-deck run on each cell's GDS alone, on one core, with one thread and in deep mode (the whole deck,
-not split as signoff splits it) took 7.7 to 9.3 s a cell. Nearly all of it is the deck's fixed
-start-up, so the time hardly grows with the cell. That run was not repeated on the tapped cells.
+its wells: 63 s for the six cells in the run above, while the other checks ran beside it. On the
+tapless cells of commit 93db307 the same deck run on each cell's GDS alone, on one core, with one
+thread and in deep mode (the whole deck, not split as signoff splits it) took 7.7 to 9.3 s a cell.
+Nearly all of it is the deck's fixed start-up, so the time hardly grows with the cell. That run was
+not repeated on the tapped cells.
 
 The abutment check took 70 s in the run above; on the tapless cells it laid 36 side-by-side
 junctions in 8 rows in 22 s.
